@@ -1,0 +1,67 @@
+// Reset test of the phase sequencer
+`timescale 1ns/1ps
+
+module jelcol_seq_reset_tb;
+
+  localparam real HALF_PERIOD = 25.0;
+  localparam int  ROW_PERIOD = 80;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic row_start;
+  logic gain4;
+  logic sel, rst, clamp, xfer, ae, az, azf, ampf, g4, valid;
+
+  jelcol_seq dut (.*);
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  logic [9:0] outputs;
+  assign outputs = {sel, rst, clamp, xfer, ae, az, azf, ampf, g4, valid};
+
+  // count at both clock edges once reset is asserted
+  int unknown_outputs = 0;
+  int edges = 0;
+  bit in_test = 1'b0;
+
+  always @(clk) begin
+    if (in_test) begin
+      edges++;
+      for (int i = 0; i < 10; i++)
+        if ($isunknown(outputs[i]))
+          unknown_outputs++;
+    end
+  end
+
+  task automatic pulse_start(bit gain);
+    @(posedge clk) #10;
+    row_start = 1'b1;
+    gain4 = gain;
+    repeat (3) @(posedge clk);
+    #10 row_start = 1'b0;
+  endtask
+
+  // The inputs stay unknown through reset to show that reset alone sets every flop.
+  initial begin
+    #5 rst_n = 1'b0;
+    in_test = 1'b1;
+    repeat (4) @(posedge clk);
+    #10;
+    row_start = 1'b0;
+    gain4 = 1'b0;
+    #10 rst_n = 1'b1;
+
+    pulse_start(1'b1);
+    repeat (ROW_PERIOD - 4) @(posedge clk);
+    pulse_start(1'b0);
+    repeat (2 * ROW_PERIOD) @(posedge clk);
+
+    if (edges < 4 * ROW_PERIOD) begin
+      $display("reset test ran only %0d clock edges", edges);
+      unknown_outputs++;
+    end
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

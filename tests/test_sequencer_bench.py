@@ -1,0 +1,124 @@
+"""Tests of scripts/sequencer_bench.sh on the sequencer and on broken copies of it."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = "scripts/sequencer_bench.sh"
+
+# Rows of the testbench that run through tick 30, each of which sees a late clamp edge once.
+ROWS_THROUGH_TICK_30 = 76
+
+# Clock edges in the reset test between reset and the first row start.
+EDGES_BEFORE_FIRST_ROW = 15
+
+
+def run_bench(root, env=None):
+    environment = dict(os.environ, **(env or {}))
+    environment.pop("SIGNOFF_DIR", None)
+    return subprocess.run(["bash", SCRIPT], cwd=root, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figure(output, name):
+    values = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+    assert len(values) == 1, output
+    return int(values[0])
+
+
+def copy_sources(folder):
+    for part in ("rtl", "tb", "scripts"):
+        shutil.copytree(ROOT / part, folder / part)
+    return folder
+
+
+def plant(path, old, new, what):
+    text = path.read_text()
+    assert old in text, f"{old!r} not in {path}"
+    marker = "//" if path.suffix == ".sv" else "#"
+    path.write_text(f"{marker} Deliberate test bug: {what}\n" + text.replace(old, new, 1))
+
+
+def test_clean_run_reports_zero_and_zero():
+    result = run_bench(ROOT)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") == 0
+    assert figure(result.stdout, "unknown_outputs") == 0
+
+
+def test_late_clamp_edge_is_counted_once_a_row(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "next_tick < 7'd30 ||", "next_tick < 7'd31 ||",
+          "clamp opens at tick 31")
+    result = run_bench(root)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") == ROWS_THROUGH_TICK_30
+    assert "clamp is 1, expected 0" in result.stderr
+
+
+def test_held_start_window_one_tick_short_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "HOLD_FROM = 7'd69", "HOLD_FROM = 7'd70",
+          "a start at tick 69 is dropped")
+    result = run_bench(root)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 0
+
+
+def test_unreset_gain_flop_gives_unknown_outputs(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "      g4    <= 1'b0;\n", "",
+          "g4 has no reset")
+    result = run_bench(root)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "unknown_outputs") == EDGES_BEFORE_FIRST_ROW
+    assert figure(result.stdout, "failures") > 0
+
+
+def test_missing_figure_line_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "tb/jelcol_seq_tb.sv", '$display("failures = %0d", failures);', "",
+          "the figure line is never printed")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert "failures" in result.stderr
+
+
+def test_garbled_figure_line_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "tb/jelcol_seq_reset_tb.sv", '"unknown_outputs = %0d"', '"unknown_outputs = %0d.5"',
+          "the figure line is not a count")
+    result = run_bench(root)
+    assert result.returncode != 0
+
+
+def test_doubled_figure_line_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "tb/jelcol_seq_tb.sv", '$display("failures = %0d", failures);',
+          '$display("failures = %0d", failures);\n      $display("failures = 0");',
+          "the figure line is printed twice")
+    result = run_bench(root)
+    assert result.returncode != 0
+
+
+def test_compile_error_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "endmodule", "", "the module is never closed")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert "does not compile" in result.stderr
+
+
+def test_missing_simulator_fails(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for name in ("bash", "grep", "cat", "mktemp", "rm", "mkdir", "timeout", "vvp"):
+        found = shutil.which(name)
+        if found:
+            (tools / name).symlink_to(found)
+    result = run_bench(ROOT, env={"PATH": str(tools)})
+    assert result.returncode != 0
+    assert "iverilog not found" in result.stderr

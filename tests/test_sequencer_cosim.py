@@ -1,0 +1,83 @@
+"""The d_cosim harness in plain ngspice, on the synthesised sequencer and a miswired copy."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "tests/cases/cosim_bits.sp"
+HARNESS = ROOT / "benches/sequencer.inc"
+BUILD = ROOT / "build/rtl"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+MODEL_PATH = "$ROOT/build/rtl/jelcol_seq_cosim.vvp"
+
+
+@pytest.fixture(scope="module")
+def built():
+    subprocess.run(["bash", "scripts/build_rtl.sh"], cwd=ROOT, check=True,
+                   capture_output=True, text=True, timeout=120)
+    return BUILD / "jelcol_seq_cosim.vvp"
+
+
+def run_deck(folder, model):
+    """Run the bit check at tt, 1.2 V, with the harness inlined as signoff would."""
+    folder.mkdir(exist_ok=True)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+
+    # ngspice lowercases the sim_args path, so the model sits in the run folder.
+    shutil.copy(model, folder / "sequencer.vvp")
+    harness = HARNESS.read_text().replace(MODEL_PATH, "./sequencer.vvp")
+    assert "$ROOT" not in harness
+
+    title, body = DECK.read_text().split("\n", 1)
+    body = body.replace(".include $ROOT/benches/sequencer.inc", harness)
+    header = "\n".join([
+        title,
+        ".lib cornerMOSlv.lib mos_tt",
+        ".option method=gear reltol=1e-4",
+        ".temp 27",
+        ".param vdd=3.3 vddl=1.2",
+    ])
+    (folder / "deck.sp").write_text(header + "\n" + body)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = re.findall(r"^bit_errors = (\d+)$", result.stdout, re.MULTILINE)
+    assert len(values) == 1, result.stdout
+    return int(values[0]), result.stdout
+
+
+def test_every_bit_reaches_its_buffer(built, tmp_path):
+    errors, log = run_deck(tmp_path / "run", built)
+    assert errors == 0, log
+
+
+def test_swapped_outputs_are_caught(built, tmp_path):
+    wrapper = (ROOT / "rtl/jelcol_seq_cosim.sv").read_text()
+    swapped = (wrapper.replace(".g4        (bits_out[1])", ".g4        (bits_out[0])")
+               .replace(".valid     (bits_out[0])", ".valid     (bits_out[1])"))
+    assert swapped != wrapper
+    source = tmp_path / "swapped.sv"
+    source.write_text("// Deliberate test bug: g4 and valid change places\n" + swapped)
+    model = tmp_path / "swapped.vvp"
+    cells = KIT / "libs.ref/sg13g2_stdcell/verilog"
+    subprocess.run(["iverilog", "-g2012", "-o", str(model), str(source),
+                    str(BUILD / "jelcol_seq_syn.v"), str(cells / "sg13g2_stdcell.v"),
+                    str(cells / "sg13g2_udp.v")], check=True, capture_output=True, timeout=60)
+
+    # Each of the two outputs shows the other's rise and fall.
+    errors, log = run_deck(tmp_path / "run", model)
+    assert errors == 4, log
+
+
+def test_missing_model_fails(tmp_path):
+    errors, log = run_deck(tmp_path / "run", DECK)
+    assert errors > 0, log
