@@ -1,0 +1,48 @@
+# jelcol build and benches
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CONFIG := signoff/jelcol.toml
+CELLS := jelcol_pixel jelcol_load jelcol_sampler jelcol_ota jelcol_array jelcol_ls jelcol_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlist rtl typ corners fpn signoff test layout lvs pex model datasheet clean
+
+all: netlist rtl
+
+# leaf netlists from the schematics, one xschem at a time
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/jelcol_wire.sym scripts/netlist.sh
+	scripts/netlist.sh $< build/xschem
+
+# sequencer: Icarus images and the synthesised netlist
+rtl: build/rtl/jelcol_seq_cosim.vvp
+
+build/rtl/jelcol_seq_cosim.vvp build/rtl/jelcol_seq_syn.v &: $(wildcard rtl/*.sv) $(wildcard tb/*.sv) scripts/build_rtl.sh
+	scripts/build_rtl.sh
+
+# main job: the whole column at the typical corner
+typ: all
+	signoff sim $(CONFIG) column --corner typical
+
+# every row at every corner, as CI runs it
+corners signoff: all
+	signoff run -j $(JOBS) $(CONFIG)
+
+# dark FPN over the 40 mismatch samples at typical
+fpn: all
+	signoff sim -j $(JOBS) $(CONFIG) fpn --corner typical --samples 40
+
+test: all
+	python3 -m pytest -q tests
+
+layout lvs pex model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build spec

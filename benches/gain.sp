@@ -1,0 +1,34 @@
+jelcol column gain, two levels in each gain setting
+.include $ROOT/benches/column_harness.inc
+
+* rows: flush g1, 0.2 V g1, 0.8 V g1, 0.05 V g4, 0.2 V g4
+iph pd 0 PWL(0 0
++ {tt(0,42)} 0 {tt(0,42)+1n} {0.2*i_sat}
++ {tt(1,42)} {0.2*i_sat} {tt(1,42)+1n} {0.8*i_sat}
++ {tt(2,42)} {0.8*i_sat} {tt(2,42)+1n} {0.05*i_sat}
++ {tt(3,42)} {0.05*i_sat} {tt(3,42)+1n} {0.2*i_sat})
+
+vgain gain_s 0 PWL(0 0
++ {t0+2.5*trow} 0 {t0+2.5*trow+2n} {vddl})
+
+.control
+save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
+tran 1n 22.4u 0 10n
+
+let nrows = 5
+let t_first = 1.9u
+source $ROOT/benches/column_rows.ctl
+if rows_ok > 0
+  let row_lo = 1
+  let row_hi = 2
+  source $ROOT/benches/two_level_gain.ctl
+  let gain_g1 = gain_two
+  let row_lo = 3
+  let row_hi = 4
+  source $ROOT/benches/two_level_gain.ctl
+  let gain_g4 = gain_two
+  echo "gain_g1 = $&gain_g1"
+  echo "gain_g4 = $&gain_g4"
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+jelcol column linearity at gain 1, ten levels from 0.1 to 1.0 V
+.include $ROOT/benches/column_harness.inc
+
+* rows: flush, then column swings of 0.1 to 1.0 V in steps of 0.1 V
+iph pd 0 PWL(0 0
++ {tt(0,42)} 0 {tt(0,42)+1n} {0.1*i_sat}
++ {tt(1,42)} {0.1*i_sat} {tt(1,42)+1n} {0.2*i_sat}
++ {tt(2,42)} {0.2*i_sat} {tt(2,42)+1n} {0.3*i_sat}
++ {tt(3,42)} {0.3*i_sat} {tt(3,42)+1n} {0.4*i_sat}
++ {tt(4,42)} {0.4*i_sat} {tt(4,42)+1n} {0.5*i_sat}
++ {tt(5,42)} {0.5*i_sat} {tt(5,42)+1n} {0.6*i_sat}
++ {tt(6,42)} {0.6*i_sat} {tt(6,42)+1n} {0.7*i_sat}
++ {tt(7,42)} {0.7*i_sat} {tt(7,42)+1n} {0.8*i_sat}
++ {tt(8,42)} {0.8*i_sat} {tt(8,42)+1n} {0.9*i_sat}
++ {tt(9,42)} {0.9*i_sat} {tt(9,42)+1n} {1.0*i_sat})
+
+vgain gain_s 0 0
+
+.control
+save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
+tran 1n 46.7u 0 10n
+
+let nrows = 11
+let t_first = 1.9u
+let first_row = 1
+let full_scale = 1.0
+source $ROOT/benches/column_rows.ctl
+if rows_ok > 0
+  source $ROOT/benches/inl.ctl
+  let swing_lo = vecmin(xs)
+  let swing_hi = vecmax(xs)
+  echo "swing_lo_v = $&swing_lo"
+  echo "swing_hi_v = $&swing_hi"
+  echo "inl_g1_pct = $&inl_pct"
+end
+.endc
+.end

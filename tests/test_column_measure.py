@@ -1,0 +1,130 @@
+"""Known-answer tests of the row measurement and readout error scripts."""
+import pytest
+
+from spice_run import run_deck
+
+TICK = 50e-9
+ROW = 80 * TICK
+
+
+def pwl(points):
+    return " ".join(f"{t:.4e} {v:.6g}" for t, v in points)
+
+
+def pulse_train(starts, rise_tick, fall_tick, high, idle_high):
+    """A phase line that is high from rise_tick to fall_tick of each row, or the
+    reverse when it idles high."""
+    points = [(0.0, high if idle_high else 0.0)]
+    for start in starts:
+        on, off = (start + rise_tick * TICK, start + fall_tick * TICK)
+        if idle_high:
+            points += [(on - 1e-9, high), (on, 0.0), (off - 1e-9, 0.0), (off, high)]
+        else:
+            points += [(on - 1e-9, 0.0), (on, high), (off - 1e-9, high), (off, 0.0)]
+    return points
+
+
+def synthetic_deck(col_signal, col_reset, out_rel, gains, kinds, drop_valid_row=None):
+    """Rows start every 80 ticks from 1 us. CLAMP falls at tick 30, AZ at tick 52,
+    VALID falls at tick 68. COL and OUT hold the given levels around those instants."""
+    starts = [1e-6 + n * ROW for n in range(len(gains))]
+    vamp = 1.1
+    col = [(0.0, 2.0)]
+    out = [(0.0, vamp)]
+    for start, signal, reset, rel in zip(starts, col_signal, col_reset, out_rel):
+        col += [(start + 20 * TICK, signal), (start + 40 * TICK, signal),
+                (start + 45 * TICK, reset), (start + 70 * TICK, reset)]
+        out += [(start + 58 * TICK, vamp), (start + 60 * TICK, vamp + rel),
+                (start + 70 * TICK, vamp + rel), (start + 72 * TICK, vamp)]
+    clamp = [(0.0, 3.3)]
+    for start in starts:
+        clamp += [(start + 30 * TICK, 3.3), (start + 30 * TICK + 2e-9, 0.0),
+                  (start + 56 * TICK, 0.0), (start + 56 * TICK + 2e-9, 3.3)]
+    az = [(0.0, 3.3)]
+    for start in starts:
+        az += [(start + 52 * TICK, 3.3), (start + 52 * TICK + 2e-9, 0.0),
+               (start + 69 * TICK, 0.0), (start + 69 * TICK + 2e-9, 3.3)]
+    valid = [(0.0, 0.0)]
+    for index, start in enumerate(starts):
+        if index == drop_valid_row:
+            continue
+        valid += [(start + 60 * TICK, 0.0), (start + 60 * TICK + 2e-9, 1.2),
+                  (start + 68 * TICK, 1.2), (start + 68 * TICK + 2e-9, 0.0)]
+    stop = starts[-1] + ROW
+    gain_list = " ".join(str(g) for g in gains)
+    kind_list = " ".join(str(k) for k in kinds)
+    return f"""synthetic column rows
+.subckt fakecol
+vclamp clamp_h 0 PWL({pwl(clamp)})
+vaz az_h 0 PWL({pwl(az)})
+rclamp clamp_h 0 1meg
+raz az_h 0 1meg
+.ends
+xcol fakecol
+vdda vdda 0 3.3
+vvalid valid 0 PWL({pwl(valid)})
+vcol col 0 PWL({pwl(col)})
+vout out 0 PWL({pwl(out)})
+vvamp vamp 0 {vamp}
+.control
+tran 1n {stop:.4e} 0 5n
+let nrows = {len(gains)}
+let t_first = 0.5u
+compose gains values {gain_list}
+compose kinds values {kind_list}
+let full_scale = 1.0
+source $ROOT/benches/column_rows.ctl
+source $ROOT/benches/readout_error.ctl
+.endc
+.end
+"""
+
+
+def test_known_errors(tmp_path):
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[1.9, 1.0, 0.0], col_reset=[2.0, 1.8, 1.3],
+        out_rel=[0.41, 0.78, 0.95], gains=[4, 1, 1], kinds=[1, 1, 2]), tmp_path)
+    assert figures["error_pct_row0"] == pytest.approx(1.0, abs=0.05), log
+    assert figures["error_pct_row1"] == pytest.approx(2.0, abs=0.05), log
+    assert figures["error_pct_row2"] == pytest.approx(5.0, abs=0.05), log
+    assert figures["readout_error_pct"] == pytest.approx(5.0, abs=0.05), log
+
+
+def test_worst_in_either_order(tmp_path):
+    first, log = run_deck(synthetic_deck(
+        col_signal=[1.9, 1.9], col_reset=[2.0, 2.0], out_rel=[0.46, 0.42],
+        gains=[4, 4], kinds=[1, 1]), tmp_path)
+    assert first["readout_error_pct"] == pytest.approx(6.0, abs=0.05), log
+    second, log = run_deck(synthetic_deck(
+        col_signal=[1.9, 1.9], col_reset=[2.0, 2.0], out_rel=[0.42, 0.46],
+        gains=[4, 4], kinds=[1, 1]), tmp_path)
+    assert second["readout_error_pct"] == pytest.approx(6.0, abs=0.05), log
+
+
+def test_swing_sign(tmp_path):
+    # a reset level above the signal level is a positive swing; taken the other
+    # way round the error would be 80 %
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[1.0], col_reset=[2.0], out_rel=[1.0], gains=[1], kinds=[1]), tmp_path)
+    assert figures["readout_error_pct"] == pytest.approx(0.0, abs=0.05), log
+
+
+def test_over_range_above_full_scale_counts_nothing(tmp_path):
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[0.0], col_reset=[1.3], out_rel=[2.1], gains=[4], kinds=[2]), tmp_path)
+    assert figures["readout_error_pct"] == pytest.approx(0.0, abs=0.05), log
+
+
+def test_unjudged_row_is_left_out(tmp_path):
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[1.0, 1.9], col_reset=[2.0, 2.0], out_rel=[0.0, 0.4],
+        gains=[4, 4], kinds=[0, 1]), tmp_path)
+    assert figures["readout_error_pct"] == pytest.approx(0.0, abs=0.05), log
+
+
+def test_missing_edge_gives_no_figure(tmp_path):
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[1.9, 1.9], col_reset=[2.0, 2.0], out_rel=[0.4, 0.4],
+        gains=[4, 4], kinds=[1, 1], drop_valid_row=1), tmp_path)
+    assert "readout_error_pct" not in figures, log
+    assert "edge is missing" in log
