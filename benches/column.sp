@@ -2,15 +2,17 @@ jelcol column readout from zero supplies, nine rows
 .include $ROOT/benches/column_harness.inc
 
 * rows: flush, dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4
-* light changes at RST off of the row before, so the reset read of each row sees the next
-* row's light, except after an eclipse row, whose light lasts through its own reset read
-iph pd 0 PWL(0 0
-+ {tt(1,42)} 0 {tt(1,42)+1n} {0.95*i_sat}
-+ {tt(2,42)} {0.95*i_sat} {tt(2,42)+1n} {10*i_sat}
-+ {tt(3,42)} {10*i_sat} {tt(3,42)+1n} {1000*i_sat}
+* The saturated row at gain 4 reads its reset level in the dark, so the dark row after it
+* starts from a clean photodiode and shows only what the clipped read left in the core.
+vlight light 0 PWL(0 0
++ {tt(1,52)} 0 {tt(1,52)+1n} {0.95*i_sat}
++ {tt(2,32)} {0.95*i_sat} {tt(2,32)+1n} 0
++ {tt(2,52)} 0 {tt(2,52)+1n} {10*i_sat}
++ {tt(3,52)} {10*i_sat} {tt(3,52)+1n} {1000*i_sat}
 + {tt(5,52)} {1000*i_sat} {tt(5,52)+1n} {10*i_sat}
-+ {tt(6,42)} {10*i_sat} {tt(6,42)+1n} 0
-+ {tt(7,42)} 0 {tt(7,42)+1n} {0.125*i_sat})
++ {tt(6,32)} {10*i_sat} {tt(6,32)+1n} 0
++ {tt(7,52)} 0 {tt(7,52)+1n} {0.125*i_sat}
++ {tt(8,32)} {0.125*i_sat} {tt(8,32)+1n} 0)
 
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}

@@ -4,9 +4,12 @@
 .include $ROOT/benches/sequencer.inc
 
 * row timing: starts every 81 ticks, mid-way between clock edges
-.param tk=50n t0=2u trow=4.05u lat=0.15u
+* A row's light runs from tick 52 of the row before to tick 32, so each row is exposed on its
+* own, as a different pixel of the column would be. Over-range rows keep their light through
+* their own reset read, where the sag that the anti-eclipse floor catches happens.
+.param tk=50n t0=2u trow=4.05u lat=0.125u
 .func tt(n, k) {t0 + n*trow + lat + k*tk}
-.param t_ramp=1u ibias=10u cpd=8f i_sat=4n
+.param t_ramp=1u ibias=5u cpd=10f i_sat=3.3n
 
 * supplies ramp from zero
 vdda_src vdda_s 0 PWL(0 0 {t_ramp} {vdd})
@@ -24,7 +27,10 @@ rvamp vamp_s vamp 100
 ibias_src vdda ibias PWL(0 0 {t_ramp} {ibias})
 
 * bench clock and controls at VDDL levels
-vclk clk_s 0 PULSE(0 {vddl} 25n 2n 2n 23n 50n)
+* The clock starts once the supplies are up. Clock events in d_cosim while VDDA passes
+* 0.75 V stalled the time step with mismatch models on, and the sequencer is held in
+* reset until 1.4 us anyway.
+vclk clk_s 0 PULSE(0 {vddl} {t_ramp+25n} 2n 2n 23n 50n)
 rclk clk_s clk 200
 vrstn rstn_s 0 PWL(0 0 1.4u 0 1.402u {vddl})
 rrstn rstn_s rst_n 200
@@ -38,9 +44,11 @@ xseq clk rst_n row_start gain4 sel rst clamp xfer ae az azf ampf g4 valid vddl 0
 * column under test
 xcol pd col out vm vamp ibias sel rst clamp xfer ae az azf ampf g4 vddl vdda 0 jelcol_column
 
-* photodiode: kit n+ junction for leakage and clamp, bench capacitance and photocurrent
-xpd 0 pd dantenna l=2u w=2u
+* photodiode: bench capacitance and photocurrent, the light level given as a voltage in amperes
+* The current fades over the last 50 mV above ground, where a junction stops discharging.
+* The kit's dantenna junction was tried first and leaks 0.5 nA at 3.3 V, which is no photodiode.
 cpd pd 0 {cpd}
+bph pd 0 i = v(light)*(1 - exp(-max(v(pd), 0)/0.05))
 
 * column line and output bus
 ccol col 0 2p

@@ -2,7 +2,7 @@ jelcol column dark output at gain 4, one mismatch sample
 .include $ROOT/benches/column_harness.inc
 
 * rows: flush, dark
-iph pd 0 0
+vlight light 0 0
 vgain gain_s 0 {vddl}
 
 .control

@@ -2,11 +2,15 @@ jelcol column gain, two levels in each gain setting
 .include $ROOT/benches/column_harness.inc
 
 * rows: flush g1, 0.2 V g1, 0.8 V g1, 0.05 V g4, 0.2 V g4
-iph pd 0 PWL(0 0
-+ {tt(0,42)} 0 {tt(0,42)+1n} {0.2*i_sat}
-+ {tt(1,42)} {0.2*i_sat} {tt(1,42)+1n} {0.8*i_sat}
-+ {tt(2,42)} {0.8*i_sat} {tt(2,42)+1n} {0.05*i_sat}
-+ {tt(3,42)} {0.05*i_sat} {tt(3,42)+1n} {0.2*i_sat})
+vlight light 0 PWL(0 0
++ {tt(0,52)} 0 {tt(0,52)+1n} {0.2*i_sat}
++ {tt(1,32)} {0.2*i_sat} {tt(1,32)+1n} 0
++ {tt(1,52)} 0 {tt(1,52)+1n} {0.8*i_sat}
++ {tt(2,32)} {0.8*i_sat} {tt(2,32)+1n} 0
++ {tt(2,52)} 0 {tt(2,52)+1n} {0.05*i_sat}
++ {tt(3,32)} {0.05*i_sat} {tt(3,32)+1n} 0
++ {tt(3,52)} 0 {tt(3,52)+1n} {0.2*i_sat}
++ {tt(4,32)} {0.2*i_sat} {tt(4,32)+1n} 0)
 
 vgain gain_s 0 PWL(0 0
 + {t0+2.5*trow} 0 {t0+2.5*trow+2n} {vddl})

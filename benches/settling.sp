@@ -1,0 +1,93 @@
+* jelcol core settling, full-scale step at gain 4 into the bus
+
+.param tick=50n trow=300n edge=2n
+.param col_reset={vdd-1.4} col_signal={vdd-1.65}
+
+* supplies and references
+vdd vdda 0 {vdd}
+vss vssa 0 0
+ibias vdda ibias 5u
+vvm vm_src 0 1.0
+rvm vm_src vm 200
+vvamp vamp_src 0 1.1
+rvamp vamp_src vamp 200
+xwvm vm vssa jelcol_wire c=20f
+xwvamp vamp vssa jelcol_wire c=20f
+
+* column line, pixel follower behind its output resistance
+vcol col_src 0 pwl(0 {col_signal} {trow+32*tick} {col_signal} {trow+32*tick+edge} {col_reset})
+rcol col_src col 10k
+ccol col 0 2p
+
+* phase lines after the level shifters
+vclamp clamp_src 0 pwl(0 {vdd} {trow+30*tick} {vdd} {trow+30*tick+edge} 0 {trow+56*tick} 0 {trow+56*tick+edge} {vdd})
+vclampb clampb_src 0 pwl(0 0 {trow+30*tick} 0 {trow+30*tick+edge} {vdd} {trow+56*tick} {vdd} {trow+56*tick+edge} 0)
+vxfer xfer_src 0 pwl(0 {vdd} {trow+4*tick} {vdd} {trow+4*tick+edge} 0 {trow+48*tick} 0 {trow+48*tick+edge} {vdd})
+vxferb xferb_src 0 pwl(0 0 {trow+4*tick} 0 {trow+4*tick+edge} {vdd} {trow+48*tick} {vdd} {trow+48*tick+edge} 0)
+vaz az_src 0 pwl(0 {vdd} {trow+52*tick} {vdd} {trow+52*tick+edge} 0 {trow+69*tick} 0 {trow+69*tick+edge} {vdd})
+vazb azb_src 0 pwl(0 0 {trow+52*tick} 0 {trow+52*tick+edge} {vdd} {trow+69*tick} {vdd} {trow+69*tick+edge} 0)
+vazf azf_src 0 pwl(0 {vdd} {trow+53*tick} {vdd} {trow+53*tick+edge} 0 {trow+69*tick} 0 {trow+69*tick+edge} {vdd})
+vazfb azfb_src 0 pwl(0 0 {trow+53*tick} 0 {trow+53*tick+edge} {vdd} {trow+69*tick} {vdd} {trow+69*tick+edge} 0)
+vampf ampf_src 0 pwl(0 0 {trow+54*tick} 0 {trow+54*tick+edge} {vdd} {trow+68*tick} {vdd} {trow+68*tick+edge} 0)
+vampfb ampfb_src 0 pwl(0 {vdd} {trow+54*tick} {vdd} {trow+54*tick+edge} 0 {trow+68*tick} 0 {trow+68*tick+edge} {vdd})
+vg4 g4_src 0 {vdd}
+vg4b g4b_src 0 0
+rclamp clamp_src clamp 2k
+rclampb clampb_src clampb 2k
+rxfer xfer_src xfer 2k
+rxferb xferb_src xferb 2k
+raz az_src az 2k
+razb azb_src azb 2k
+razf azf_src azf 2k
+razfb azfb_src azfb 2k
+rampf ampf_src ampf 2k
+rampfb ampfb_src ampfb 2k
+rg4 g4_src g4 2k
+rg4b g4b_src g4b 2k
+xwclamp clamp vssa jelcol_wire c=20f
+xwclampb clampb vssa jelcol_wire c=20f
+xwxfer xfer vssa jelcol_wire c=20f
+xwxferb xferb vssa jelcol_wire c=20f
+xwaz az vssa jelcol_wire c=20f
+xwazb azb vssa jelcol_wire c=20f
+xwazf azf vssa jelcol_wire c=20f
+xwazfb azfb vssa jelcol_wire c=20f
+xwampf ampf vssa jelcol_wire c=20f
+xwampfb ampfb vssa jelcol_wire c=20f
+
+xbias ibias vbn vbnc vbp vbpc vae vdda vssa jelcol_bias
+xcore col out vm vamp clamp clampb xfer xferb az azb azf azfb ampf ampfb g4 g4b
++ vbp vbpc vbn vbnc vdda vssa jelcol_core
+cbus out 0 1p
+
+.include $ROOT/spice/jelcol_core.spice
+
+.control
+set num_threads=1
+save v(out) v(clamp) v(vdda)
+tran 0.1n 3.75u 0 0.2n
+
+let half = v(vdda)[0]/2
+let t56 = 300n + 56*50n
+let t68 = 300n + 68*50n - 1n
+let t_edge = -1
+let out_start = -1
+let out_final = -1
+meas tran t_edge when v(clamp)=$&half rise=1 from=$&t56 to=$&t68
+meas tran out_start find v(out) at=$&t56
+meas tran out_final find v(out) at=$&t68
+* The band is 0.1 % of the output step, which is tighter than 0.1 % of the final level.
+let step = out_final - out_start
+let band = abs(step)*1e-3
+let err = abs(v(out) - out_final)
+let t_settle = -1
+meas tran t_settle when err=$&band cross=last from=$&t_edge to=$&t68
+let settle_ns = (t_settle - t_edge)*1e9
+if t_edge > 0
+  if t_settle > t_edge
+    echo "settle_g4_ns = $&settle_ns"
+    echo "out_step_g4_v = $&step"
+  end
+end
+.endc
+.end
