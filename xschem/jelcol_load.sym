@@ -3,33 +3,37 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-L 4 -60 -120 60 -120 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -120 -60 120 {}
-L 4 60 -120 60 120 {}
-L 7 60 -80 80 -80 {}
-L 7 -80 -80 -60 -80 {}
-L 7 -80 -40 -60 -40 {}
-L 7 -80 0 -60 0 {}
-L 7 -80 40 -60 40 {}
-L 7 -80 80 -60 80 {}
-L 7 60 -40 80 -40 {}
-L 7 60 0 80 0 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=COL dir=inout}
-B 5 -82.5 -82.5 -77.5 -77.5 {name=VBN dir=in}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=VBNC dir=in}
-B 5 -82.5 -2.5 -77.5 2.5 {name=VAE dir=in}
-B 5 -82.5 37.5 -77.5 42.5 {name=AE dir=in}
+G {}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 100 {}
+L 4 60 100 -60 100 {}
+L 4 -60 100 -60 -20 {}
+B 5 77.5 -2.5 82.5 2.5 {name=COL dir=inout}
+L 4 80 0 60 0 {}
+T {COL} 55 -6 0 1 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VBN dir=in}
+L 4 -80 0 -60 0 {}
+T {VBN} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VBNC dir=in}
+L 4 -80 20 -60 20 {}
+T {VBNC} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VAE dir=in}
+L 4 -80 40 -60 40 {}
+T {VAE} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=AE dir=in}
+L 4 -80 60 -60 60 {}
+T {AE} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=AEB dir=in}
-B 5 77.5 -42.5 82.5 -37.5 {name=VDDA dir=inout}
-B 5 77.5 -2.5 82.5 2.5 {name=VSSA dir=inout}
-T {COL} 55 -87 0 1 0.2 0.2 {}
-T {VBN} -55 -87 0 0 0.2 0.2 {}
-T {VBNC} -55 -47 0 0 0.2 0.2 {}
-T {VAE} -55 -7 0 0 0.2 0.2 {}
-T {AE} -55 33 0 0 0.2 0.2 {}
-T {AEB} -55 73 0 0 0.2 0.2 {}
-T {VDDA} 55 -47 0 1 0.2 0.2 {}
-T {VSSA} 55 -7 0 1 0.2 0.2 {}
-T {@symname} -50 130 0 0 0.2 0.2 {}
-T {@name} -50 -140 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+T {AEB} -55 74 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=VDDA dir=inout}
+L 4 80 20 60 20 {}
+T {VDDA} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSSA dir=inout}
+L 4 80 40 60 40 {}
+T {VSSA} 55 34 0 1 0.15 0.15 {}
+T {@symname} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by scripts/leaf_schematics.py, edit the device list there} -200 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=INN}
 C {ipin.sym} -200 30 0 0 {name=p2 lab=INP}
 C {opin.sym} -200 60 0 0 {name=p3 lab=OUT}

@@ -3,27 +3,31 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-L 4 -60 -80 60 -80 {}
-L 4 -60 80 60 80 {}
-L 4 -60 -80 -60 80 {}
-L 4 60 -80 60 80 {}
-L 7 -80 -60 -60 -60 {}
-L 7 60 -60 80 -60 {}
-L 7 -80 -20 -60 -20 {}
-L 7 -80 20 -60 20 {}
-L 7 60 20 80 20 {}
-L 7 60 60 80 60 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=PD dir=in}
-B 5 77.5 -62.5 82.5 -57.5 {name=COL dir=inout}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=RSTB dir=in}
-B 5 -82.5 17.5 -77.5 22.5 {name=SEL dir=in}
+G {}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=PD dir=in}
+L 4 -80 0 -60 0 {}
+T {PD} -55 -6 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=COL dir=inout}
+L 4 80 0 60 0 {}
+T {COL} 55 -6 0 1 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=RSTB dir=in}
+L 4 -80 20 -60 20 {}
+T {RSTB} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=SEL dir=in}
+L 4 -80 40 -60 40 {}
+T {SEL} -55 34 0 0 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=VDDA dir=inout}
-B 5 77.5 57.5 82.5 62.5 {name=VSSA dir=inout}
-T {PD} -55 -67 0 0 0.2 0.2 {}
-T {COL} 55 -67 0 1 0.2 0.2 {}
-T {RSTB} -55 -27 0 0 0.2 0.2 {}
-T {SEL} -55 13 0 0 0.2 0.2 {}
-T {VDDA} 55 13 0 1 0.2 0.2 {}
-T {VSSA} 55 53 0 1 0.2 0.2 {}
-T {@symname} -50 90 0 0 0.2 0.2 {}
-T {@name} -50 -100 0 0 0.2 0.2 {}
+L 4 80 20 60 20 {}
+T {VDDA} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSSA dir=inout}
+L 4 80 40 60 40 {}
+T {VSSA} 55 34 0 1 0.15 0.15 {}
+T {@symname} -40 65 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}
