@@ -185,9 +185,11 @@ def pixel():
                    note="follower, column tau near 36 ns into 2.9 pF, 1.8 V reset read at ss"),
                mos("nmos", "M3", 8, 0.45, "FOLLOWER", "SEL", "COL", "VSSA",
                    note="row select, its gate stops at VDDA, so wide to keep the swing linear")]
+    storage = [cap("CPD", "PD", "VSSA", side=5.0,
+                   note="38 fF on PD, keeps the reset kick and select coupling near VDDA when hot")]
     wires = [wire("xw1", "SEL", "4f", note="row line segments"), wire("xw2", "RSTB", "4f"),
              wire("xw3", "FOLLOWER", "1f")]
-    write(OUT, "jelcol_pixel", ports, [("pixel", devices), ("wire loads", wires)])
+    write(OUT, "jelcol_pixel", ports, [("pixel", devices), ("storage capacitor", storage), ("wire loads", wires)])
 
 
 def load():

@@ -30,14 +30,19 @@ C {lab_pin.sym} 540 0 0 0 {name=l10 lab=SEL}
 C {lab_pin.sym} 580 30 0 1 {name=l11 lab=COL}
 C {lab_pin.sym} 580 0 0 1 {name=l12 lab=VSSA}
 T {row select, its gate stops at VDDA, so wide to keep the swing linear} 590 45 0 0 0.2 0.2 {}
-T {wire loads} 0 270 0 0 0.3 0.3 {}
-C {jelcol_wire.sym} 0 360 0 0 {name=xw1 c=4f}
-C {lab_pin.sym} 0 330 0 1 {name=l13 lab=SEL}
+T {storage capacitor} 0 270 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CPD model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 330 0 1 {name=l13 lab=PD}
 C {lab_pin.sym} 0 390 0 1 {name=l14 lab=VSSA}
-T {row line segments} 30 405 0 0 0.2 0.2 {}
-C {jelcol_wire.sym} 280 360 0 0 {name=xw2 c=4f}
-C {lab_pin.sym} 280 330 0 1 {name=l15 lab=RSTB}
-C {lab_pin.sym} 280 390 0 1 {name=l16 lab=VSSA}
-C {jelcol_wire.sym} 560 360 0 0 {name=xw3 c=1f}
-C {lab_pin.sym} 560 330 0 1 {name=l17 lab=FOLLOWER}
-C {lab_pin.sym} 560 390 0 1 {name=l18 lab=VSSA}
+T {38 fF on PD, keeps the reset kick and select coupling near VDDA when hot} 30 405 0 0 0.2 0.2 {}
+T {wire loads} 0 630 0 0 0.3 0.3 {}
+C {jelcol_wire.sym} 0 720 0 0 {name=xw1 c=4f}
+C {lab_pin.sym} 0 690 0 1 {name=l15 lab=SEL}
+C {lab_pin.sym} 0 750 0 1 {name=l16 lab=VSSA}
+T {row line segments} 30 765 0 0 0.2 0.2 {}
+C {jelcol_wire.sym} 280 720 0 0 {name=xw2 c=4f}
+C {lab_pin.sym} 280 690 0 1 {name=l17 lab=RSTB}
+C {lab_pin.sym} 280 750 0 1 {name=l18 lab=VSSA}
+C {jelcol_wire.sym} 560 720 0 0 {name=xw3 c=1f}
+C {lab_pin.sym} 560 690 0 1 {name=l19 lab=FOLLOWER}
+C {lab_pin.sym} 560 750 0 1 {name=l20 lab=VSSA}

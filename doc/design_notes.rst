@@ -1,0 +1,118 @@
+Design notes
+============
+
+Each entry is a failure met while the column was built, with its cause and the fix.
+Figures name the bench and the corner that printed them and come from the schematic
+(leaf netlists with estimated wire loads) unless they say otherwise.
+
+Column and its benches
+----------------------
+
+Supply current twice the budget
+   The first whole-column run at typical printed ``idd_ua = 335``. The column bench fed
+   IBIAS with 10 uA while the bias block was sized for 5 uA, so every mirror ran at twice
+   its current. A DC run of the blocks one at a time gave the pixel 10.6 uA, the core
+   137.6 uA and the bias block 26.1 uA with 5 uA in. The harness now feeds 5 uA and the
+   ``column`` bench prints 171.7 uA at typical.
+
+Full-scale row read its reset level on the anti-eclipse floor
+   The light of each row first ran from RST off of the row before, so the reset read of
+   the full-scale row saw the saturating light of the next row and sagged to the 1.3 V
+   floor. The row still read correctly against its own swing, but the swing was 0.41 V
+   instead of about 0.95 V. Now each row's light runs from tick 52 of the row before to
+   tick 32, so every row is exposed on its own, and only the over-range rows keep their
+   light through their own reset read. The saturated row at gain 4 reads its reset level
+   in the dark, so the dark row after it starts from a clean photodiode.
+
+Time step stalled during power-up with mismatch on
+   Mismatch samples of the ``fpn`` bench ran for many minutes without finishing, while
+   the same deck without mismatch took about 40 s. The progress printout showed the time
+   stuck near 226 ns, where VDDA passes 0.75 V on its ramp. Turning mismatch off block by
+   block traced it to the pixel's reset PMOS, and changing its size or the solver options
+   (trap, gear, rshunt, gmin) did not help. The stall sat on a bench clock edge that
+   d_cosim turned into an event while the analog solution was stiff. The bench clock now
+   starts once the supplies are up. The sequencer is held in reset until 1.4 us in any
+   case, so the power-up sequence it sees is unchanged. Eight samples then took 42 s of
+   wall time on eight cores.
+
+Photodiode junction leaked 0.5 nA
+   With the kit's dantenna junction as the photodiode, the dark row at gain 4 read about
+   350 mV and the eight-sample spread was 4.1 mV, over the 2 mV limit. An ammeter on the
+   junction showed 0.4 nA. A DC run of dantenna at 3.3 V reverse bias gave 0.56 nA for
+   2 um square and 0.48 nA for the smallest size, so its corner and perimeter terms make
+   it no model of a photodiode. The bench photodiode is now a 10 fF capacitance and a
+   photocurrent that fades over the last 50 mV above ground. The dark row then reads
+   11 to 13 mV and the eight-sample spread is 0.81 mV (``fpn`` bench at typical).
+
+Switch thermal noise reads low in .noise
+   A 100 fF node fed through an on 1u/0.45u sg13_hv_nmos switch integrated to 9 uV in
+   .noise, where a 3 kohm resistor in the same place gave the expected 189 uV. The kT/C
+   terms of the switches are therefore computed from kT and the sampled capacitance, and
+   .noise serves only for the active circuits in each phase.
+
+Measurement scripts
+   ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
+   uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1
+   and checked before a row's levels are read.
+
+Core
+----
+
+Cascoded sink with too little margin
+   With VBNC from a 1u/4u diode the bottom sink devices had 0.06 to 0.09 V of margin.
+   A 1u/7u diode gives 0.20 to 0.22 V at every corner.
+
+PMOS mirror top device out of saturation
+   VBPC from a 1u/2u diode left the OTA's top PMOS with down to -0.02 V of margin. A 1u/4u
+   diode gives 0.16 to 0.22 V.
+
+k low
+   The first C_S of 21 units plus a 3.7 um trim gave k = 0.795 in the ``charge_share``
+   bench, because the parasitics on A and B came out larger than planned. 22 units plus a
+   2.2 um trim give 0.800 at typical, 0.802 at slow and 0.798 at fast.
+
+Loop gain below the OTA's gain
+   The OTA alone has 68.5 dB at ss and 105 C, but the gain-1 loop gain is 51 to 53 dB.
+   The input pair's gate-drain overlap sees the folding node, which adds Miller
+   capacitance on X at low frequency. Thirteen cascode units per side instead of seven
+   barely moved it and cost 6 ns of settling, so seven stayed.
+
+Nested wire-load cell
+   The first ``stability`` run stopped with an unknown subcircuit jelcol_wire, because a
+   deck only receives the cells that it names. The block benches now place the wire-load
+   cell on their VM and VAMP lines, and the column benches reach it through the column
+   level, which names it for the phase lines.
+
+Pixel, load and level shifter
+-----------------------------
+
+Row select compressed the reset level
+   With a 1.5u follower and a 1.5u select, the follower gain at the reset level was 0.59
+   and its deviation from a straight line 0.73 to 0.86 %. The select's gate stops at VDDA,
+   and with body effect it had only about 0.25 V of overdrive at a 2.1 V column line. An
+   8u select and a 2u/0.6u follower give 0.14 to 0.24 % (``pixel_load`` bench).
+
+Cascoded load in triode
+   A cascode diode over one VBNC-gated copy put the bottom devices at 0.13 V and the load
+   at 8.3 uA in the bench's own bias. Three copies in series give 0.25 V.
+
+Level shifter pull-down at the slow crossing
+   At ss, -40 C, VDDA 3.6 V and VDDL 1.08 V a 1u pull-down took 59 ns and a 0.6u one did
+   not switch. The 4u pull-downs against 0.5u/1u pull-ups switch in under 2 ns.
+
+Sequencer
+---------
+
+Yosys lost the cell pins
+   ``check -assert`` reported every output undriven after dfflibmap, because the Liberty
+   cells were read as blackboxes without pin directions. ``read_liberty -lib`` first
+   mends it.
+
+ngspice lowercases the d_cosim model path
+   A .vvp under a folder with capitals failed to open, which left every output low. signoff
+   copies the model into the run folder, and the plain-ngspice tests do the same.
+
+Asynchronous start test too gentle
+   The first asynchronous row-start source drifted only 18 ns over 50 rows, so every start
+   came 80 ticks apart. A period of 4001.13 ns with seeded jitter now gives synchronised
+   spacings of 79, 80 and 81 ticks.
