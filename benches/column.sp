@@ -22,6 +22,7 @@ vgain gain_s 0 PWL(0 {vddl}
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src)
 tran 1n 38.6u 0 10n
+wrdata column_waves.txt v(col) v(out) v(valid)
 
 let nrows = 9
 let t_first = 1.9u

@@ -39,9 +39,10 @@ xota x_ota vamp out vbp vbpc vbn vbnc vdda vssa jelcol_ota
 cbus out 0 1p
 
 * loop probe at X
-* The 1 Tohm path stands in for the reset switch at DC only, so X sits where the
-* amplifier reset leaves it. It is far below the capacitor admittance above 10 Hz.
-rdc out x_net 1e12
+* The 10 Gohm path stands in for the reset switch at DC only, so X sits where the
+* amplifier reset leaves it. Its corner with C_f is near 100 Hz, far below crossover.
+* A 1 Tohm path left the operating point to ngspice's transient fallback.
+rdc out x_net 1e10
 vprobe x_net x_ota dc 0 ac 0
 iprobe 0 x_net dc 0 ac 0
 
@@ -62,13 +63,13 @@ let ph_c = -999
 let dc_db = -1
 meas ac fc when loop_db=0 fall=1
 meas ac ph_c find loop_ph when loop_db=0 fall=1
-meas ac dc_db find loop_db at=100
+meas ac dc_db find loop_db at=10k
 let pm = 180 + ph_c
 let fc_mhz = fc/1e6
 if fc > 0
   echo "pm_g1_deg = $&pm"
   echo "crossover_g1_mhz = $&fc_mhz"
-  echo "loop_gain_dc_db = $&dc_db"
+  echo "loop_gain_10k_db = $&dc_db"
 end
 .endc
 .end

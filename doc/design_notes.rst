@@ -44,11 +44,59 @@ Photodiode junction leaked 0.5 nA
    photocurrent that fades over the last 50 mV above ground. The dark row then reads
    11 to 13 mV and the eight-sample spread is 0.81 mV (``fpn`` bench at typical).
 
-Switch thermal noise reads low in .noise
-   A 100 fF node fed through an on 1u/0.45u sg13_hv_nmos switch integrated to 9 uV in
-   .noise, where a 3 kohm resistor in the same place gave the expected 189 uV. The kT/C
-   terms of the switches are therefore computed from kT and the sampled capacitance, and
-   .noise serves only for the active circuits in each phase.
+Switch thermal noise in .noise depends on bias
+   In a first small deck, a 100 fF node fed through an on 1u/0.45u sg13_hv_nmos switch
+   (gate at 3.3 V, an ideal 1 V source behind it) integrated to 9 uV, where a 3 kohm
+   resistor in the same place gave the expected 189 uV. The noise bench's own checks of a
+   switch into 100 fF at tt and 27 C, ss and -40 C and ff and 105 C, with the switch at 1 V
+   and 2 V, gave kT/C within 1 %, except a PMOS at ss, -40 C and 1 V, 12 % low. Because the
+   kit's switch noise cannot be trusted at every bias, the kT/C terms of the switches are
+   computed from kT and the sampled capacitance, and .noise serves only for the active
+   circuits in each phase (each switch's own contribution is taken out of the .noise sum).
+
+Dark offset and FPN at the fast corner
+   The first full run missed fpn_dark_g4 at fast with 6.36 mV (40 samples, limit 2 mV),
+   while typical gave 0.88 mV and slow 0.33 mV. The dark row read 222 to 250 mV at
+   fast against 11 to 14 mV at typical. Probing PD through the dark row at ff, 3.6 V and
+   105 C showed the cause. Turning the reset PMOS off kicks PD about 120 mV above VDDA, and
+   opening SEL after the row lifts it another 57 mV through the follower's gate. While PD
+   sits above VDDA, the reset PMOS's drain junction and its reverse subthreshold current
+   bleed it down, fast only when hot. The reset read (0.5 us after RST) sees most of the
+   kick, the next signal read sees it partly gone, and the difference is a 55 mV dark swing
+   on the column line. That large systematic offset times the column's gain mismatch,
+   plus the spread of the bleed current with the reset PMOS's threshold mismatch, made the
+   FPN. A run with pixel mismatch turned off (a diagnostic copy, not the product) still
+   gave 2.58 mV over 8 samples, which is the offset times the gain mismatch. The attempts,
+   each 8 samples at fast with the ``fpn`` bench:
+
+   1. Reset PMOS 0.3u/1.5u for less leakage: 9.93 mV. The larger channel kicks harder.
+   2. Reset PMOS 0.3u/0.45u: 10.3 mV. Less kick, more threshold mismatch.
+   3. As 2 with a 1u/0.6u follower for less coupling: 8.54 mV.
+   4. The same design with 40 us between the flush and the dark row, closer to a real
+      exposure: 3.23 mV. Not adopted, since each sample then costs about 2 CPU-minutes.
+   5. A 3 um square cap_cmim on PD in the pixel (about 14 fF): 4.58 mV, dark row 62 to
+      76 mV.
+   6. A 5 um square cap_cmim on PD (about 38 fF): 1.16 mV over 8 samples, but 1.997 mV
+      over the full 40 samples of a ``signoff run``, too close to the limit.
+   7. A 6.5 um square cap_cmim: 0.97 mV over 40 samples.
+   8. The 5 um cap_cmim with the reset PMOS at 0.5u/1u, which halves its leakage and
+      shrinks its threshold mismatch while the capacitor absorbs the larger kick:
+      1.33 mV over 40 samples, dark row 22 to 28 mV.
+
+   The pixel now carries the 5 um storage capacitor and the 0.5u/1u reset PMOS. The
+   capacitor also sets a full well of about 300 ke- at the 1 V column swing and lowers the
+   photodiode reset noise. The bench light was recalibrated to 25 nA for the full-scale
+   level.
+
+Read noise above the plan's budget
+   The ``noise`` bench prints 454 uV at fast and 105 C, under the 500 uV limit but above
+   the plan's 300 uV budget and the 350 uV stretch row. The largest terms are the OTA's own
+   noise frozen on X when AZ opens (282 uV, planned 130) and the kT/C of X (256 uV, planned
+   210). C_Xeff comes out at 298 fF in an AC admittance run, not 220 fF, because the input
+   pair's gate adds about 75 fF, and the OTA noise on X reaches the output through
+   C_Xeff/C_f before it is divided by the gain. The column line at both samples gives
+   173 uV (planned 70). The levers for the stretch row are a narrower OTA bandwidth during
+   AZ and the 60 fF unit capacitor, which are left for the layout pass.
 
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``

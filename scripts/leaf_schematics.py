@@ -179,8 +179,8 @@ def array():
 
 def pixel():
     ports = [("PD", "in"), ("COL", "inout"), ("RSTB", "in"), ("SEL", "in"), ("VDDA", "inout"), ("VSSA", "inout")]
-    devices = [mos("pmos", "M1", 0.5, 0.45, "PD", "RSTB", "VDDA", "VDDA",
-                   note="reset, small, hard reset pulls PD to the full VDDA"),
+    devices = [mos("pmos", "M1", 0.5, 1.0, "PD", "RSTB", "VDDA", "VDDA",
+                   note="reset, hard reset to the full VDDA, long to cut its hot leakage and mismatch"),
                mos("nmos", "M2", 2, 0.6, "VDDA", "PD", "FOLLOWER", "VSSA",
                    note="follower, column tau near 36 ns into 2.9 pF, 1.8 V reset read at ss"),
                mos("nmos", "M3", 8, 0.45, "FOLLOWER", "SEL", "COL", "VSSA",

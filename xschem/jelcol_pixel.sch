@@ -12,12 +12,12 @@ C {ipin.sym} -200 90 0 0 {name=p4 lab=SEL}
 C {iopin.sym} -200 120 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} -200 150 0 0 {name=p6 lab=VSSA}
 T {pixel} 0 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=1.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RSTB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=PD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {reset, small, hard reset pulls PD to the full VDDA} 30 45 0 0 0.2 0.2 {}
+T {reset, hard reset to the full VDDA, long to cut its hot leakage and mismatch} 30 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=M2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 260 0 0 0 {name=l6 lab=PD}
