@@ -47,6 +47,7 @@ fpn: all
 	signoff sim -j $(JOBS) $(CONFIG) fpn --corner typical --samples 40
 
 test: all
+	python3 -c "import pytest, matplotlib" 2>/dev/null || python3 -m pip install --quiet pytest matplotlib
 	python3 -m pytest -q tests
 
 layout lvs pex model datasheet:
