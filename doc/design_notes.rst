@@ -85,8 +85,8 @@ Dark offset and FPN at the fast corner
 
    The pixel now carries the 5 um storage capacitor and the 0.5u/1u reset PMOS. The
    capacitor also sets a full well of about 300 ke- at the 1 V column swing and lowers the
-   photodiode reset noise. The bench light was recalibrated to 25 nA for the full-scale
-   level.
+   photodiode reset noise. The bench light was recalibrated to 20.5 nA for the full-scale
+   level, so the ``linearity`` rows span 0.105 to 1.007 V of column swing at typical.
 
 Read noise above the plan's budget
    The ``noise`` bench prints 454 uV at fast and 105 C, under the 500 uV limit but above
