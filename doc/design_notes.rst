@@ -89,8 +89,10 @@ Dark offset and FPN at the fast corner
    level, so the ``linearity`` rows span 0.105 to 1.007 V of column swing at typical.
 
 Read noise above the plan's budget
-   The ``noise`` bench prints 454 uV at fast and 105 C, under the 500 uV limit but above
-   the plan's 300 uV budget and the 350 uV stretch row. The largest terms are the OTA's own
+   The ``noise`` bench printed 454 uV at fast and 105 C with the first pixel, and 447.9 uV
+   with the storage capacitor (``.ci/run`` of commit d874e82, schematic, an estimate from
+   .noise and kT/C), under the 500 uV limit but above the plan's 300 uV budget and the
+   350 uV stretch row. The largest terms, from the first pixel's run, are the OTA's own
    noise frozen on X when AZ opens (282 uV, planned 130) and the kT/C of X (256 uV, planned
    210). C_Xeff comes out at 298 fF in an AC admittance run, not 220 fF, because the input
    pair's gate adds about 75 fF, and the OTA noise on X reaches the output through
