@@ -121,6 +121,12 @@ k low
    bench, because the parasitics on A and B came out larger than planned. 22 units plus a
    2.2 um trim give 0.800 at typical, 0.802 at slow and 0.798 at fast.
 
+C_S drawn as one instance with m=22
+   The kit's cap_cmim mismatch scales with the unit area, and ngspice gave the single
+   m=22 instance one draw, so every unit moved together and C_S varied about 4.7 times
+   more than 22 separate units would. C_S is now 22 repeated units, as C_in and C_f
+   already were. The ``fpn`` bench at fast gave 0.917 mV over 8 samples afterwards.
+
 Loop gain below the OTA's gain
    The OTA alone has 68.5 dB at ss and 105 C, but the gain-1 loop gain is 51 to 53 dB.
    The input pair's gate-drain overlap sees the folding node, which adds Miller
@@ -149,6 +155,8 @@ Cascoded load in triode
 Level shifter pull-down at the slow crossing
    At ss, -40 C, VDDA 3.6 V and VDDL 1.08 V a 1u pull-down took 59 ns and a 0.6u one did
    not switch. The 4u pull-downs against 0.5u/1u pull-ups switch in under 2 ns.
+   At the other crossing (ff, 105 C, VDDA 3.0 V, VDDL 1.08 V) the ``ls`` bench gives
+   1.03 ns rising and 1.77 ns falling.
 
 Sequencer
 ---------

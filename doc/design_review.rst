@@ -53,7 +53,9 @@ failing case, its fix, and the test or run that covers it now.
        met VDDA 3.6 V against VDDL 1.08 V at ss and -40 C.
      - moderate
      - function_corners runs at VDDA 3.0 and 3.6 V at every corner.
-     - Row function_corners, and the ``ls`` bench at the crossings.
+     - Row function_corners. The ``ls`` bench was run by hand at both
+       crossings (ss, -40 C, 3.6 V against 1.08 V, and ff, 105 C, 3.0 V
+       against 1.08 V). The other blocks' crossings are pending.
    * - R6
      - After a saturated read at gain 4 the re-clamp pulls X below ground.
        The plan claimed every junction on X stays reverse biased.

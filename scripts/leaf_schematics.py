@@ -146,9 +146,9 @@ def bias():
 def sampler():
     ports = [("COL", "inout"), ("B", "inout"), ("VM", "in"), ("CLAMP", "in"), ("CLAMPB", "in"),
              ("XFER", "in"), ("XFERB", "in"), ("VDDA", "inout"), ("VSSA", "inout")]
-    cs = [dict(kind="cap", par=f"name=CS model=cap_cmim w=5.2e-6 l=5.2e-6 m={22} spiceprefix=X",
-               pins=dict(c0="A", c1="COL"), note="C_S, 22 units, bottom plate on the column line"),
-          cap("CST", "A", "COL", note="fractional unit, trims k to 0.800", side=2.2)]
+    cs = [cap(f"CS{i}", "A", "COL", note="C_S, 22 units, bottom plate on the column line" if i == 1 else None)
+          for i in range(1, 23)]
+    cs.append(cap("CST", "A", "COL", note="fractional unit, trims k to 0.800", side=2.2))
     sw = [mos("nmos", "MCN", 1, 0.45, "A", "CLAMP", "VM", "VSSA", note="clamp gate"),
           mos("pmos", "MCP", 2, 0.45, "A", "CLAMPB", "VM", "VDDA", note="carries A above 2.2 V"),
           mos("nmos", "MXN", 1, 0.45, "B", "XFER", "A", "VSSA", note="transfer gate"),
