@@ -125,7 +125,8 @@ C_S drawn as one instance with m=22
    The kit's cap_cmim mismatch scales with the unit area, and ngspice gave the single
    m=22 instance one draw, so every unit moved together and C_S varied about 4.7 times
    more than 22 separate units would. C_S is now 22 repeated units, as C_in and C_f
-   already were. The ``fpn`` bench at fast gave 0.917 mV over 8 samples afterwards.
+   already were. The ``fpn`` bench at fast gave 0.917 mV over 8 samples afterwards, and
+   1.214 mV over 40 samples in ``.ci/run`` of commit af40ac6 (schematic).
 
 Loop gain below the OTA's gain
    The OTA alone has 68.5 dB at ss and 105 C, but the gain-1 loop gain is 51 to 53 dB.

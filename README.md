@@ -26,18 +26,19 @@ from the column line to the output.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit d874e82, 2026-12-24, `signoff run
-signoff/jelcol.toml`: every figure is from the schematic netlists, none from an extracted
-layout, and the verdict is SIGNOFF OPEN, with the open items in `signoff/pending`. The
-typical column of settling is from `signoff sim signoff/jelcol.toml settling --corner typical
+Figures from `.ci/run` on a clean clone of commit af40ac6, 2026-12-24, `signoff run
+signoff/jelcol.toml`. Every figure is from the schematic netlists, none from an extracted
+layout, and the verdict is SIGNOFF OPEN, with the open items in `signoff/pending`. The worst
+figures are from that run's `spec/table.md` and the typical ones from its `spec/values.csv`.
+The typical settling figure is from `signoff sim signoff/jelcol.toml settling --corner typical
 --at temp=27` on the same commit, since the row itself is set at the slow corner. Read noise
 is an estimate from .noise of each on-phase plus kT/C of each sampled node.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
 | function_typical, readout error | at most 3 % | 1.629 % | 1.629 % | typical | met |
-| function_corners, readout error | at most 3 % | 1.629 % | 1.969 % | fast, vdd 3.6 | met |
-| fpn_dark_g4, dark FPN, 40 samples | at most 2 mV | 0.414 mV | 1.334 mV | fast | met |
+| function_corners, readout error | at most 3 % | 1.629 % | 1.968 % | fast, vdd 3.6 | met |
+| fpn_dark_g4, dark FPN, 40 samples | at most 2 mV | 0.385 mV | 1.214 mV | fast | met |
 | read_noise_g4, input-referred | at most 500 uV | 376.9 uV | 447.9 uV | fast, 105 C | met |
 | gain_g1 | 0.97 to 1.03 | 0.9933 | 0.9904 | fast | met |
 | gain_g4 | 3.88 to 4.12 | 3.963 | 3.947 | fast | met |
@@ -48,8 +49,8 @@ is an estimate from .noise of each on-phase plus kT/C of each sampled node.
 | sequencer_bench, failed checks | at most 0 | 0 | 0 | Icarus | met |
 | sequencer_reset, unknown outputs | at most 0 | 0 | 0 | Icarus | met |
 | model_gain_g1, model_gain_g4 | at most 0.5 % | | | | not built: pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built: pending |
-| fpn stretch | at most 1 mV | 0.414 mV | 1.334 mV | fast | missed (stretch) |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, at least 0 ns, 0 | | | | not built: pending |
+| fpn stretch | at most 1 mV | 0.385 mV | 1.214 mV | fast | missed (stretch) |
 | read noise stretch | at most 350 uV | 376.9 uV | 447.9 uV | fast, 105 C | missed (stretch) |
 | pd_reset_noise | no limit | 222.1 uV | 265.5 uV | fast | measured |
 | core_area | no limit | | | | not drawn |
