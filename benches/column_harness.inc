@@ -9,7 +9,7 @@
 * their own reset read, where the sag that the anti-eclipse floor catches happens.
 .param tk=50n t0=2u trow=4.05u lat=0.125u
 .func tt(n, k) {t0 + n*trow + lat + k*tk}
-.param t_ramp=1u ibias=5u cpd=10f i_sat=20.5n
+.param t_ramp=1u ibias=5u cpd=10f i_sat=5.4n vrst_drop=0.35
 
 * supplies ramp from zero
 vdda_src vdda_s 0 PWL(0 0 {t_ramp} {vdd})
@@ -22,6 +22,8 @@ vvm_src vm_s 0 PWL(0 0 {t_ramp} 1.0)
 rvm vm_s vm 100
 vvamp_src vamp_s 0 PWL(0 0 {t_ramp} 1.1)
 rvamp vamp_s vamp 100
+vreset_drain vdrain_s 0 PWL(0 0 {t_ramp} {vdd-vrst_drop})
+rreset_drain vdrain_s vrst 100
 
 * bias reference current, sunk by the bias block
 ibias_src vdda ibias PWL(0 0 {t_ramp} {ibias})
@@ -42,7 +44,7 @@ rgain gain_s gain4 200
 xseq clk rst_n row_start gain4 sel rst clamp xfer ae az azf ampf g4 valid vddl 0 jelcol_seq_drive
 
 * column under test
-xcol pd col out vm vamp ibias sel rst clamp xfer ae az azf ampf g4 vddl vdda 0 jelcol_column
+xcol pd col out vm vamp vrst ibias sel rst clamp xfer ae az azf ampf g4 vddl vdda 0 jelcol_column
 
 * photodiode: bench capacitance and photocurrent, the light level given as a voltage in amperes
 * The current fades over the last 50 mV above ground, where a junction stops discharging.

@@ -13,6 +13,8 @@ vvm_src vm_s 0 dc 1.0 ac 0
 rvm vm_s vm 100
 vvamp_src vamp_s 0 1.1
 rvamp vamp_s vamp 100
+vreset_drain vdrain_s 0 {vdd-0.35}
+rreset_drain vdrain_s vrst 100
 ibias_src vdda ibias {ibias}
 
 * phase inputs, static, set with alter for each phase
@@ -35,7 +37,7 @@ rampf ampf_s ampf 200
 vg4_src g4_s 0 {vddl}
 rg4 g4_s g4 200
 
-xcol pd col out vm vamp ibias sel rst clamp xfer ae az azf ampf g4 vddl vdda 0 jelcol_column
+xcol pd col out vm vamp vrst ibias sel rst clamp xfer ae az azf ampf g4 vddl vdda 0 jelcol_column
 
 * dark photodiode, column line and output bus
 cpd pd 0 {cpd}
@@ -49,7 +51,7 @@ cbus out 0 1p
 * Hot and fast, 10 Gohm let junction leakage pull the island 130 mV off VM. A 1 Tohm keeper
 * left the operating point to gmin stepping, whose fallback transient operating point put
 * the column line at 0 V.
-rkeep_pd pd vdda 10g noisy=0
+rkeep_pd pd vrst 10g noisy=0
 rkeep_a xcol.xcore.xsampler.a vm 1g noisy=0
 rkeep_b xcol.xcore.b vm 1g noisy=0
 rkeep_x xcol.xcore.x out 1g noisy=0

@@ -92,16 +92,16 @@ def ota():
              ("VBN", "in"), ("VBNC", "in"), ("VDDA", "inout"), ("VSSA", "inout")]
     wp, lp, ngp = 80, 0.45, 16
     tail = [mos("pmos", f"MT{i}", 4, 2, "TAIL", "VBP", "VDDA", "VDDA",
-                note="13 bias units, 65 uA" if i == 1 else None) for i in range(1, 14)]
+                note="16 bias units, 80 uA" if i == 1 else None) for i in range(1, 17)]
     pair = [mos("pmos", "MINN", wp, lp, "FR", "INN", "TAIL", "TAIL", ngp,
                 note="gm 380 uS at ss 105 C, about 85 fF on X"),
             mos("pmos", "MINP", wp, lp, "FL", "INP", "TAIL", "TAIL", ngp,
                 note="body on source for headroom")]
     sinks = []
     for side in ("L", "R"):
-        for i in range(1, 14):
+        for i in range(1, 17):
             sinks.append(mos("nmos", f"MS{side}{i}", 4, 2, f"F{side}", "VBN", "VSSA", "VSSA",
-                             note="load sink unit, 13 x 5 uA" if i == 1 else None))
+                             note="load sink unit, 16 x 5 uA" if i == 1 else None))
     casc = []
     for side, drain in (("L", "ML"), ("R", "OUT")):
         for i in range(1, 7 + 1):
@@ -166,8 +166,9 @@ def array():
     gain = [mos("nmos", "MG1N", 1, 0.45, "F2", "G4B", "F", "VSSA", note="F2 to F at gain 1"),
             mos("pmos", "MG1P", 2, 0.45, "F2", "G4", "F", "VDDA", note="passes F up to the rail"),
             mos("nmos", "MG4N", 0.5, 0.45, "F2", "G4", "X", "VSSA", note="shorts the three units at gain 4, carries no signal current")]
-    reset = [mos("nmos", "MAZ", 0.6, 0.45, "X", "AZ", "OUT", "VSSA", note="small, its charge lands on X"),
-             mos("nmos", "MAZD", 0.6 / 2, 0.45, "X", "AZB", "X", "VSSA", note="half-size dummy"),
+    reset = [mos("nmos", "MAZ", 1.8, 0.45, "X", "AZ", "OUT", "VSSA",
+                 note="reset loop margin, its pole with the capacitance on X"),
+             mos("nmos", "MAZD", 0.9, 0.45, "X", "AZB", "X", "VSSA", note="half-size dummy"),
              mos("nmos", "MFN", 1, 0.45, "F", "AZF", "VAMP", "VSSA", note="F held at VAMP"),
              mos("pmos", "MFP", 1, 0.45, "F", "AZFB", "VAMP", "VDDA", note="its charge lands on F, which is driven later"),
              mos("nmos", "MAN", 4, 0.45, "F", "AMPF", "OUT", "VSSA", note="feedback path, kept wide"),
@@ -178,18 +179,17 @@ def array():
 
 
 def pixel():
-    ports = [("PD", "in"), ("COL", "inout"), ("RSTB", "in"), ("SEL", "in"), ("VDDA", "inout"), ("VSSA", "inout")]
-    devices = [mos("pmos", "M1", 0.5, 1.0, "PD", "RSTB", "VDDA", "VDDA",
-                   note="reset, hard reset to the full VDDA, long to cut its hot leakage and mismatch"),
+    ports = [("PD", "in"), ("COL", "inout"), ("RSTB", "in"), ("SEL", "in"), ("VRST", "in"), ("VDDA", "inout"),
+             ("VSSA", "inout")]
+    devices = [mos("pmos", "M1", 0.5, 1.0, "PD", "RSTB", "VRST", "VDDA",
+                   note="hard reset to VRST, its well on VDDA keeps the drain junction off after the kick"),
                mos("nmos", "M2", 2, 0.6, "VDDA", "PD", "FOLLOWER", "VSSA",
-                   note="follower, column tau near 36 ns into 2.9 pF, 1.8 V reset read at ss"),
+                   note="follower, column tau near 36 ns into 2.9 pF"),
                mos("nmos", "M3", 8, 0.45, "FOLLOWER", "SEL", "COL", "VSSA",
                    note="row select, its gate stops at VDDA, so wide to keep the swing linear")]
-    storage = [cap("CPD", "PD", "VSSA", side=5.0,
-                   note="38 fF on PD, keeps the reset kick and select coupling near VDDA when hot")]
     wires = [wire("xw1", "SEL", "4f", note="row line segments"), wire("xw2", "RSTB", "4f"),
              wire("xw3", "FOLLOWER", "1f")]
-    write(OUT, "jelcol_pixel", ports, [("pixel", devices), ("storage capacitor", storage), ("wire loads", wires)])
+    write(OUT, "jelcol_pixel", ports, [("pixel", devices), ("wire loads", wires)])
 
 
 def load():

@@ -1,8 +1,8 @@
 * jelcol column: pixel, load, core, bias and the phase level shifters
-.subckt jelcol_column PD COL OUT VM VAMP IBIAS SEL RST CLAMP XFER AE AZ AZF AMPF G4 VDDL VDDA VSSA
+.subckt jelcol_column PD COL OUT VM VAMP VRST IBIAS SEL RST CLAMP XFER AE AZ AZF AMPF G4 VDDL VDDA VSSA
 
 * pixel and column load
-xpixel PD COL rst_b sel_h VDDA VSSA jelcol_pixel
+xpixel PD COL rst_b sel_h VRST VDDA VSSA jelcol_pixel
 xload COL vbn vbnc vae ae_h ae_b VDDA VSSA jelcol_load
 
 * sampler, OTA and capacitor array

@@ -71,13 +71,13 @@ C {lab_pin.sym} 580 750 0 1 {name=l29 lab=X}
 C {lab_pin.sym} 580 720 0 1 {name=l30 lab=VSSA}
 T {shorts the three units at gain 4, carries no signal current} 590 765 0 0 0.2 0.2 {}
 T {reset and plate switches} 0 990 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1080 0 0 {name=MAZ l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1080 0 0 {name=MAZ l=0.45u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l31 lab=X}
 C {lab_pin.sym} -20 1080 0 0 {name=l32 lab=AZ}
 C {lab_pin.sym} 20 1110 0 1 {name=l33 lab=OUT}
 C {lab_pin.sym} 20 1080 0 1 {name=l34 lab=VSSA}
-T {small, its charge lands on X} 30 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 1080 0 0 {name=MAZD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset loop margin, its pole with the capacitance on X} 30 1125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 1080 0 0 {name=MAZD l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 1050 0 1 {name=l35 lab=X}
 C {lab_pin.sym} 260 1080 0 0 {name=l36 lab=AZB}
 C {lab_pin.sym} 300 1110 0 1 {name=l37 lab=X}
