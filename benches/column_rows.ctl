@@ -7,11 +7,12 @@ let vdda_end = v(vdda)[n_last]
 let half_a = vdda_end/2
 let half_l = vecmax(v(valid))/2
 
-let t_sig = vector(nrows)*0
-let t_rst = vector(nrows)*0
-let t_out = vector(nrows)*0
-let swing = vector(nrows)*0
-let out_rel = vector(nrows)*0
+* Each vector has one spare element, because ngspice refuses to index a vector of length one.
+let t_sig = vector(nrows + 1)*0
+let t_rst = vector(nrows + 1)*0
+let t_out = vector(nrows + 1)*0
+let swing = vector(nrows + 1)*0
+let out_rel = vector(nrows + 1)*0
 let rows_ok = 1
 
 let k = 0
@@ -71,13 +72,23 @@ if rows_ok > 0
     let ts = t_sig[k]
     let tr = t_rst[k]
     let to = t_out[k]
+    let c_sig = -999
+    let c_rst = -999
+    let o_out = -999
+    let o_amp = -999
     meas tran c_sig find v(col) at=$&ts
     meas tran c_rst find v(col) at=$&tr
     meas tran o_out find v(out) at=$&to
     meas tran o_amp find v(vamp) at=$&to
+    if c_sig < -900 | c_rst < -900 | o_out < -900 | o_amp < -900
+      let rows_ok = 0
+    end
     let swing[k] = c_rst - c_sig
     let out_rel[k] = o_out - o_amp
     let k = k + 1
+  end
+  if rows_ok = 0
+    echo "column rows: a level could not be read"
   end
 else
   echo "column rows: a phase edge is missing or out of order"

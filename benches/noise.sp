@@ -102,8 +102,7 @@ end
 
 alter iprobe_b acmag = 1
 ac lin 1 $fprobe $fprobe
-let value = imag(1/v(xcol.xcore.b))/(2*pi*frequency)
-set c_b = "$&value"
+set c_b_plot = $curplot
 alter iprobe_b acmag = 0
 
 noise v(col) vvm_src $band
@@ -119,8 +118,7 @@ end
 
 alter iprobe_a acmag = 1
 ac lin 1 $fprobe $fprobe
-let value = imag(1/v(xcol.xcore.xsampler.a))/(2*pi*frequency)
-set c_a = "$&value"
+set c_a_plot = $curplot
 alter iprobe_a acmag = 0
 
 * reset read, tick 42 to 48
@@ -133,8 +131,7 @@ end
 
 alter iprobe_pd acmag = 1
 ac lin 1 $fprobe $fprobe
-let value = imag(1/v(pd))/(2*pi*frequency)
-set c_pd = "$&value"
+set c_pd_plot = $curplot
 let value = mag(v(col)/v(pd))
 set follower_gain = "$&value"
 
@@ -170,8 +167,7 @@ end
 
 alter iprobe_x acmag = 1
 ac lin 1 $fprobe $fprobe
-let value = imag(1/v(xcol.xcore.x))/(2*pi*frequency)
-set c_x = "$&value"
+set c_x_plot = $curplot
 alter iprobe_x acmag = 0
 alter chold c = 1e-18
 
@@ -186,8 +182,7 @@ end
 
 alter iprobe_a acmag = 1
 ac lin 1 $fprobe $fprobe
-let value = imag(1/v(xcol.xcore.xsampler.a))/(2*pi*frequency)
-set c_island = "$&value"
+set c_island_plot = $curplot
 alter iprobe_a acmag = 0
 
 * re-clamp and amplify, tick 56 to 68
@@ -200,8 +195,7 @@ end
 * C_f from current into X, which flows through C_f alone, and C_in over C_f from OUT over B
 alter iprobe_x acmag = 1
 ac lin 1 $fprobe $fprobe
-let value = 1/(2*pi*frequency*imag(v(out)))
-set c_f = "$&value"
+set c_f_plot = $curplot
 alter iprobe_x acmag = 0
 
 alter vvm_src acmag = 1
@@ -221,43 +215,10 @@ set out_amp_plot = $curplot
 set parts = ( ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell )
 set switches_n = ( xcol.xcore.xsampler.xmcn xcol.xcore.xsampler.xmxn xcol.xcore.xarray.xmaz xcol.xcore.xarray.xmazd xcol.xcore.xarray.xmfn xcol.xcore.xarray.xman xcol.xcore.xarray.xmg1n xcol.xcore.xarray.xmg4n )
 set switches_p = ( xcol.xcore.xsampler.xmcp xcol.xcore.xsampler.xmxp xcol.xcore.xarray.xmfp xcol.xcore.xarray.xmap xcol.xcore.xarray.xmg1p xcol.xpixel.xm1 )
+set references = ( rvm rvamp )
 set noise_runs = ( $col_signal_plot $col_reset_plot $x_az_plot $out_amp_plot )
-let active_v = vector(4)*0
-let runs_ok = 1
-let run = 0
-foreach run_plot $noise_runs
-  let removed = {$run_plot}.onoise_total_rvm_thermal^2 + {$run_plot}.onoise_total_rvamp_thermal^2
-  foreach dev $switches_n
-    foreach part $parts
-      let contribution = -1
-      let contribution = {$run_plot}.onoise_total_n.{$dev}.nsg13_hv_nmos_{$part}
-      if contribution < 0
-        let runs_ok = 0
-      end
-      let removed = removed + contribution^2
-    end
-  end
-  foreach dev $switches_p
-    foreach part $parts
-      let contribution = -1
-      let contribution = {$run_plot}.onoise_total_n.{$dev}.nsg13_hv_pmos_{$part}
-      if contribution < 0
-        let runs_ok = 0
-      end
-      let removed = removed + contribution^2
-    end
-  end
-  let active = {$run_plot}.onoise_total^2 - removed
-  if active > 0 & run < 4
-    let active_v[run] = sqrt(active)
-  else
-    let runs_ok = 0
-  end
-  let run = run + 1
-end
-if run <> 4
-  let runs_ok = 0
-end
+let n_runs = 4
+source $ROOT/benches/switch_noise.ctl
 
 * every analysis made its plot
 * An analysis that fails makes no plot, and the values read after it would then come from
@@ -269,6 +230,35 @@ end
 if plot_count <> 25
   let runs_ok = 0
 end
+
+* capacitances from the admittance runs
+* Each is kept as a string, because a vector lives only in the plot where it was made.
+set cap_feedback = 0
+set cap_plot = $c_a_plot
+set cap_node = xcol.xcore.xsampler.a
+source $ROOT/benches/node_capacitance.ctl
+set c_a = "$&node_cap"
+set cap_plot = $c_b_plot
+set cap_node = xcol.xcore.b
+source $ROOT/benches/node_capacitance.ctl
+set c_b = "$&node_cap"
+set cap_plot = $c_x_plot
+set cap_node = xcol.xcore.x
+source $ROOT/benches/node_capacitance.ctl
+set c_x = "$&node_cap"
+set cap_plot = $c_island_plot
+set cap_node = xcol.xcore.xsampler.a
+source $ROOT/benches/node_capacitance.ctl
+set c_island = "$&node_cap"
+set cap_plot = $c_pd_plot
+set cap_node = pd
+source $ROOT/benches/node_capacitance.ctl
+set c_pd = "$&node_cap"
+set cap_feedback = 1
+set cap_plot = $c_f_plot
+set cap_node = out
+source $ROOT/benches/node_capacitance.ctl
+set c_f = "$&node_cap"
 
 * terms
 let terms_ok = 0

@@ -4,7 +4,8 @@
 
 if rows_ok > 0
 
-let err = vector(nrows)*0
+* one spare element, as in column_rows.ctl
+let err = vector(nrows + 1)*0
 let k = 0
 while k < nrows
   if kinds[k] = 1

@@ -67,27 +67,14 @@ set num_threads=1
 save v(out) v(clamp) v(vdda)
 tran 0.1n 3.75u 0 0.2n
 
-let half = v(vdda)[0]/2
-let t56 = 300n + 56*50n
-let t68 = 300n + 68*50n - 1n
-let t_edge = -1
-let out_start = -1
-let out_final = -1
-meas tran t_edge when v(clamp)=$&half rise=1 from=$&t56 to=$&t68
-meas tran out_start find v(out) at=$&t56
-meas tran out_final find v(out) at=$&t68
-* The band is 0.1 % of the output step, which is tighter than 0.1 % of the final level.
-let step = out_final - out_start
-let band = abs(step)*1e-3
-let err = abs(v(out) - out_final)
-let t_settle = -1
-meas tran t_settle when err=$&band cross=last from=$&t_edge to=$&t68
-let settle_ns = (t_settle - t_edge)*1e9
-if t_edge > 0
-  if t_settle > t_edge
-    echo "settle_g4_ns = $&settle_ns"
-    echo "out_step_g4_v = $&step"
-  end
+let t_from = 300n + 56*50n
+let t_to = 300n + 68*50n - 1n
+source $ROOT/benches/settling.ctl
+if settle_ok > 0
+  echo "settle_g4_ns = $&settle_ns"
+  echo "out_step_g4_v = $&step"
+else
+  echo "settling: no clamp edge, no output level or no settling in the window"
 end
 .endc
 .end

@@ -24,7 +24,8 @@ def pulse_train(starts, rise_tick, fall_tick, high, idle_high):
     return points
 
 
-def synthetic_deck(col_signal, col_reset, out_rel, gains, kinds, drop_valid_row=None):
+def synthetic_deck(col_signal, col_reset, out_rel, gains, kinds, drop_valid_row=None,
+                   reference=True):
     """Rows start every 80 ticks from 1 us. CLAMP falls at tick 30, AZ at tick 52,
     VALID falls at tick 68. COL and OUT hold the given levels around those instants."""
     starts = [1e-6 + n * ROW for n in range(len(gains))]
@@ -65,7 +66,7 @@ vdda vdda 0 3.3
 vvalid valid 0 PWL({pwl(valid)})
 vcol col 0 PWL({pwl(col)})
 vout out 0 PWL({pwl(out)})
-vvamp vamp 0 {vamp}
+{f"vvamp vamp 0 {vamp}" if reference else ""}
 .control
 tran 1n {stop:.4e} 0 5n
 let nrows = {len(gains)}
@@ -128,3 +129,12 @@ def test_missing_edge_gives_no_figure(tmp_path):
         gains=[4, 4], kinds=[1, 1], drop_valid_row=1), tmp_path)
     assert "readout_error_pct" not in figures, log
     assert "edge is missing" in log
+
+
+def test_unreadable_level_gives_no_figure(tmp_path):
+    # without the VAMP line the output level of no row can be read
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[1.9, 1.9], col_reset=[2.0, 2.0], out_rel=[0.4, 0.4],
+        gains=[4, 4], kinds=[1, 1], reference=False), tmp_path)
+    assert "readout_error_pct" not in figures, log
+    assert "level could not be read" in log
