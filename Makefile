@@ -46,8 +46,10 @@ corners signoff: all
 fpn: all
 	signoff sim -j $(JOBS) $(CONFIG) fpn --corner typical --samples 40
 
+# .ci/run installs the test packages from tests/requirements.txt; make test never reaches a registry
 test: all
-	python3 -c "import pytest, matplotlib" 2>/dev/null || python3 -m pip install --quiet pytest matplotlib
+	@python3 -c "import pytest, matplotlib" 2>/dev/null || \
+	  { echo "make test: pytest or matplotlib is missing, install tests/requirements.txt" >&2; exit 1; }
 	python3 -m pytest -q tests
 
 layout lvs pex model datasheet:
