@@ -2,17 +2,28 @@ jelcol column readout from zero supplies, nine rows
 .include $ROOT/benches/column_harness.inc
 
 * rows: flush, dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4
-* The saturated row at gain 4 reads its reset level in the dark, so the dark row after it
-* starts from a clean photodiode and shows only what the clipped read left in the core.
+* The over-range rows keep their light through their own reset read. The saturated row at
+* gain 4 reads its reset level in the dark, so the dark row after it starts from a clean
+* photodiode and shows only what the clipped read left in the core.
+
+* The light runs from tick 70 of the row before, after SEL is off, so the column line holds
+* while the OTA is open between AZ off and AMPF on. That leaves 41 ticks of light before the
+* signal sample against the 59 that i_sat was set for, so i_row scales it to keep the swings.
+.param i_row={i_sat*59/41}
+
 vlight light 0 PWL(0 0
-+ {tt(1,52)} 0 {tt(1,52)+1n} {0.95*i_sat}
-+ {tt(2,32)} {0.95*i_sat} {tt(2,32)+1n} 0
-+ {tt(2,52)} 0 {tt(2,52)+1n} {10*i_sat}
-+ {tt(3,52)} {10*i_sat} {tt(3,52)+1n} {1000*i_sat}
-+ {tt(5,52)} {1000*i_sat} {tt(5,52)+1n} {10*i_sat}
-+ {tt(6,32)} {10*i_sat} {tt(6,32)+1n} 0
-+ {tt(7,52)} 0 {tt(7,52)+1n} {0.125*i_sat}
-+ {tt(8,32)} {0.125*i_sat} {tt(8,32)+1n} 0)
++ {tt(1,70)} 0 {tt(1,70)+1n} {0.95*i_row}
++ {tt(2,32)} {0.95*i_row} {tt(2,32)+1n} 0
++ {tt(2,70)} 0 {tt(2,70)+1n} {10*i_row}
++ {tt(3,52)} {10*i_row} {tt(3,52)+1n} 0
++ {tt(3,70)} 0 {tt(3,70)+1n} {1000*i_row}
++ {tt(4,52)} {1000*i_row} {tt(4,52)+1n} 0
++ {tt(4,70)} 0 {tt(4,70)+1n} {1000*i_row}
++ {tt(5,52)} {1000*i_row} {tt(5,52)+1n} 0
++ {tt(5,70)} 0 {tt(5,70)+1n} {10*i_row}
++ {tt(6,32)} {10*i_row} {tt(6,32)+1n} 0
++ {tt(7,70)} 0 {tt(7,70)+1n} {0.125*i_row}
++ {tt(8,32)} {0.125*i_row} {tt(8,32)+1n} 0)
 
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}
@@ -32,13 +43,29 @@ let full_scale = 1.0
 source $ROOT/benches/column_rows.ctl
 source $ROOT/benches/readout_error.ctl
 
+* levels of each row
+if rows_ok > 0
+  let k = 0
+  while k < nrows
+    let row_swing = swing[k]
+    let row_out = out_rel[k]
+    echo "swing_v_row$&k = $&row_swing"
+    echo "out_v_row$&k = $&row_out"
+    let k = k + 1
+  end
+end
+
 * supply current over rows 1 to 8
 if rows_ok > 0
   let t_from = t_sig[1] - 30*50n
   let t_to = t_sig[8] + 50*50n
-  meas tran idd avg i(vdda_src) from=$&t_from to=$&t_to
-  let idd_ua = -idd*1e6
-  echo "idd_ua = $&idd_ua"
+  set supply = vdda_src
+  source $ROOT/benches/supply_current.ctl
+  if idd_ok > 0
+    echo "idd_ua = $&idd_ua"
+  else
+    echo "column: no supply current over rows 1 to 8"
+  end
 end
 .endc
 .end

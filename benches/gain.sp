@@ -2,15 +2,21 @@ jelcol column gain, two levels in each gain setting
 .include $ROOT/benches/column_harness.inc
 
 * rows: flush g1, 0.2 V g1, 0.8 V g1, 0.05 V g4, 0.2 V g4
+
+* The light runs from tick 70 of the row before, after SEL is off, so the column line holds
+* while the OTA is open between AZ off and AMPF on. That leaves 41 ticks of light before the
+* signal sample against the 59 that i_sat was set for, so i_row scales it to keep the swings.
+.param i_row={i_sat*59/41}
+
 vlight light 0 PWL(0 0
-+ {tt(0,52)} 0 {tt(0,52)+1n} {0.2*i_sat}
-+ {tt(1,32)} {0.2*i_sat} {tt(1,32)+1n} 0
-+ {tt(1,52)} 0 {tt(1,52)+1n} {0.8*i_sat}
-+ {tt(2,32)} {0.8*i_sat} {tt(2,32)+1n} 0
-+ {tt(2,52)} 0 {tt(2,52)+1n} {0.05*i_sat}
-+ {tt(3,32)} {0.05*i_sat} {tt(3,32)+1n} 0
-+ {tt(3,52)} 0 {tt(3,52)+1n} {0.2*i_sat}
-+ {tt(4,32)} {0.2*i_sat} {tt(4,32)+1n} 0)
++ {tt(0,70)} 0 {tt(0,70)+1n} {0.2*i_row}
++ {tt(1,32)} {0.2*i_row} {tt(1,32)+1n} 0
++ {tt(1,70)} 0 {tt(1,70)+1n} {0.8*i_row}
++ {tt(2,32)} {0.8*i_row} {tt(2,32)+1n} 0
++ {tt(2,70)} 0 {tt(2,70)+1n} {0.05*i_row}
++ {tt(3,32)} {0.05*i_row} {tt(3,32)+1n} 0
++ {tt(3,70)} 0 {tt(3,70)+1n} {0.2*i_row}
++ {tt(4,32)} {0.2*i_row} {tt(4,32)+1n} 0)
 
 vgain gain_s 0 PWL(0 0
 + {t0+2.5*trow} 0 {t0+2.5*trow+2n} {vddl})
