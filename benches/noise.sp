@@ -232,7 +232,8 @@ if plot_count <> 25
 end
 
 * capacitances from the admittance runs
-* Each is kept as a string, because a vector lives only in the plot where it was made.
+* Sourcing a script loads it as a circuit, so this comes after the last analysis. Each value
+* is kept as a string, because a vector lives only in the plot where it was made.
 set cap_feedback = 0
 set cap_plot = $c_a_plot
 set cap_node = xcol.xcore.xsampler.a
