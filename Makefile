@@ -9,18 +9,9 @@ CELLS := jelcol_pixel jelcol_load jelcol_sampler jelcol_ota jelcol_array jelcol_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 
-SCHEMATICS := $(CELLS:%=build/schematics/%.sch)
+.PHONY: all netlist rtl typ corners fpn signoff test layout lvs pex model datasheet clean
 
-.PHONY: all schematics netlist rtl typ corners fpn signoff test layout lvs pex model datasheet clean
-
-all: schematics netlist rtl
-
-# the leaf schematics are typed out from device lists; CI compares these with the committed ones
-schematics: build/schematics/.stamp
-
-build/schematics/.stamp: scripts/leaf_schematics.py
-	python3 scripts/leaf_schematics.py --out build/schematics
-	touch $@
+all: netlist rtl
 
 # leaf netlists from the schematics, one xschem at a time
 netlist: $(NETLISTS)

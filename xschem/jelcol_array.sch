@@ -4,116 +4,130 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/leaf_schematics.py, edit the device list there} -200 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=B}
-C {iopin.sym} -200 30 0 0 {name=p2 lab=X}
-C {iopin.sym} -200 60 0 0 {name=p3 lab=OUT}
-C {ipin.sym} -200 90 0 0 {name=p4 lab=VAMP}
-C {ipin.sym} -200 120 0 0 {name=p5 lab=AZ}
-C {ipin.sym} -200 150 0 0 {name=p6 lab=AZB}
-C {ipin.sym} -200 180 0 0 {name=p7 lab=AZF}
-C {ipin.sym} -200 210 0 0 {name=p8 lab=AZFB}
-C {ipin.sym} -200 240 0 0 {name=p9 lab=AMPF}
-C {ipin.sym} -200 270 0 0 {name=p10 lab=AMPFB}
-C {ipin.sym} -200 300 0 0 {name=p11 lab=G4}
-C {ipin.sym} -200 330 0 0 {name=p12 lab=G4B}
-C {iopin.sym} -200 360 0 0 {name=p13 lab=VDDA}
-C {iopin.sym} -200 390 0 0 {name=p14 lab=VSSA}
-T {input array} 0 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CI1 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=X}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=B}
-T {C_in, 5 units} 30 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 280 0 0 0 {name=CI2 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l3 lab=X}
-C {lab_pin.sym} 280 30 0 1 {name=l4 lab=B}
-C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CI3 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 560 -30 0 1 {name=l5 lab=X}
-C {lab_pin.sym} 560 30 0 1 {name=l6 lab=B}
-C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=CI4 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 -30 0 1 {name=l7 lab=X}
-C {lab_pin.sym} 840 30 0 1 {name=l8 lab=B}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=CI5 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l9 lab=X}
-C {lab_pin.sym} 1120 30 0 1 {name=l10 lab=B}
-T {feedback array} 0 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CF1 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 330 0 1 {name=l11 lab=X}
-C {lab_pin.sym} 0 390 0 1 {name=l12 lab=F}
-T {C_f at gain 4} 30 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 280 360 0 0 {name=CF2 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 330 0 1 {name=l13 lab=X}
-C {lab_pin.sym} 280 390 0 1 {name=l14 lab=F2}
-T {joins C_f at gain 1} 310 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 360 0 0 {name=CF3 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 560 330 0 1 {name=l15 lab=X}
-C {lab_pin.sym} 560 390 0 1 {name=l16 lab=F2}
-C {sg13g2_pr/cap_cmim.sym} 840 360 0 0 {name=CF4 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 330 0 1 {name=l17 lab=X}
-C {lab_pin.sym} 840 390 0 1 {name=l18 lab=F2}
-T {gain switches} 0 630 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MG1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l19 lab=F2}
-C {lab_pin.sym} -20 720 0 0 {name=l20 lab=G4B}
-C {lab_pin.sym} 20 750 0 1 {name=l21 lab=F}
-C {lab_pin.sym} 20 720 0 1 {name=l22 lab=VSSA}
-T {F2 to F at gain 1} 30 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 720 0 0 {name=MG1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 300 690 0 1 {name=l23 lab=F}
-C {lab_pin.sym} 260 720 0 0 {name=l24 lab=G4}
-C {lab_pin.sym} 300 750 0 1 {name=l25 lab=F2}
-C {lab_pin.sym} 300 720 0 1 {name=l26 lab=VDDA}
-T {passes F up to the rail} 310 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 720 0 0 {name=MG4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 690 0 1 {name=l27 lab=F2}
-C {lab_pin.sym} 540 720 0 0 {name=l28 lab=G4}
-C {lab_pin.sym} 580 750 0 1 {name=l29 lab=X}
-C {lab_pin.sym} 580 720 0 1 {name=l30 lab=VSSA}
-T {shorts the three units at gain 4, carries no signal current} 590 765 0 0 0.2 0.2 {}
-T {reset and plate switches} 0 990 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1080 0 0 {name=MAZ l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1050 0 1 {name=l31 lab=X}
-C {lab_pin.sym} -20 1080 0 0 {name=l32 lab=AZ}
-C {lab_pin.sym} 20 1110 0 1 {name=l33 lab=OUT}
-C {lab_pin.sym} 20 1080 0 1 {name=l34 lab=VSSA}
-T {small, its charge lands on X} 30 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 1080 0 0 {name=MAZD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 1050 0 1 {name=l35 lab=X}
-C {lab_pin.sym} 260 1080 0 0 {name=l36 lab=AZB}
-C {lab_pin.sym} 300 1110 0 1 {name=l37 lab=X}
-C {lab_pin.sym} 300 1080 0 1 {name=l38 lab=VSSA}
-T {half-size dummy} 310 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1080 0 0 {name=MFN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 1050 0 1 {name=l39 lab=F}
-C {lab_pin.sym} 540 1080 0 0 {name=l40 lab=AZF}
-C {lab_pin.sym} 580 1110 0 1 {name=l41 lab=VAMP}
-C {lab_pin.sym} 580 1080 0 1 {name=l42 lab=VSSA}
-T {F held at VAMP} 590 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1080 0 0 {name=MFP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1050 0 1 {name=l43 lab=VAMP}
-C {lab_pin.sym} 820 1080 0 0 {name=l44 lab=AZFB}
-C {lab_pin.sym} 860 1110 0 1 {name=l45 lab=F}
-C {lab_pin.sym} 860 1080 0 1 {name=l46 lab=VDDA}
-T {its charge lands on F, which is driven later} 870 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1080 0 0 {name=MAN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 1050 0 1 {name=l47 lab=F}
-C {lab_pin.sym} 1100 1080 0 0 {name=l48 lab=AMPF}
-C {lab_pin.sym} 1140 1110 0 1 {name=l49 lab=OUT}
-C {lab_pin.sym} 1140 1080 0 1 {name=l50 lab=VSSA}
-T {feedback path, kept wide} 1150 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1080 0 0 {name=MAP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1050 0 1 {name=l51 lab=OUT}
-C {lab_pin.sym} 1380 1080 0 0 {name=l52 lab=AMPFB}
-C {lab_pin.sym} 1420 1110 0 1 {name=l53 lab=F}
-C {lab_pin.sym} 1420 1080 0 1 {name=l54 lab=VDDA}
-T {carries F above 2 V} 1430 1125 0 0 0.2 0.2 {}
-T {wire loads} 0 1350 0 0 0.3 0.3 {}
-C {jelcol_wire.sym} 0 1440 0 0 {name=xw1 c=10f}
-C {lab_pin.sym} 0 1410 0 1 {name=l55 lab=X}
-C {lab_pin.sym} 0 1470 0 1 {name=l56 lab=VSSA}
-C {jelcol_wire.sym} 280 1440 0 0 {name=xw2 c=4f}
-C {lab_pin.sym} 280 1410 0 1 {name=l57 lab=F}
-C {lab_pin.sym} 280 1470 0 1 {name=l58 lab=VSSA}
-C {jelcol_wire.sym} 560 1440 0 0 {name=xw3 c=3f}
-C {lab_pin.sym} 560 1410 0 1 {name=l59 lab=F2}
-C {lab_pin.sym} 560 1470 0 1 {name=l60 lab=VSSA}
+T {jelcol_wire instances are estimated wire loads, removed once the block is extracted} -560 380 0 0 0.25 0.25 {}
+T {OTA (jelcol_core)} 150 30 0 0 0.25 0.25 {}
+T {C_in, 5 units of 40 fF} -480 -60 0 0 0.2 0.2 {}
+T {C_f at gain 4, one unit} -380 -540 0 0 0.2 0.2 {}
+T {join C_f at gain 1, three units} -380 -300 0 0 0.2 0.2 {}
+T {F held at VAMP in amplifier reset} 300 -720 0 0 0.2 0.2 {}
+T {its charge lands on F, which is driven later} 300 -705 0 0 0.2 0.2 {}
+T {feedback path, kept wide} 580 -530 0 0 0.2 0.2 {}
+T {PMOS carries F above 2 V} 580 -515 0 0 0.2 0.2 {}
+T {F2 to F at gain 1} -220 -440 0 0 0.2 0.2 {}
+T {PMOS passes F up to the rail} -220 -425 0 0 0.2 0.2 {}
+T {parks F2 on X at gain 4} -200 30 0 0 0.2 0.2 {}
+T {0.5u, no signal current} -200 45 0 0 0.2 0.2 {}
+T {0.6u, its charge lands on X} 240 -150 0 0 0.2 0.2 {}
+T {half-size dummy on X} -40 160 0 0 0.2 0.2 {}
+N -560 -760 640 -760 {lab=VDDA}
+N -560 300 640 300 {lab=VSSA}
+N -560 0 -450 0 {lab=B}
+N -390 0 140 0 {lab=X}
+N -360 -480 -360 0 {lab=X}
+N -360 -480 -330 -480 {lab=X}
+N -270 -480 40 -480 {lab=F}
+N -360 -240 -330 -240 {lab=X}
+N -270 -240 -200 -240 {lab=F2}
+N 40 -700 40 -160 {lab=F}
+N 130 -700 40 -700 {lab=F}
+N 130 -540 40 -540 {lab=F}
+N 190 -700 260 -700 {lab=VAMP}
+N 190 -540 260 -540 {lab=VAMP}
+N 260 -700 260 -540 {lab=VAMP}
+N 260 -620 300 -620 {lab=VAMP}
+N 160 -660 160 -640 {lab=AZFB}
+N 160 -640 120 -640 {lab=AZFB}
+N 160 -580 160 -600 {lab=AZF}
+N 160 -600 120 -600 {lab=AZF}
+N 160 -700 160 -760 {lab=VDDA}
+N 160 -540 160 -510 {lab=VSSA}
+N 160 -510 200 -510 {lab=VSSA}
+N 40 -400 260 -400 {lab=F}
+N 370 -480 260 -480 {lab=F}
+N 370 -320 260 -320 {lab=F}
+N 260 -480 260 -320 {lab=F}
+N 430 -480 560 -480 {lab=OUT}
+N 430 -320 560 -320 {lab=OUT}
+N 560 -480 560 0 {lab=OUT}
+N 300 0 560 0 {lab=OUT}
+N 400 -440 400 -420 {lab=AMPFB}
+N 400 -420 360 -420 {lab=AMPFB}
+N 400 -360 400 -380 {lab=AMPF}
+N 400 -380 360 -380 {lab=AMPF}
+N 400 -480 400 -760 {lab=VDDA}
+N 400 -320 400 300 {lab=VSSA}
+N -110 -320 -200 -320 {lab=F2}
+N -110 -160 -200 -160 {lab=F2}
+N -200 -320 -200 -130 {lab=F2}
+N -200 -130 -280 -130 {lab=F2}
+N -50 -320 40 -320 {lab=F}
+N -50 -160 40 -160 {lab=F}
+N -80 -280 -80 -260 {lab=G4}
+N -80 -260 -120 -260 {lab=G4}
+N -80 -200 -80 -220 {lab=G4B}
+N -80 -220 -120 -220 {lab=G4B}
+N -80 -320 -80 -340 {lab=VDDA}
+N -80 -340 -100 -340 {lab=VDDA}
+N -80 -160 -80 300 {lab=VSSA}
+N -120 -110 -120 -130 {lab=F2}
+N -120 -130 -200 -130 {lab=F2}
+N -120 -50 -120 0 {lab=X}
+N -120 -80 -80 -80 {lab=VSSA}
+N -160 -80 -180 -80 {lab=G4}
+N -280 -70 -280 -50 {lab=VSSA}
+N 100 -400 100 -370 {lab=F}
+N 100 -310 100 -290 {lab=VSSA}
+N 100 -290 120 -290 {lab=VSSA}
+N 170 -60 120 -60 {lab=X}
+N 120 -60 120 0 {lab=X}
+N 230 -60 320 -60 {lab=OUT}
+N 320 -60 320 0 {lab=OUT}
+N 200 -100 200 -130 {lab=AZ}
+N 200 -130 160 -130 {lab=AZ}
+N 200 -60 200 300 {lab=VSSA}
+N -30 50 -30 0 {lab=X}
+N -30 110 -30 140 {lab=X}
+N -30 140 120 140 {lab=X}
+N 120 140 120 0 {lab=X}
+N 10 80 30 80 {lab=AZB}
+N -30 80 -50 80 {lab=VSSA}
+N -50 80 -50 300 {lab=VSSA}
+N -300 0 -300 120 {lab=X}
+N -300 180 -300 300 {lab=VSSA}
+C {iopin.sym} -560 -760 2 0 {name=p1 lab=VDDA}
+C {iopin.sym} -560 300 2 0 {name=p2 lab=VSSA}
+C {iopin.sym} -560 0 2 0 {name=p3 lab=B}
+C {iopin.sym} 140 0 0 0 {name=p4 lab=X}
+C {iopin.sym} 300 0 2 0 {name=p5 lab=OUT}
+C {ipin.sym} 300 -620 2 0 {name=p6 lab=VAMP}
+C {ipin.sym} 120 -640 0 0 {name=p7 lab=AZFB}
+C {ipin.sym} 120 -600 0 0 {name=p8 lab=AZF}
+C {ipin.sym} 360 -420 0 0 {name=p9 lab=AMPFB}
+C {ipin.sym} 360 -380 0 0 {name=p10 lab=AMPF}
+C {ipin.sym} -120 -260 0 0 {name=p11 lab=G4}
+C {ipin.sym} -120 -220 0 0 {name=p12 lab=G4B}
+C {ipin.sym} 160 -130 0 0 {name=p13 lab=AZ}
+C {ipin.sym} 30 80 2 0 {name=p14 lab=AZB}
+C {sg13g2_pr/cap_cmim.sym} -420 0 1 0 {name=CI[4:0] model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -480 3 0 {name=CF1 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -240 3 0 {name=CF[4:2] model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -680 1 1 {name=MFP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 -560 3 1 {name=MFN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -460 1 1 {name=MAP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -340 3 1 {name=MAN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -80 -300 1 1 {name=MG1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -80 -180 3 1 {name=MG1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -80 0 0 {name=MG4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -80 3 1 {name=MAZ l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -10 80 0 1 {name=MAZD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 -510 0 1 {name=l1 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -100 -340 0 0 {name=l2 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -180 -80 0 0 {name=l3 sig_type=std_logic lab=G4}
+C {lab_pin.sym} -280 -50 0 0 {name=l4 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 120 -290 0 1 {name=l5 sig_type=std_logic lab=VSSA}
+C {lab_wire.sym} 0 -480 0 0 {name=l6 sig_type=std_logic lab=F}
+C {lab_wire.sym} -240 -240 0 0 {name=l7 sig_type=std_logic lab=F2}
+C {lab_wire.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=X}
+C {jelcol_wire.sym} -300 150 0 0 {name=xw1 c=10f}
+C {jelcol_wire.sym} 100 -340 0 0 {name=xw2 c=4f}
+C {jelcol_wire.sym} -280 -100 0 0 {name=xw3 c=3f}

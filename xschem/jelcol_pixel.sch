@@ -4,45 +4,52 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/leaf_schematics.py, edit the device list there} -200 -200 0 0 0.3 0.3 {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=PD}
-C {iopin.sym} -200 30 0 0 {name=p2 lab=COL}
-C {ipin.sym} -200 60 0 0 {name=p3 lab=RSTB}
-C {ipin.sym} -200 90 0 0 {name=p4 lab=SEL}
-C {iopin.sym} -200 120 0 0 {name=p5 lab=VDDA}
-C {iopin.sym} -200 150 0 0 {name=p6 lab=VSSA}
-T {pixel} 0 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=1.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RSTB}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=PD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {reset, hard reset to the full VDDA, long to cut its hot leakage and mismatch} 30 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=M2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=VDDA}
-C {lab_pin.sym} 260 0 0 0 {name=l6 lab=PD}
-C {lab_pin.sym} 300 30 0 1 {name=l7 lab=FOLLOWER}
-C {lab_pin.sym} 300 0 0 1 {name=l8 lab=VSSA}
-T {follower, column tau near 36 ns into 2.9 pF, 1.8 V reset read at ss} 310 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=M3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -30 0 1 {name=l9 lab=FOLLOWER}
-C {lab_pin.sym} 540 0 0 0 {name=l10 lab=SEL}
-C {lab_pin.sym} 580 30 0 1 {name=l11 lab=COL}
-C {lab_pin.sym} 580 0 0 1 {name=l12 lab=VSSA}
-T {row select, its gate stops at VDDA, so wide to keep the swing linear} 590 45 0 0 0.2 0.2 {}
-T {storage capacitor} 0 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CPD model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 330 0 1 {name=l13 lab=PD}
-C {lab_pin.sym} 0 390 0 1 {name=l14 lab=VSSA}
-T {38 fF on PD, keeps the reset kick and select coupling near VDDA when hot} 30 405 0 0 0.2 0.2 {}
-T {wire loads} 0 630 0 0 0.3 0.3 {}
-C {jelcol_wire.sym} 0 720 0 0 {name=xw1 c=4f}
-C {lab_pin.sym} 0 690 0 1 {name=l15 lab=SEL}
-C {lab_pin.sym} 0 750 0 1 {name=l16 lab=VSSA}
-T {row line segments} 30 765 0 0 0.2 0.2 {}
-C {jelcol_wire.sym} 280 720 0 0 {name=xw2 c=4f}
-C {lab_pin.sym} 280 690 0 1 {name=l17 lab=RSTB}
-C {lab_pin.sym} 280 750 0 1 {name=l18 lab=VSSA}
-C {jelcol_wire.sym} 560 720 0 0 {name=xw3 c=1f}
-C {lab_pin.sym} 560 690 0 1 {name=l19 lab=FOLLOWER}
-C {lab_pin.sym} 560 750 0 1 {name=l20 lab=VSSA}
+T {jelcol_wire instances are estimated wire loads, removed once the block is extracted} -320 400 0 0 0.25 0.25 {}
+T {hard reset to the full VDDA} 50 -190 0 0 0.2 0.2 {}
+T {long to cut hot leakage and mismatch} 50 -175 0 0 0.2 0.2 {}
+T {follower, column tau near 36 ns into 2.9 pF} 240 -60 0 0 0.2 0.2 {}
+T {1.8 V reset read at ss} 240 -45 0 0 0.2 0.2 {}
+T {row select, its gate stops at VDDA} 330 130 0 0 0.2 0.2 {}
+T {wide to keep the swing linear} 330 145 0 0 0.2 0.2 {}
+T {38 fF on PD, holds the reset kick} -230 110 0 0 0.2 0.2 {}
+T {and select coupling near VDDA} -230 125 0 0 0.2 0.2 {}
+T {when hot} -230 140 0 0 0.2 0.2 {}
+T {row line segment} -250 -30 0 0 0.2 0.2 {}
+N -320 -240 320 -240 {lab=VDDA}
+N -320 320 320 320 {lab=VSSA}
+N 0 -240 0 -170 {lab=VDDA}
+N 0 -140 20 -140 {lab=VDDA}
+N 20 -140 20 -240 {lab=VDDA}
+N -320 -140 -40 -140 {lab=RSTB}
+N -260 -140 -260 -110 {lab=RSTB}
+N -260 -50 -260 320 {lab=VSSA}
+N 0 -110 0 160 {lab=PD}
+N 0 220 0 320 {lab=VSSA}
+N -100 60 0 60 {lab=PD}
+N 0 -20 140 -20 {lab=PD}
+N 180 -50 180 -240 {lab=VDDA}
+N 180 -20 200 -20 {lab=VSSA}
+N 200 -20 200 320 {lab=VSSA}
+N 180 10 180 70 {lab=FOLLOWER}
+N 180 100 160 100 {lab=VSSA}
+N 160 100 160 320 {lab=VSSA}
+N 220 100 320 100 {lab=SEL}
+N 280 100 280 150 {lab=SEL}
+N 280 210 280 320 {lab=VSSA}
+N 180 130 180 220 {lab=COL}
+N 180 40 100 40 {lab=FOLLOWER}
+N 100 100 100 320 {lab=VSSA}
+C {iopin.sym} -320 -240 2 0 {name=p1 lab=VDDA}
+C {iopin.sym} -320 320 2 0 {name=p2 lab=VSSA}
+C {ipin.sym} -320 -140 0 0 {name=p3 lab=RSTB}
+C {ipin.sym} -100 60 0 0 {name=p4 lab=PD}
+C {ipin.sym} 320 100 2 0 {name=p5 lab=SEL}
+C {iopin.sym} 180 220 1 0 {name=p6 lab=COL}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -140 0 0 {name=M1 l=1.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 -20 0 0 {name=M2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 1 {name=M3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 190 0 0 {name=CPD model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 180 40 0 1 {name=l1 sig_type=std_logic lab=FOLLOWER}
+C {jelcol_wire.sym} 280 180 0 0 {name=xw1 c=4f}
+C {jelcol_wire.sym} -260 -80 0 0 {name=xw2 c=4f}
+C {jelcol_wire.sym} 100 70 0 0 {name=xw3 c=1f}

@@ -75,11 +75,13 @@ run (typical corner, schematic).
 | jelcol_column | SPICE | pixel, load, core, bias and nine level shifters |
 | jelcol_seq | SystemVerilog | phase sequencer, synthesised to sg13g2_stdcell |
 
-The leaf schematics and their symbols are typed out by `scripts/leaf_schematics.py` from
-device lists that carry the reason for each size, and signoff checks that the committed
-files equal a fresh run of it. The column and core levels are hand-written SPICE. Every
-leaf carries estimated wire loads as instances of `jelcol_wire`, which go away when a block
-is drawn and extracted.
+The leaves are drawn xschem schematics. Devices are placed as the circuit works, with the
+supplies on top and bottom and the signal running left to right, and are joined by wires.
+Labels mark the ports, plus a few supply, bias and wire-load connections that a wire could
+only reach by crossing the drawing. The reason for each size is written beside the device. Repeated units are instance arrays, such as `MT[12:0]` for the 13 tail
+units of the OTA, so every unit draws its own mismatch. The column and core levels are
+hand-written SPICE. Every leaf carries estimated wire loads as instances of `jelcol_wire`,
+which go away when the block's layout is drawn and extracted.
 
 The sequencer runs inside the ngspice column through d_cosim with Icarus, as one input
 vector and one output vector. The image in d_cosim is the Yosys netlist synthesised to
