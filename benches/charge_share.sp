@@ -32,7 +32,6 @@ xwclampb clampb vssa jelcol_wire c=20f
 
 * input array in amplifier reset, X and the output held at VAMP
 raz hi az 2k
-razb lo azb 2k
 razf hi azf 2k
 razfb lo azfb 2k
 rampf lo ampf 2k
@@ -44,7 +43,7 @@ rout vamp out 100
 cbus out 0 1p
 
 xsampler col b vm clamp clampb xfer xferb vdda vssa jelcol_sampler
-xarray b x out vamp az azb azf azfb ampf ampfb g4 g4b vdda vssa jelcol_array
+xarray b x out vamp az azf azfb ampf ampfb g4 g4b vdda vssa jelcol_array
 
 .control
 set num_threads=1

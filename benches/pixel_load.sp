@@ -10,6 +10,7 @@ Vdda vdda 0 {vdd}
 Vssa vssa 0 0
 Vdda_load vdda_load 0 {vdd}
 Vssa_load vssa_load 0 0
+Vreset_drain vrst 0 {vdd-0.35}
 
 * bias from diode-connected copies of the load's unit devices
 Ibn vdda vbn {iref}
@@ -56,13 +57,13 @@ Cpd_eclipse pd_eclipse vssa {cpd}
 Bph_eclipse pd_eclipse vssa i={iph_eclipse}*tanh(v(pd_eclipse)/0.03)
 
 * dark column, ramped by light after the reset read
-Xpixel pd col rstb sel vdda vssa jelcol_pixel
+Xpixel pd col rstb sel vrst vdda vssa jelcol_pixel
 Xload col vbn vbnc vae ae aeb vdda_load vssa_load jelcol_load
 Xcol_line col vssa jelcol_wire c=2p
 Xsample a col cap_cmim w=24.4u l=24.4u
 
 * column under extreme light
-Xpixel_eclipse pd_eclipse col_eclipse rstb sel vdda vssa jelcol_pixel
+Xpixel_eclipse pd_eclipse col_eclipse rstb sel vrst vdda vssa jelcol_pixel
 Xload_eclipse col_eclipse vbn vbnc vae ae aeb vdda vssa jelcol_load
 Xcol_line_eclipse col_eclipse vssa jelcol_wire c=2p
 Xsample_eclipse a col_eclipse cap_cmim w=24.4u l=24.4u

@@ -22,7 +22,6 @@ vclampb clampb_s 0 0
 vxfer xfer_s 0 {vdd}
 vxferb xferb_s 0 0
 vaz az_s 0 0
-vazb azb_s 0 {vdd}
 vazf azf_s 0 0
 vazfb azfb_s 0 {vdd}
 vampf ampf_s 0 {vdd}
@@ -34,7 +33,6 @@ rclampb clampb_s clampb 1k
 rxfer xfer_s xfer 1k
 rxferb xferb_s xferb 1k
 raz az_s az 1k
-razb azb_s azb 1k
 razf azf_s azf 1k
 razfb azfb_s azfb 1k
 rampf ampf_s ampf 1k
@@ -44,7 +42,7 @@ rg4b g4b_s g4b 1k
 
 xbias ibias vbn vbnc vbp vbpc vae vdda vssa jelcol_bias
 xsampler col b vm clamp clampb xfer xferb vdda vssa jelcol_sampler
-xarray b x_net out vamp az azb azf azfb ampf ampfb g4 g4b vdda vssa jelcol_array
+xarray b x_net out vamp az azf azfb ampf ampfb g4 g4b vdda vssa jelcol_array
 xota x_ota vamp out vbp vbpc vbn vbnc vdda vssa jelcol_ota
 cbus out 0 1p
 
@@ -95,7 +93,6 @@ alter vg4b dc = $high
 alter vampf dc = 0
 alter vampfb dc = $high
 alter vaz dc = $high
-alter vazb dc = 0
 alter vazf dc = $high
 alter vazfb dc = 0
 alter vclamp dc = 0

@@ -143,6 +143,38 @@ Nested wire-load cell
 Pixel, load and level shifter
 -----------------------------
 
+Storage capacitor only slowed the hot dark drift
+   The 38 fF storage capacitor on PD held the 4 us dark row, but at ff, 3.6 V and 105 C the
+   dark level on the column line still drifted 48 mV by 1 ms, because PD sat above the reset
+   PMOS's well and its drain junction bled it. It also made the pixel four devices and cut
+   the conversion gain 4.2 times. The capacitor is gone and the reset PMOS now resets PD to
+   its own drain VRST, below the n-well on VDDA. The ``drift`` bench (pixel, load and bias,
+   dark, read one row after reset and again at 1 ms) showed a second effect. When SEL opens,
+   the follower's source floats up and lifts PD about 70 mV through the follower's gate, so
+   an unselected PD sits at VRST plus the reset kick plus that lift. Two leakages then meet
+   on PD when hot. The drain junction of the reset PMOS feeds about 170 fA into PD at ff and
+   105 C, and the PMOS's own subthreshold channel drains PD towards VRST, rising tenfold for
+   every 60 mV that PD climbs towards VDDA. Attempts, ``drift`` bench at fast unless noted
+   (signed drift from the next row to 1 ms):
+
+   1. VRST at VDDA - 0.3 V, reset PMOS 0.5u/1u: -19.9 mV. The channel wins.
+   2. VRST at VDDA - 0.4 V: +4.0 mV. The junction wins.
+   3. VRST at VDDA - 0.35 V: -2.7 mV, and +1.4 mV at the hot crossing (ff, 105 C, 3.0 V).
+   4. Reset PMOS 0.3u/1u at VDDA - 0.35 V, for a smaller drain junction: +1.2 mV, and +2.6 mV
+      at 3.0 V. At VDDA - 0.37 V: +2.7 mV.
+   5. Reset PMOS 0.3u/0.45u at VDDA - 0.35 V, for a smaller kick: +3.3 mV.
+   6. VRST at 0.9 VDDA, so that it follows the kick with supply: -1.0 mV at 3.6 V but
+      -10.9 mV at 3.0 V.
+
+   Every attempt balances two exponentials on about 13.5 fF, and the balance moves about
+   20 mV of drift for 10 mV of PD level, which is the order of the reset PMOS's threshold
+   mismatch, so no VRST holds 1 mV at 105 C over corners and mismatch. A PD node of several
+   times the capacitance would, but the pixel stays three devices and the photodiode
+   capacitance is the bench's. The pixel keeps the 0.5u/1u reset PMOS with VRST at
+   VDDA - 0.35 V, and the dark_drift row stays unmet at fast with the best figure of these
+   runs. Typical and slow drift by under 0.01 mV. The ``fpn`` bench at fast then gave
+   0.38 mV over 9 samples with a dark row of 13.8 to 14.9 mV.
+
 Row select compressed the reset level
    With a 1.5u follower and a 1.5u select, the follower gain at the reset level was 0.59
    and its deviation from a straight line 0.73 to 0.86 %. The select's gate stops at VDDA,

@@ -6,7 +6,7 @@ xpixel PD COL rst_b sel_h VRST VDDA VSSA jelcol_pixel
 xload COL vbn vbnc vae ae_h ae_b VDDA VSSA jelcol_load
 
 * sampler, OTA and capacitor array
-xcore COL OUT VM VAMP clamp_h clamp_b xfer_h xfer_b az_h az_b azf_h azf_b ampf_h ampf_b g4_h g4_b
+xcore COL OUT VM VAMP clamp_h clamp_b xfer_h xfer_b az_h azf_h azf_b ampf_h ampf_b g4_h g4_b
 + vbp vbpc vbn vbnc VDDA VSSA jelcol_core
 
 * bias from the reference current

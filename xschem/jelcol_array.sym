@@ -26,9 +26,6 @@ T {VAMP} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=AZ dir=in}
 L 4 -80 20 -60 20 {}
 T {AZ} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=AZB dir=in}
-L 4 -80 40 -60 40 {}
-T {AZB} -55 34 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=AZF dir=in}
 L 4 -80 60 -60 60 {}
 T {AZF} -55 54 0 0 0.15 0.15 {}
