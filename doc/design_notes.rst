@@ -108,6 +108,33 @@ Measurement scripts
 Core
 ----
 
+Reset loop below 60 degrees
+   With AZ, AZF and XFER on, AMPF off and the clamp open, the OTA sits in unity gain
+   through the reset switch MAZ, and the 0.6 um switch with the capacitance on X put a
+   pole near the crossover. The ``stability`` bench gave 58.9 degrees at ss, 3.0 V and
+   105 C. Widths of 1.2, 1.8 and 2.4 um gave 69.8, 73.9 and 76.0 degrees with the clamp
+   closed at that corner. MAZ is now 1.8 um, which gives 69.9 to 73.1 degrees over every
+   corner and temperature end in the reset loop at both gains.
+
+Dark offset of the wider reset switch
+   With MAZ at 1.8 um and its half-size dummy on AZB, the dark row at gain 4 read 54 mV
+   (``fpn`` bench, typical), against about 12 mV before. A larger dummy on AZB helped only
+   slowly (40 mV at 1.3 um, 22 mV at 1.8 um), because the level shifter's rising
+   complement edge turns the dummy on before MAZ is off, so the dummy's channel is filled
+   by the OTA and not taken from X. The dummy now takes its gate from AZFB, which rises
+   one tick after AZ opens, while X floats. Sizes of 0.9 and 1.2 um gave -16 and -50 mV,
+   and 0.75 um gives -0.7 to 2.6 mV at typical, 0.3 to 2.7 mV at slow and -1.8 to 2.5 mV
+   at fast. The array and the core lost their AZB port.
+
+Settling margin for extraction
+   The gain-4 settling at ss, 3.0 V and 105 C was 184 to 185 ns against the 200 ns limit,
+   and added parasitics of 15 fF on X and B and 10 fF on A took it to 189 ns. The design
+   target after extraction is 180 ns. With the tail and each sink at 16 units of 5 uA
+   instead of 13, the ``settling`` bench gives 170.5 ns at 105 C and 133 ns at -40 C, and
+   the column draws 203 uA at typical, 3.3 V. An input pair of 100 or 120 um gave only
+   168.6 and 168.0 ns, and one of 60 or 48 um, for less capacitance on X, was slower
+   (174.7 and 179.1 ns), so the pair stays at 80 um.
+
 Cascoded sink with too little margin
    With VBNC from a 1u/4u diode the bottom sink devices had 0.06 to 0.09 V of margin.
    A 1u/7u diode gives 0.20 to 0.22 V at every corner.

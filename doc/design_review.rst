@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers who were given only the
 specification and the plan. A second reading of the plan and the specification
-added the cases marked S1 and S2. The table keeps each fault that was shown with a
-failing case, its fix, and the test or run that covers it now.
+added the cases marked S1 and S2. The first cut was then reviewed by reading its
+netlists, benches and waveforms and by short runs (C1 to C6). The change of the pixel,
+the amplifier reset switch and the OTA current that followed was reviewed once more by a
+reviewer who was given only the specification and the changed plan, and worked its cases
+by hand and in small decks of its own (P1 to P6). The table keeps each fault that was
+shown with a failing case, its fix, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -78,3 +82,100 @@ failing case, its fix, and the test or run that covers it now.
      - moderate
      - Eclipse at both gains, saturation at both gains, then dark at gain 4.
      - ``column`` bench, rows 3 to 7.
+   * - C1
+     - Amplifier-reset loop (AZ, AZF and XFER on, AMPF off, clamp open, 1 pF on OUT) at
+       ss, 3.0 V, 105 C had 58.9 degrees. The 0.6 um reset switch MAZ and the
+       capacitance on X put a pole inside the unity-feedback loop. The stability bench
+       measured only the gain-1 amplify loop.
+     - serious
+     - MAZ widened to 1.8 um. Its half-size dummy on AZB then left 54 mV at the dark
+       output, because the level shifter's complementary edge turns the dummy on before
+       MAZ is off. The dummy (0.75 um) now takes its gate from AZFB, one tick later,
+       while X floats, and the AZB port is gone from the array and the core.
+     - ``stability`` bench in every state (amplify at gain 1 and 4, reset at both
+       gains), rows phase_margin_g1, phase_margin_g4 and phase_margin_reset at every
+       corner and at -40, 27 and 105 C. Dark offset in the ``fpn`` and ``column``
+       benches.
+   * - C2
+     - Pixel at ff, 3.6 V, 105 C, dark. The reset PMOS lifted PD above its well on
+       VDDA and the drain junction bled it, 48 mV of drift on the column line by 1 ms
+       even with the 38 fF storage capacitor, which also made the pixel four devices.
+     - serious
+     - Capacitor removed, reset drain VRST at VDDA - 0.35 V with the n-well on VDDA.
+       The drift is now -2.7 mV at fast (from -48 mV) and under 0.01 mV at typical and
+       slow. The remaining drift is the drain junction's leakage against the PMOS's
+       subthreshold channel at 105 C, which no VRST balances over mismatch (six attempts
+       in doc/design_notes.rst).
+     - ``drift`` bench, row dark_drift at every corner, unmet at fast and listed in
+       signoff/pending with its best figure.
+   * - C3
+     - The fpn row read its dark row 4 us after the flush, and the dark level drifted
+       afterwards, so the row did not stand for a real exposure.
+     - serious
+     - Follows from C2. The fpn figure is stated with its exposure of 3.4 us, and the
+       dark_drift row says how far a 1 ms exposure moves the dark level.
+     - rows fpn_dark_g4 and dark_drift.
+   * - C4
+     - The linearity levels were fixed currents, so the swing ran 0.094 to 0.927 V at
+       slow and 0.116 to 1.094 V at fast.
+     - serious
+     - Levels beyond both ends, only rows inside 0.1 to 1.0 V fitted, and no figure
+       unless rows at both ends exist.
+     - ``linearity`` bench, row inl_g1 at every corner.
+   * - C5
+     - Measures that a figure used went unchecked, four extractions had no
+       known-answer test, and the test runner ignored ngspice's exit status.
+     - moderate
+     - Every measure preset and checked. The settling band, phase margin, supply current,
+       node capacitance and switch-noise removal are .ctl scripts with known-answer
+       decks in tests/cases, and tests/spice_run.py fails on a non-zero exit.
+     - the project's tests (``make test``).
+   * - C6
+     - The leaf schematics were a grid of symbols with labels and no wires.
+     - moderate
+     - Every leaf redrawn by hand in its topology with wires, repeated units as instance
+       arrays, the generator and its rebuilt rows retired. A device-by-device compare
+       of each new netlist with the old one matched in all seven cells, and the
+       ``column`` bench at typical gave 1.629 % and 172.15 uA on both.
+     - ``column`` bench at typical, and every row since runs on the drawn sheets.
+   * - P1
+     - The 1 mV dark-drift check fails at 105 C at every process corner in the
+       reviewer's deck (+5 to +8.5 mV), because the drain junction feeds about 135 fA
+       into PD and only the channel leakage balances it, within about 10 mV of PD level.
+     - serious
+     - Confirmed by the ``drift`` bench (-2.7 mV at fast). No limit is eased. The row
+       stays unmet with its best figure, and the datasheet states the drift at 105 C.
+     - row dark_drift, listed in signoff/pending.
+   * - P2
+     - Column headroom at ss, 3.0 V, -40 C. A full-scale signal puts the column line
+       near 0.36 to 0.41 V, at the load's 0.35 V limit.
+     - serious
+     - Checked on the schematic: the ``linearity`` bench at slow fits 0.140 to 0.997 V
+       of swing with 0.027 % deviation, and the readout error rows hold at slow.
+       No change.
+     - rows inl_g1 and function_corners at slow.
+   * - P3
+     - The anti-eclipse floor can touch a normal full-scale reset read at ss, -40 C,
+       which sits about 0.11 V above the 1.3 V floor.
+     - moderate
+     - Covered by the readout error of the full-scale rows at slow, which would show
+       a lifted reset level. No change.
+     - row function_corners at slow.
+   * - P4
+     - The half-size dummy of the wider reset switch leaves a dark output offset.
+     - moderate
+     - Dummy on AZFB at 0.75 um (see C1). The dark output at gain 4 reads -1.8 to
+       2.7 mV at typical, slow and fast (``fpn`` bench, one sample each).
+     - rows function_typical and function_corners (dark rows).
+   * - P5
+     - The wider reset switch raises its charge-mismatch term of the FPN above the
+       0.25 mV budget line (0.5 to 0.8 mV in the reviewer's 40-seed deck).
+     - moderate
+     - The 2 mV row is judged over 40 samples at every corner. The budget line is
+       restated in doc/design_notes.rst with the ``fpn`` figures.
+     - row fpn_dark_g4.
+   * - P6
+     - Without the storage capacitor the photodiode reset noise roughly doubles.
+     - minor
+     - Reported apart from the read noise, as the specification asks.
+     - row pd_reset_noise (reported).
