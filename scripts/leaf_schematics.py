@@ -113,11 +113,8 @@ def ota():
            mos("pmos", "MPR", wt, lt, "PR", "ML", "VDDA", "VDDA", ngt, note="l=1u for mirror matching"),
            mos("pmos", "MQL", wc, lc, "ML", "VBPC", "PL", "VDDA", ngc, note="low-voltage cascode"),
            mos("pmos", "MQR", wc, lc, "OUT", "VBPC", "PR", "VDDA", ngc, note="output up to VDDA - 0.6 V")]
-    wires = [wire("xw1", "TAIL", "3f"), wire("xw2", "FL", "3f"), wire("xw3", "FR", "3f"),
-             wire("xw4", "ML", "3f"), wire("xw5", "PL", "2f"), wire("xw6", "PR", "2f"),
-             wire("xw7", "OUT", "5f")]
     write(OUT, "jelcol_ota", ports, [("tail", tail), ("input pair", pair), ("sinks", sinks),
-                                     ("NMOS cascodes", casc), ("PMOS mirror", top), ("wire loads", wires)])
+                                     ("NMOS cascodes", casc), ("PMOS mirror", top)])
 
 def bias():
     ports = [("IBIAS", "in"), ("VBN", "out"), ("VBNC", "out"), ("VBP", "out"), ("VBPC", "out"),
@@ -153,8 +150,7 @@ def sampler():
           mos("pmos", "MCP", 2, 0.45, "A", "CLAMPB", "VM", "VDDA", note="carries A above 2.2 V"),
           mos("nmos", "MXN", 1, 0.45, "B", "XFER", "A", "VSSA", note="transfer gate"),
           mos("pmos", "MXP", 2, 0.45, "B", "XFERB", "A", "VDDA", note="twice the NMOS, cancels its charge at VM")]
-    wires = [wire("xw1", "A", "8f"), wire("xw2", "B", "8f")]
-    write(OUT, "jelcol_sampler", ports, [("sampling capacitor", cs), ("switches", sw), ("wire loads", wires)])
+    write(OUT, "jelcol_sampler", ports, [("sampling capacitor", cs), ("switches", sw)])
 
 def array():
     ports = [("B", "inout"), ("X", "inout"), ("OUT", "inout"), ("VAMP", "in"), ("AZ", "in"), ("AZB", "in"),
@@ -172,9 +168,8 @@ def array():
              mos("pmos", "MFP", 1, 0.45, "F", "AZFB", "VAMP", "VDDA", note="its charge lands on F, which is driven later"),
              mos("nmos", "MAN", 4, 0.45, "F", "AMPF", "OUT", "VSSA", note="feedback path, kept wide"),
              mos("pmos", "MAP", 8, 0.45, "F", "AMPFB", "OUT", "VDDA", note="carries F above 2 V")]
-    wires = [wire("xw1", "X", "10f"), wire("xw2", "F", "4f"), wire("xw3", "F2", "3f")]
     write(OUT, "jelcol_array", ports, [("input array", cin), ("feedback array", cf), ("gain switches", gain),
-                                       ("reset and plate switches", reset), ("wire loads", wires)])
+                                       ("reset and plate switches", reset)])
 
 
 def pixel():

@@ -107,13 +107,3 @@ C {lab_pin.sym} 1380 1080 0 0 {name=l52 lab=AMPFB}
 C {lab_pin.sym} 1420 1110 0 1 {name=l53 lab=F}
 C {lab_pin.sym} 1420 1080 0 1 {name=l54 lab=VDDA}
 T {carries F above 2 V} 1430 1125 0 0 0.2 0.2 {}
-T {wire loads} 0 1350 0 0 0.3 0.3 {}
-C {jelcol_wire.sym} 0 1440 0 0 {name=xw1 c=10f}
-C {lab_pin.sym} 0 1410 0 1 {name=l55 lab=X}
-C {lab_pin.sym} 0 1470 0 1 {name=l56 lab=VSSA}
-C {jelcol_wire.sym} 280 1440 0 0 {name=xw2 c=4f}
-C {lab_pin.sym} 280 1410 0 1 {name=l57 lab=F}
-C {lab_pin.sym} 280 1470 0 1 {name=l58 lab=VSSA}
-C {jelcol_wire.sym} 560 1440 0 0 {name=xw3 c=3f}
-C {lab_pin.sym} 560 1410 0 1 {name=l59 lab=F2}
-C {lab_pin.sym} 560 1470 0 1 {name=l60 lab=VSSA}

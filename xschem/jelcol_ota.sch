@@ -325,25 +325,3 @@ C {lab_pin.sym} 820 2440 0 0 {name=l234 lab=VBPC}
 C {lab_pin.sym} 860 2470 0 1 {name=l235 lab=OUT}
 C {lab_pin.sym} 860 2440 0 1 {name=l236 lab=VDDA}
 T {output up to VDDA - 0.6 V} 870 2485 0 0 0.2 0.2 {}
-T {wire loads} 0 2710 0 0 0.3 0.3 {}
-C {jelcol_wire.sym} 0 2800 0 0 {name=xw1 c=3f}
-C {lab_pin.sym} 0 2770 0 1 {name=l237 lab=TAIL}
-C {lab_pin.sym} 0 2830 0 1 {name=l238 lab=VSSA}
-C {jelcol_wire.sym} 280 2800 0 0 {name=xw2 c=3f}
-C {lab_pin.sym} 280 2770 0 1 {name=l239 lab=FL}
-C {lab_pin.sym} 280 2830 0 1 {name=l240 lab=VSSA}
-C {jelcol_wire.sym} 560 2800 0 0 {name=xw3 c=3f}
-C {lab_pin.sym} 560 2770 0 1 {name=l241 lab=FR}
-C {lab_pin.sym} 560 2830 0 1 {name=l242 lab=VSSA}
-C {jelcol_wire.sym} 840 2800 0 0 {name=xw4 c=3f}
-C {lab_pin.sym} 840 2770 0 1 {name=l243 lab=ML}
-C {lab_pin.sym} 840 2830 0 1 {name=l244 lab=VSSA}
-C {jelcol_wire.sym} 1120 2800 0 0 {name=xw5 c=2f}
-C {lab_pin.sym} 1120 2770 0 1 {name=l245 lab=PL}
-C {lab_pin.sym} 1120 2830 0 1 {name=l246 lab=VSSA}
-C {jelcol_wire.sym} 1400 2800 0 0 {name=xw6 c=2f}
-C {lab_pin.sym} 1400 2770 0 1 {name=l247 lab=PR}
-C {lab_pin.sym} 1400 2830 0 1 {name=l248 lab=VSSA}
-C {jelcol_wire.sym} 1680 2800 0 0 {name=xw7 c=5f}
-C {lab_pin.sym} 1680 2770 0 1 {name=l249 lab=OUT}
-C {lab_pin.sym} 1680 2830 0 1 {name=l250 lab=VSSA}

@@ -111,10 +111,3 @@ C {lab_pin.sym} 820 760 0 0 {name=l60 lab=XFERB}
 C {lab_pin.sym} 860 790 0 1 {name=l61 lab=B}
 C {lab_pin.sym} 860 760 0 1 {name=l62 lab=VDDA}
 T {twice the NMOS, cancels its charge at VM} 870 805 0 0 0.2 0.2 {}
-T {wire loads} 0 1030 0 0 0.3 0.3 {}
-C {jelcol_wire.sym} 0 1120 0 0 {name=xw1 c=8f}
-C {lab_pin.sym} 0 1090 0 1 {name=l63 lab=A}
-C {lab_pin.sym} 0 1150 0 1 {name=l64 lab=VSSA}
-C {jelcol_wire.sym} 280 1120 0 0 {name=xw2 c=8f}
-C {lab_pin.sym} 280 1090 0 1 {name=l65 lab=B}
-C {lab_pin.sym} 280 1150 0 1 {name=l66 lab=VSSA}
