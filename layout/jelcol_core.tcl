@@ -31,16 +31,22 @@ proc rect {layer x1 y1 x2 y2} {
 proc hline {layer y x1 x2 {w 0.4}} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc vline {layer x y1 y2 {w 0.4}} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 
-# One cut region with its two metal pads. TopMetal1 must enclose TopVia1 by 0.42 um.
+# One cut region with its two metal pads, 0.4 um across a strip and 0.5 um along it. TopMetal1
+# must enclose TopVia1 by 0.42 um.
 array set below {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5}
 array set above {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6}
-proc via {name x y {size 0.3}} {
+proc via {name x y} {
     global below above
-    set cut [expr {$name eq "via5" ? 0.62 : $size}]
-    set h [expr {$cut / 2.0}]
-    set top [expr {$name eq "via5" ? $h + 0.42 : $h + 0.1}]
-    rect $below($name) [expr {$x - $h - 0.1}] [expr {$y - $h - 0.1}] [expr {$x + $h + 0.1}] [expr {$y + $h + 0.1}]
-    rect $above($name) [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
+    if {$name eq "via5"} {
+        set h 0.31
+        rect metal5 [expr {$x - $h - 0.1}] [expr {$y - $h - 0.1}] [expr {$x + $h + 0.1}] [expr {$y + $h + 0.1}]
+        rect metal6 [expr {$x - $h - 0.42}] [expr {$y - $h - 0.42}] [expr {$x + $h + 0.42}] [expr {$y + $h + 0.42}]
+    } else {
+        set h 0.15
+        foreach layer [list $below($name) $above($name)] {
+            rect $layer [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+        }
+    }
     rect $name [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 proc stack {x y from to} {
@@ -174,8 +180,366 @@ via via4 $x_landing [expr {$yb + 0.2}]
 
 pin COL metal5 [expr {[lindex $column_x 1] + 1}] [expr {$top + $plate}] [expr {[lindex $column_x 1] + 2}] [expr {$top + $plate + 0.6}]
 
-if {[info exists env(ARRAY_ONLY)]} {
-    select top cell
-    gds write jelcol_core.gds
-    quit -noprompt
+
+# ---------------------------------------------------------------- devices
+# Every transistor is a generator cell. Source and drain strips run on Metal2 into the channel beside
+# their row, where Metal3 lines carry the nets across; gates of one row share a Metal1 line on their
+# contacts. Switch gates go on Metal2 to the phase lines.
+set width [expr {$xr + 0.73 + 0.4}]
+set vssa_x 0.75
+set vdda_x [expr {$width - 0.75}]
+
+# a cell centred on x with its lower edge at y
+proc fet {name kind w l nf x y {gate top} {gatevia 0}} {
+    set tc [expr {$gate eq "top"}]
+    set bc [expr {$gate eq "bottom"}]
+    set fp [expr {$l + 0.38}]
+    set half [expr {($nf * $fp + 0.3) / 2.0 + ($kind eq "pmos" ? 0.62 : 0.0)}]
+    box values [um [expr {$x - $half}]] [um $y] [um [expr {$x - $half}]] [um $y]
+    magic::gencell sg13g2::sg13_hv_$kind $name w $w l $l nf $nf topc $tc botc $bc viagate $gatevia
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    if {$kind eq "pmos"} {
+        set dc [expr {($y1 + $y2) / 2.0}]
+    } else {
+        set dc [expr {$y1 + $w / 2.0 + ($bc ? 0.37 : 0.18)}]
+    }
+    set contacts {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend contacts [expr {$cx + ($i - $nf / 2.0) * $fp}] }
+    set gy [expr {$tc ? $dc + $w / 2.0 + 0.22 : $dc - $w / 2.0 - ($bc ? 0.22 : 0.55)}]
+    return [dict create contacts $contacts dc $dc gy $gy x1 $x1 x2 $x2 y1 $y1 y2 $y2]
 }
+
+# a source or drain strip into its channel line (via2) or its supply rail (via1)
+proc to_line {x from y} { vline metal2 $x $from $y; via via2 $x $y }
+proc to_rail {x from y} { vline metal2 $x $from $y; via via1 $x $y }
+
+# substrate and well ties, with the rail across the whole strip
+proc rail {kind y x1 x2} {
+    global width vssa_x vdda_x
+    if {$kind eq "p"} { set diff hvpsd; set cut hvpsc; set spine $vssa_x } else { set diff hvnsd; set cut hvnsc; set spine $vdda_x }
+    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $cut [expr {$x1 + 0.12}] [expr {$y - 0.13}] [expr {$x2 - 0.12}] [expr {$y + 0.13}]
+    hline metal1 $y 0 $width 0.4
+    via via1 $spine $y
+}
+
+proc line {y x1 x2} { hline metal3 $y $x1 $x2 0.5 }
+
+# supply spines
+set core_top 91.6
+vline metal2 $vssa_x 0.9 $core_top 0.5
+vline metal2 $vdda_x 0.9 $core_top 0.5
+pin VSSA metal2 [expr {$vssa_x - 0.25}] 0.9 [expr {$vssa_x + 0.25}] 1.6
+pin VDDA metal2 [expr {$vdda_x - 0.25}] 0.9 [expr {$vdda_x + 0.25}] 1.6
+
+# ---- switches: NMOS row with gates below, PMOS row with gates above, one channel between them
+set y_rail1 1.3
+rail p $y_rail1 2.0 [expr {$width - 2.0}]
+set phase_n {CLAMP XFER G4B G4 AZ AZB AZF AMPF}
+set y 2.2
+foreach name $phase_n {
+    set line_y($name) $y
+    line $y 0 $width
+    pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}]
+    set y [expr {$y + 0.8}]
+}
+set y 13.8
+foreach name {A B VM F F2 X OUT VAMP} {
+    set bus_y($name) $y
+    set y [expr {$y + 0.8}]
+}
+set y_rail2 26.3
+set y 27.4
+foreach name {CLAMPB XFERB G4P AZFB AMPFB} {
+    set line_y($name) $y
+    line $y 0 $width
+    if {$name ne "G4P"} { pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}] }
+    set y [expr {$y + 0.8}]
+}
+
+# slot: NMOS w, PMOS w, drain, source, NMOS gate, PMOS gate
+set slots {
+    MX  1   2 B   A    XFER  XFERB
+    MC  1   2 A   VM   CLAMP CLAMPB
+    MG1 1   2 F2  F    G4B   G4P
+    MG4 0.5 0 F2  X    G4    {}
+    MAZ 0.6 0 X   OUT  AZ    {}
+    MAZD 0.3 0 X  X    AZB   {}
+    MF  1   1 F   VAMP AZF   AZFB
+    MA  4   4 F   OUT  AMPF  AMPFB
+    MAB 0   4 F   OUT  {}    AMPFB
+}
+set x 3.5
+array set reach_lo {}
+array set reach_hi {}
+proc span {net x} {
+    global reach_lo reach_hi
+    if {![info exists reach_lo($net)]} { set reach_lo($net) $x; set reach_hi($net) $x }
+    set reach_lo($net) [expr {min($reach_lo($net), $x)}]
+    set reach_hi($net) [expr {max($reach_hi($net), $x)}]
+}
+foreach {name wn wp drain source gn gp} $slots {
+    foreach {kind w gate} [list nmos $wn $gn pmos $wp $gp] {
+        if {$w == 0} { continue }
+        if {$kind eq "nmos" && $w < 0.5} {
+            # The generator's gate contact on a narrow device sits too close to the drain and source
+            # Metal1, so this one gets its own contact further down and wider drain Metal1.
+            set cell [fet ${name}N nmos $w 0.45 1 $x 8.8 none]
+            set edge [expr {[dict get $cell dc] - $w / 2.0}]
+            rect poly [expr {$x - 0.225}] [expr {$edge - 0.75}] [expr {$x + 0.225}] $edge
+            rect polycont [expr {$x - 0.15}] [expr {$edge - 0.7}] [expr {$x + 0.15}] [expr {$edge - 0.4}]
+            via via1 $x [dict get $cell gy]
+            lassign [dict get $cell contacts] xd xs
+            rect metal1 [expr {$xd - 0.15}] [expr {$edge + 0.1}] [expr {$xs + 0.15}] [expr {$edge + $w + 0.5}]
+        } elseif {$kind eq "nmos"} {
+            set cell [fet ${name}N nmos $w 0.45 1 $x 8.6 bottom 100]
+        } else {
+            set cell [fet ${name}P pmos $w 0.45 1 $x 20.2 top 100]
+        }
+        lassign [dict get $cell contacts] xd xs
+        set dc [dict get $cell dc]
+        to_line $xd $dc $bus_y($drain)
+        to_line $xs $dc $bus_y($source)
+        span $drain $xd
+        span $source $xs
+        vline metal2 $x [dict get $cell gy] $line_y($gate) 0.24
+        via via2 $x $line_y($gate)
+    }
+    set x [expr {$x + 3.0}]
+}
+rect nwell 1.9 20.2 30.2 [expr {$y_rail2 + 0.95}]
+rail n $y_rail2 2.8 29.3
+
+# G4 reaches the NMOS and the PMOS gate lines
+set x_g4 38.5
+vline metal4 $x_g4 $line_y(G4) $line_y(G4P)
+via via3 $x_g4 $line_y(G4)
+via via3 $x_g4 $line_y(G4P)
+
+# array nets come down on Metal4 to the switch channel
+set x_a_left $xl
+set x_a_right $xr
+set x_out 36.5
+array set drop [list B $tab_b F2 $tab_f2 F $tab_f X $x_landing OUT $x_out]
+foreach net {B F2 F} {
+    vline metal4 $drop($net) $bus_y($net) $highest($net)
+}
+vline metal4 $x_landing [expr {$yb + 0.2}] 43.0
+foreach net {B F2 F X OUT} {
+    via via3 $drop($net) $bus_y($net)
+    span $net $drop($net)
+}
+foreach x [list $x_a_left $x_a_right] {
+    via via4 $x [expr {$bus_y(A) + 0.8}]
+    vline metal4 $x $bus_y(A) [expr {$bus_y(A) + 0.8}]
+    via via3 $x $bus_y(A)
+    span A $x
+}
+foreach net {A B F F2 X OUT} {
+    line $bus_y($net) [expr {$reach_lo($net) - 0.25}] [expr {$reach_hi($net) + 0.25}]
+}
+foreach net {VM VAMP} {
+    line $bus_y($net) 0 $width
+    pin $net metal3 0 [expr {$bus_y($net) - 0.25}] 0.4 [expr {$bus_y($net) + 0.25}]
+}
+pin OUT metal3 [expr {$x_out - 0.25}] [expr {$bus_y(OUT) - 0.25}] [expr {$x_out + 0.25}] [expr {$bus_y(OUT) + 0.25}]
+
+# ---- input pair in its own well on TAIL, cells of two fingers in ABBA on each side of the X contact
+set y_pair_rail 30.25
+set y_pair 30.9
+set y 42.8
+foreach name {FL FR TAIL} {
+    set bus_y($name) $y
+    set y [expr {$y + 0.8}]
+}
+set pair_x {}
+for {set j [expr {$pair_units / 2 - 1}]} {$j >= 0} {incr j -1} { lappend pair_x [expr {$x_landing - 2.3 - 3.0 * $j}] }
+for {set j 0} {$j < $pair_units / 2} {incr j} { lappend pair_x [expr {$x_landing + 2.3 + 3.0 * $j}] }
+set pair_side {A B B A A B B A}
+foreach x $pair_x side $pair_side {
+    set gate [expr {$side eq "A" ? "top" : "bottom"}]
+    set cell [fet MIN$side[incr count] pmos [expr {80.0 / $pair_units}] 0.45 2 $x $y_pair $gate]
+    set drain [expr {$side eq "A" ? "FR" : "FL"}]
+    lassign [dict get $cell contacts] c0 c1 c2
+    set dc [dict get $cell dc]
+    to_line $c0 $dc $bus_y(TAIL)
+    to_line $c2 $dc $bus_y(TAIL)
+    to_line $c1 $dc $bus_y($drain)
+    set gate_y($side) [dict get $cell gy]
+    set pair_y2 [dict get $cell y2]
+}
+set pair_lo [expr {[lindex $pair_x 0] - 1.6}]
+set pair_hi [expr {[lindex $pair_x end] + 1.6}]
+rect nwell [expr {$pair_lo - 2.4}] [expr {$y_pair_rail - 0.95}] [expr {$pair_hi + 0.8}] $pair_y2
+rect hvnsd [expr {$pair_lo - 1.6}] [expr {$y_pair_rail - 0.3}] $pair_hi [expr {$y_pair_rail + 0.3}]
+rect hvnsc [expr {$pair_lo - 1.48}] [expr {$y_pair_rail - 0.13}] [expr {$pair_hi - 0.12}] [expr {$y_pair_rail + 0.13}]
+hline metal1 $y_pair_rail [expr {$pair_lo - 1.6}] $pair_hi 0.4
+set x_tail_riser 6.0
+hline metal1 $y_pair_rail [expr {$x_tail_riser - 0.2}] $pair_lo 0.4
+via via1 $x_tail_riser $y_pair_rail
+to_line $x_tail_riser $y_pair_rail $bus_y(TAIL)
+
+# X on the top gate contacts, VAMP on the bottom ones
+hline metal1 $gate_y(A) [expr {$pair_lo + 0.4}] [expr {$pair_hi - 0.4}] 0.21
+stack $x_landing $gate_y(A) 1 4
+set x_vamp 37.5
+hline metal1 $gate_y(B) [expr {$pair_lo + 0.4}] [expr {$x_vamp + 0.2}] 0.21
+via via1 $x_vamp $gate_y(B)
+to_line $x_vamp $gate_y(B) $bus_y(VAMP)
+
+# ---- tail, one cell of unit fingers in the VDDA well shared with the mirror
+set y_tail_rail 45.2
+set y_tail 45.9
+set y_tail_drain 45.65
+set cell [fet MT pmos 4 2 $tail_units 20.2 $y_tail top]
+set dc [dict get $cell dc]
+set i 0
+foreach c [dict get $cell contacts] {
+    if {$i % 2 == 0} { to_line $c $dc $y_tail_drain } else { to_rail $c $dc $y_tail_rail }
+    incr i
+}
+set tail_lo [dict get $cell x1]
+set tail_hi [dict get $cell x2]
+rail n $y_tail_rail [expr {$tail_lo + 0.8}] [expr {$tail_hi - 0.8}]
+hline metal1 [dict get $cell gy] 0 $width 0.21
+pin VBP metal1 0 [expr {[dict get $cell gy] - 0.105}] 0.4 [expr {[dict get $cell gy] + 0.105}]
+
+# ---- PMOS mirror (ABBA in one cell) and its cascodes (LRRL)
+set y 51.8
+foreach name {PL PR ML OUT5 VBPC} {
+    set bus_y($name) $y
+    set y [expr {$y + 0.8}]
+}
+set y_mirror_rail 55.9
+set y_mirror 56.7
+set x_ml 17.0
+set x_vbpc 37.0
+set cell [fet MP pmos 8 1 [expr {2 * $mirror_units}] 12.0 $y_mirror top]
+set dc [dict get $cell dc]
+set roles {PL VDDA PR VDDA PL}
+foreach c [dict get $cell contacts] role $roles {
+    if {$role eq "VDDA"} { to_rail $c $dc $y_mirror_rail } else { to_line $c $dc $bus_y($role) }
+}
+set mirror_gy [dict get $cell gy]
+hline metal1 $mirror_gy [expr {[dict get $cell x1] + 0.6}] [expr {$x_ml + 0.2}] 0.21
+set mirror_lo [dict get $cell x1]
+set x 24.0
+foreach side {L R R L} {
+    set cell [fet MQ$side[incr count] pmos 8 0.5 1 $x $y_mirror top]
+    lassign [dict get $cell contacts] xd xs
+    set dc [dict get $cell dc]
+    to_line $xd $dc $bus_y([expr {$side eq "L" ? "ML" : "OUT5"}])
+    to_line $xs $dc $bus_y(P$side)
+    set mirror_y2 [dict get $cell y2]
+    set x [expr {$x + 2.0}]
+}
+hline metal1 $mirror_gy 23.0 [expr {$x_vbpc + 0.2}] 0.21
+via via1 $x_vbpc $mirror_gy
+to_line $x_vbpc $mirror_gy $bus_y(VBPC)
+line $bus_y(PL) 8.9 30.8
+line $bus_y(PR) 11.7 28.8
+line $bus_y(ML) [expr {$x_ml - 0.25}] 29.9
+line $bus_y(OUT5) 25.3 [expr {$x_out + 0.25}]
+via via3 $x_out $bus_y(OUT5)
+line $bus_y(VBPC) 0 $width
+pin VBPC metal3 0 [expr {$bus_y(VBPC) - 0.25}] 0.4 [expr {$bus_y(VBPC) + 0.25}]
+rail n $y_mirror_rail [expr {$tail_lo + 0.8}] [expr {$tail_hi - 0.8}]
+rect nwell [expr {$tail_lo}] [expr {$y_tail_rail - 0.95}] [expr {$tail_hi}] $mirror_y2
+
+# ---- NMOS cascodes, blocks L R R L
+set y 66.6
+foreach name {ML6 OUT6 FL6 FR6} {
+    set bus_y($name) $y
+    set y [expr {$y + 0.8}]
+}
+set y_cascode_rail 70.0
+set y_cascode 70.8
+set first [expr {($cascode_units + 1) / 2}]
+set second [expr {$cascode_units / 2}]
+set x 8.0
+foreach side {L R R L} fingers [list $first $first $second $second] {
+    set half [expr {($fingers * 0.88 + 0.3) / 2.0}]
+    set cell [fet MC$side[incr count] nmos 4 0.5 $fingers [expr {$x + $half}] $y_cascode top]
+    set dc [dict get $cell dc]
+    set i 0
+    foreach c [dict get $cell contacts] {
+        if {$i % 2 == 0} {
+            to_line $c $dc $bus_y([expr {$side eq "L" ? "ML6" : "OUT6"}])
+        } else {
+            to_line $c $dc $bus_y(F${side}6)
+        }
+        incr i
+    }
+    set cascode_gy [dict get $cell gy]
+    set x [expr {$x + 2 * $half + 1.0}]
+}
+set cascode_hi $x
+rail p $y_cascode_rail 2.0 [expr {$width - 2.0}]
+hline metal1 $cascode_gy 0 $width 0.21
+pin VBNC metal1 0 [expr {$cascode_gy - 0.105}] 0.4 [expr {$cascode_gy + 0.105}]
+
+# ML: mirror cascode drain, mirror gates, NMOS cascode drains
+vline metal2 $x_ml $bus_y(ML) $bus_y(ML6)
+via via2 $x_ml $bus_y(ML)
+via via1 $x_ml $mirror_gy
+via via2 $x_ml $bus_y(ML6)
+line $bus_y(ML6) 7.75 $cascode_hi
+line $bus_y(OUT6) 8.0 [expr {$x_out + 0.25}]
+via via3 $x_out $bus_y(OUT6)
+vline metal4 $x_out $bus_y(OUT) $bus_y(OUT6)
+
+# ---- sinks, two cells of unit fingers with the drains of both sides alternating
+set x_fl 2.6
+set x_fr 3.6
+set y 76.0
+set rows {}
+foreach row {0 1} {
+    set bus_y(FL_$row) $y
+    set bus_y(FR_$row) [expr {$y + 0.8}]
+    set y_rail [expr {$y + 1.8}]
+    set y_cell [expr {$y + 2.6}]
+    set cell [fet MS$row nmos 4 2 [expr {2 * $sink_units / 2}] 20.2 $y_cell top]
+    set dc [dict get $cell dc]
+    set i 0
+    foreach c [dict get $cell contacts] {
+        if {$i % 2} {
+            to_rail $c $dc $y_rail
+        } else {
+            set side [expr {(($i / 2) + $row) % 2 ? "FR" : "FL"}]
+            to_line $c $dc $bus_y(${side}_$row)
+        }
+        incr i
+    }
+    rail p $y_rail 2.0 [expr {$width - 2.0}]
+    set sink_gy($row) [dict get $cell gy]
+    hline metal1 $sink_gy($row) 0 $width 0.21
+    line $bus_y(FL_$row) [expr {$x_fl - 0.25}] [expr {[dict get $cell x2] - 0.5}]
+    line $bus_y(FR_$row) [expr {$x_fr - 0.25}] [expr {[dict get $cell x2] - 0.5}]
+    via via3 $x_fl $bus_y(FL_$row)
+    via via3 $x_fr $bus_y(FR_$row)
+    set y [expr {$dc + 4.0}]
+}
+pin VBN metal1 0 [expr {$sink_gy(0) - 0.105}] 0.4 [expr {$sink_gy(0) + 0.105}]
+set x_vbn 38.8
+vline metal2 $x_vbn $sink_gy(0) $sink_gy(1)
+via via1 $x_vbn $sink_gy(0)
+via via1 $x_vbn $sink_gy(1)
+
+# FL and FR: pair drains, NMOS cascode sources and sink drains
+foreach net {FL FR} x [list $x_fl $x_fr] {
+    line $bus_y($net) [expr {$x - 0.25}] 33.5
+    line $bus_y(${net}6) [expr {$x - 0.25}] $cascode_hi
+    via via3 $x $bus_y($net)
+    via via3 $x $bus_y(${net}6)
+    vline metal4 $x $bus_y($net) $bus_y(FR_1)
+}
+line $bus_y(TAIL) [expr {$x_tail_riser - 0.25}] 34.5
+line $y_tail_drain [expr {min($x_tail_riser, $tail_lo + 0.77) - 0.25}] [expr {$tail_hi - 0.5}]
+vline metal2 $x_tail_riser $bus_y(TAIL) $y_tail_drain
+via via2 $x_tail_riser $y_tail_drain
+
+select top cell
+gds write jelcol_core.gds
+quit -noprompt
