@@ -50,7 +50,27 @@ test: all
 	python3 -c "import pytest, matplotlib" 2>/dev/null || python3 -m pip install --quiet pytest matplotlib
 	python3 -m pytest -q tests
 
-layout lvs pex model datasheet:
+# core layout from its Magic script, then the project's own LU.b and wide-metal checks on it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/jelcol_core.gds
+
+build/layout/jelcol_core.gds: layout/jelcol_core.tcl scripts/layout_rules.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jelcol_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "make layout: Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+	python3 scripts/layout_rules.py $@ || { rm -f $@; exit 1; }
+
+# DRC and LVS of the drawn core against its leaf netlists
+lvs: layout netlist
+	signoff run signoff/jelcol_core.toml --only drc,lvs
+
+# extracted core into build/extracted
+pex: layout netlist
+	signoff extract signoff/jelcol_core.toml jelcol_core
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
