@@ -4,13 +4,13 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 file mkdir $out
 cd $out
 
-# unit counts
+# unit counts: tail fingers, sink and cascode units per side, input pair cells of two fingers,
+# mirror fingers per side
 set tail_units 13
 set sink_units 13
 set cascode_units 7
-set pair_units 8
+set pair_cells 8
 set mirror_units 2
-set per_row 13
 
 # array
 set unit 5.2
@@ -65,79 +65,88 @@ box values 0 0 0 0
 
 # ---------------------------------------------------------------- capacitor array
 # Five columns of thirteen rows. Columns 0 and 4 and rows 0 and 12 are the dummy ring. A dummy has
-# both plates on one net, so LVS drops it as a shorted device. C_S fills rows 1 to 11 of columns 1
-# and 3. C_in and C_f alternate down the centre column with F in the middle, and every group has its
-# centroid on the centre of the array.
-set centre [list X X B F2 B B F F2 F2 B B COL COL]
+# both plates on one net, so LVS drops it as a shorted device. Ring dummies sit on COL and add
+# nothing to A, B or X; the dummy that X passes under the centre column sits on X. C_S fills
+# rows 1 to 11 of columns 1 and 3. C_in and C_f alternate down the centre column with F in the
+# middle, and every group has its centroid on the centre of the array. A and X leave the array at
+# the bottom, where the trim unit sits under column 1.
+set centre [list {} X B F2 B B F F2 F2 B B COL COL]
 set column_x [list $x0 [expr {$x0 + $pitch}] [expr {$x0 + $pitch + $pitch_centre}] \
                   [expr {$x0 + $pitch + 2 * $pitch_centre}] [expr {$x0 + 2 * $pitch + 2 * $pitch_centre}]]
 proc row_y {r} { global y0 pitch; return [expr {$y0 + $r * $pitch}] }
+proc col_x {c} { global column_x; return [lindex $column_x $c] }
 
 set half [expr {$unit / 2.0}]
 set plate [expr {$half + 0.6}]
 set contact [expr {$half - 0.2}]
+set xc [col_x 2]
+set top [row_y 12]
+set bottom [row_y 0]
 set count 0
 for {set c 0} {$c < 5} {incr c} {
     for {set r 0} {$r < 13} {incr r} {
-        if {$c == 0 && $r == 12} { continue }
-        set x [lindex $column_x $c]
-        set y [row_y $r]
-        box values [um [expr {$x - $plate}]] [um [expr {$y - $plate}]] [um [expr {$x - $plate}]] [um [expr {$y - $plate}]]
+        if {$r == 0 && $c >= 1 && $c <= 3} { continue }
+        box values [um [expr {[col_x $c] - $plate}]] [um [expr {[row_y $r] - $plate}]] [um [expr {[col_x $c] - $plate}]] [um [expr {[row_y $r] - $plate}]]
         magic::gencell sg13g2::cap_cmim unit[incr count] w $unit l $unit
     }
 }
-
-# trim unit in the corner slot, top plate to A and bottom plate to COL
-set tx [lindex $column_x 0]
-set ty [row_y 12]
+set tx [col_x 1]
 set trim_plate [expr {$trim / 2.0 + 0.6}]
-box values [um [expr {$tx - $trim_plate}]] [um [expr {$ty - $trim_plate}]] [um [expr {$tx - $trim_plate}]] [um [expr {$ty - $trim_plate}]]
+box values [um [expr {$tx - $trim_plate}]] [um [expr {$bottom - $trim_plate}]] [um [expr {$tx - $trim_plate}]] [um [expr {$bottom - $trim_plate}]]
 magic::gencell sg13g2::cap_cmim trim w $trim l $trim
 
-# top plates: A over columns 0 and 1 and over columns 3 and 4, X down the centre
-set top [row_y 12]
-set bottom [row_y 0]
-foreach {left right} {0 1 3 4} {
-    rect metal6 [expr {[lindex $column_x $left] - $contact}] [expr {$bottom - $contact}] \
-                [expr {[lindex $column_x $right] + $contact}] [expr {[row_y 11] + $contact}]
-}
-rect metal6 [expr {[lindex $column_x 4] - $contact}] [row_y 11] [expr {[lindex $column_x 4] + $contact}] [expr {$top + $contact}]
-rect metal6 [expr {$tx - $trim / 2.0 + 0.2}] [row_y 11] [expr {$tx + $trim / 2.0 - 0.2}] $ty
-set xc [lindex $column_x 2]
-rect metal6 [expr {$xc - $contact}] [expr {$bottom - $contact}] [expr {$xc + $contact}] [expr {[row_y 10] + $contact}]
+# landings beyond the ring, where TopVia1 keeps 1.15 um from the plate contacts
+set reach [expr {$contact + 1.15 + 0.31}]
+set xl [expr {[col_x 0] - $reach}]
+set xr [expr {[col_x 4] + $reach}]
+set yt [expr {$top + $reach}]
+set yb [expr {$bottom - $reach}]
 
-# COL: top row and the dummy below its centre
-rect metal6 [expr {[lindex $column_x 1] - $contact}] [expr {$top - $contact}] [expr {[lindex $column_x 3] + $contact}] [expr {$top + $contact}]
-rect metal6 [expr {$xc - $contact}] [expr {[row_y 11] - $contact}] [expr {$xc + $contact}] $top
-
-# bottom plates
-foreach c {1 3} {
-    set x [lindex $column_x $c]
-    rect metal5 [expr {$x - $plate}] [expr {[row_y 1] - $plate}] [expr {$x + $plate}] [expr {$top + $plate}]
-}
-rect metal5 [expr {[lindex $column_x 1]}] [expr {$top - $plate}] [expr {[lindex $column_x 3]}] [expr {$top + $plate}]
-rect metal5 [expr {$xc - $plate}] [expr {[row_y 11] - $plate}] [expr {$xc + $plate}] $top
-rect metal5 [expr {$tx + $trim / 2.0}] [expr {$ty - 1.0}] [expr {[lindex $column_x 1] - $plate}] [expr {$ty + 1.0}]
-foreach {c0 c1} {0 1 3 4} {
-    set xa [lindex $column_x $c0]
-    set xb [lindex $column_x $c1]
-    rect metal5 [expr {$xa - $plate}] [expr {$bottom - $plate}] [expr {$xb + $plate}] [expr {$bottom + $plate}]
-}
+# COL: the ring's plates, its top row and the dummy above the centre column
 foreach c {0 4} {
-    set x [lindex $column_x $c]
-    set y1 [expr {$c == 0 ? [row_y 11] : $top}]
-    rect metal5 [expr {$x - $plate}] [expr {$bottom - $plate}] [expr {$x + $plate}] [expr {$y1 + $plate}]
+    rect metal6 [expr {[col_x $c] - $contact}] [expr {$bottom - $contact}] [expr {[col_x $c] + $contact}] [expr {$top + $contact}]
+    rect metal5 [expr {[col_x $c] - $plate}] [expr {$bottom - $plate}] [expr {[col_x $c] + $plate}] [expr {$top + $plate}]
 }
-rect metal5 [expr {$xc - $plate}] [expr {$bottom - $plate}] [expr {$xc + $plate}] [row_y 1]
+rect metal6 [expr {[col_x 0] - $contact}] [expr {$top - $contact}] [expr {[col_x 4] + $contact}] [expr {$yt + 0.73}]
+rect metal5 [col_x 0] [expr {$top - $plate}] [col_x 4] [expr {$yt + 0.41}]
+rect metal6 [expr {$xc - $contact}] [expr {[row_y 11] - $contact}] [expr {$xc + $contact}] $top
+rect metal5 [expr {$xc - $plate}] [expr {[row_y 11] - $plate}] [expr {$xc + $plate}] $top
+foreach c {1 3} {
+    rect metal5 [expr {[col_x $c] - $plate}] [expr {[row_y 1] - $plate}] [expr {[col_x $c] + $plate}] $top
+}
+rect metal6 [expr {$xl - 0.73}] [expr {$bottom - $contact}] [expr {[col_x 0] - $contact}] [expr {$top + $contact}]
+rect metal5 [expr {$xl - 0.41}] [expr {$bottom - $plate}] [expr {[col_x 0] - $plate}] [expr {$top + $plate}]
+rect metal6 [expr {[col_x 4] + $contact}] [expr {$bottom - $contact}] [expr {$xr + 0.73}] [expr {$top + $contact}]
+rect metal5 [expr {[col_x 4] + $plate}] [expr {$bottom - $plate}] [expr {$xr + 0.41}] [expr {$top + $plate}]
+for {set r 0} {$r <= 12} {incr r 2} {
+    via via5 $xl [row_y $r]
+    via via5 $xr [row_y $r]
+}
+foreach c {1 2 3} { via via5 [col_x $c] $yt }
+rect metal5 [expr {$tx - 1.0}] [expr {$bottom + $trim_plate - 0.1}] [expr {$tx + 1.0}] [expr {[row_y 1] - $plate + 0.1}]
+pin COL metal5 [expr {[col_x 1] + 1}] [expr {$top + $plate}] [expr {[col_x 1] + 2}] [expr {$top + $plate + 0.6}]
+
+# A down columns 1 and 3, X down the centre, each to a landing below the ring
+set x_landing [expr {$xc + 0.6}]
+set y_x_via 3.0
+foreach c {1 2 3} {
+    set x [col_x $c]
+    set last [expr {$c == 2 ? [row_y 10] : [row_y 11]}]
+    rect metal6 [expr {$x - $contact}] [expr {$yb - 0.73}] [expr {$x + $contact}] [expr {$last + $contact}]
+    via via5 [expr {$x - 0.9}] $yb
+    via via4 [expr {$x + 0.6}] [expr {$c == 2 ? $y_x_via : $yb}]
+    rect metal5 [expr {$x - 1.31}] [expr {$yb - 0.41}] [expr {$x + 0.8}] [expr {$yb + 0.41}]
+}
+rect metal5 [expr {$xc - 1.0}] $yb [expr {$xc + 1.0}] [expr {[row_y 1] - $plate + 0.1}]
 
 # Plate tabs of the centre column. Via4 must stay 0.81 um from the MIM, so each tab reaches into the
-# channel beside the column: B on the left, F2 and F on the right at two distances.
+# channel beside the column: B and F on the left at two distances, F2 alone on the right.
 set tab_b [expr {$xc - $half - 1.0}]
+set tab_f [expr {$xc - $half - 1.8}]
 set tab_f2 [expr {$xc + $half + 1.0}]
-set tab_f [expr {$xc + $half + 1.8}]
 array set tab_x [list B $tab_b F2 $tab_f2 F $tab_f]
-array set lowest {B 1e9 F2 1e9 F 1e9}
 array set highest {B 0 F2 0 F 0}
+array set lowest {B 1e9 F2 1e9 F 1e9}
 for {set r 2} {$r <= 10} {incr r} {
     set net [lindex $centre $r]
     set y [row_y $r]
@@ -148,38 +157,9 @@ for {set r 2} {$r <= 10} {incr r} {
         rect metal5 [expr {$xc + $plate - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
     }
     via via4 $x $y
-    set lowest($net) [expr {min($lowest($net), $y)}]
     set highest($net) [expr {max($highest($net), $y)}]
+    set lowest($net) [expr {min($lowest($net), $y)}]
 }
-
-# landings: TopMetal1 down to Metal5 beyond the ring, where TopVia1 keeps 1.12 um from the plates
-set reach [expr {$contact + 1.15 + 0.31}]
-set xl [expr {[lindex $column_x 0] - $reach}]
-set xr [expr {[lindex $column_x 4] + $reach}]
-rect metal5 [expr {$xl - 0.41}] [expr {$bottom - $plate}] [expr {[lindex $column_x 0] - $plate}] [expr {[row_y 11] + $plate}]
-rect metal5 [expr {[lindex $column_x 4] + $plate}] [expr {$bottom - $plate}] [expr {$xr + 0.41}] [expr {$top + $plate}]
-rect metal6 [expr {$xl - 0.73}] [expr {$bottom - $contact}] [expr {[lindex $column_x 0] - $contact}] [expr {[row_y 11] + $contact}]
-rect metal6 [expr {[lindex $column_x 4] + $contact}] [expr {$bottom - $contact}] [expr {$xr + 0.73}] [expr {$top + $contact}]
-for {set r 0} {$r <= 11} {incr r 2} {
-    via via5 $xl [row_y $r]
-    via via5 $xr [row_y $r]
-}
-via via5 $xr $top
-
-set yt [expr {$top + $reach}]
-rect metal5 [lindex $column_x 1] [expr {$top + $plate}] [lindex $column_x 3] [expr {$yt + 0.41}]
-rect metal6 [expr {[lindex $column_x 1] - $contact}] [expr {$top + $contact}] [expr {[lindex $column_x 3] + $contact}] [expr {$yt + 0.73}]
-foreach x [list [lindex $column_x 1] $xc [lindex $column_x 3]] { via via5 $x $yt }
-
-set yb [expr {$bottom - $reach}]
-rect metal5 [expr {$xc - $plate}] [expr {$yb - 0.41}] [expr {$xc + $plate}] [expr {$bottom - $plate}]
-rect metal6 [expr {$xc - $contact}] [expr {$yb - 0.73}] [expr {$xc + $contact}] [expr {$bottom - $contact}]
-via via5 [expr {$xc - 1.2}] $yb
-set x_landing [expr {$xc + 1.6}]
-via via4 $x_landing [expr {$yb + 0.2}]
-
-pin COL metal5 [expr {[lindex $column_x 1] + 1}] [expr {$top + $plate}] [expr {[lindex $column_x 1] + 2}] [expr {$top + $plate + 0.6}]
-
 
 # ---------------------------------------------------------------- devices
 # Every transistor is a generator cell. Source and drain strips run on Metal2 into the channel beside
@@ -246,7 +226,7 @@ foreach name $phase_n {
     set y [expr {$y + 0.8}]
 }
 set y 13.8
-foreach name {A B VM F F2 X OUT VAMP} {
+foreach name {X A B VM F2 VAMP F OUT} {
     set bus_y($name) $y
     set y [expr {$y + 0.8}]
 }
@@ -260,18 +240,21 @@ foreach name {CLAMPB XFERB G4P AZFB AMPFB} {
 }
 
 # slot: NMOS w, PMOS w, drain, source, NMOS gate, PMOS gate
+# The slots run towards X, so that no strip of F, OUT, A or B lies under the Metal4 of X or F2.
+# Charge coupled into X or into F2 at gain 4 from any net that moves in amplify is a gain error.
 set slots {
     MX  1   2 B   A    XFER  XFERB
     MC  1   2 A   VM   CLAMP CLAMPB
+    MF  1   1 F   VAMP AZF   AZFB
+    MA  4   4 F   OUT  AMPF  AMPFB
+    MAB 0   4 F   OUT  {}    AMPFB
     MG1 1   2 F2  F    G4B   G4P
     MG4 0.5 0 F2  X    G4    {}
     MAZ 0.6 0 X   OUT  AZ    {}
     MAZD 0.3 0 X  X    AZB   {}
-    MF  1   1 F   VAMP AZF   AZFB
-    MA  4   4 F   OUT  AMPF  AMPFB
-    MAB 0   4 F   OUT  {}    AMPFB
 }
-set x 3.5
+set slot_pitch 2.0
+set x 3.6
 array set reach_lo {}
 array set reach_hi {}
 proc span {net x} {
@@ -307,10 +290,10 @@ foreach {name wn wp drain source gn gp} $slots {
         vline metal2 $x [dict get $cell gy] $line_y($gate) 0.24
         via via2 $x $line_y($gate)
     }
-    set x [expr {$x + 3.0}]
+    set x [expr {$x + $slot_pitch}]
 }
-rect nwell 1.9 20.2 30.2 [expr {$y_rail2 + 0.95}]
-rail n $y_rail2 2.8 29.3
+rect nwell 1.9 20.2 16.4 [expr {$y_rail2 + 0.95}]
+rail n $y_rail2 2.8 15.6
 
 # G4 reaches the NMOS and the PMOS gate lines
 set x_g4 38.5
@@ -318,24 +301,24 @@ vline metal4 $x_g4 $line_y(G4) $line_y(G4P)
 via via3 $x_g4 $line_y(G4)
 via via3 $x_g4 $line_y(G4P)
 
-# array nets come down on Metal4 to the switch channel
-set x_a_left $xl
-set x_a_right $xr
+# array nets come down on Metal4 to the switch channel. B and F turn left above the PMOS switches
+# and come down beside the first slot, F2 comes straight down right of X, and the two A landings
+# join under the array.
 set x_out 36.5
-array set drop [list B $tab_b F2 $tab_f2 F $tab_f X $x_landing OUT $x_out]
-foreach net {B F2 F} {
-    vline metal4 $drop($net) $bus_y($net) $highest($net)
+set x_a 23.0
+array set drop [list B 2.4 F 1.6 F2 $tab_f2 X $x_landing OUT $x_out A $x_a]
+array set turn {B 25.95 F 26.75}
+foreach net {B F} {
+    vline metal4 $tab_x($net) [expr {min($turn($net), $lowest($net))}] $highest($net)
+    hline metal4 $turn($net) [expr {$drop($net) - 0.2}] [expr {$tab_x($net) + 0.2}]
+    vline metal4 $drop($net) $bus_y($net) $turn($net)
 }
-vline metal4 $x_landing [expr {$yb + 0.2}] 43.0
-foreach net {B F2 F X OUT} {
+vline metal4 $tab_f2 $bus_y(F2) $highest(F2)
+hline metal4 $yb [expr {[col_x 1] + 0.4}] [expr {[col_x 3] + 0.8}]
+vline metal4 $x_a $yb $bus_y(A)
+foreach net {A B F2 F X OUT} {
     via via3 $drop($net) $bus_y($net)
     span $net $drop($net)
-}
-foreach x [list $x_a_left $x_a_right] {
-    via via4 $x [expr {$bus_y(A) + 0.8}]
-    vline metal4 $x $bus_y(A) [expr {$bus_y(A) + 0.8}]
-    via via3 $x $bus_y(A)
-    span A $x
 }
 foreach net {A B F F2 X OUT} {
     line $bus_y($net) [expr {$reach_lo($net) - 0.25}] [expr {$reach_hi($net) + 0.25}]
@@ -355,12 +338,12 @@ foreach name {FL FR TAIL} {
     set y [expr {$y + 0.8}]
 }
 set pair_x {}
-for {set j [expr {$pair_units / 2 - 1}]} {$j >= 0} {incr j -1} { lappend pair_x [expr {$x_landing - 2.3 - 3.0 * $j}] }
-for {set j 0} {$j < $pair_units / 2} {incr j} { lappend pair_x [expr {$x_landing + 2.3 + 3.0 * $j}] }
+for {set j [expr {$pair_cells / 2 - 1}]} {$j >= 0} {incr j -1} { lappend pair_x [expr {$x_landing - 2.3 - 3.0 * $j}] }
+for {set j 0} {$j < $pair_cells / 2} {incr j} { lappend pair_x [expr {$x_landing + 2.3 + 3.0 * $j}] }
 set pair_side {A B B A A B B A}
 foreach x $pair_x side $pair_side {
     set gate [expr {$side eq "A" ? "top" : "bottom"}]
-    set cell [fet MIN$side[incr count] pmos [expr {80.0 / $pair_units}] 0.45 2 $x $y_pair $gate]
+    set cell [fet MIN$side[incr count] pmos [expr {80.0 / $pair_cells}] 0.45 2 $x $y_pair $gate]
     set drain [expr {$side eq "A" ? "FR" : "FL"}]
     lassign [dict get $cell contacts] c0 c1 c2
     set dc [dict get $cell dc]
@@ -384,6 +367,7 @@ to_line $x_tail_riser $y_pair_rail $bus_y(TAIL)
 # X on the top gate contacts, VAMP on the bottom ones
 hline metal1 $gate_y(A) [expr {$pair_lo + 0.4}] [expr {$pair_hi - 0.4}] 0.21
 stack $x_landing $gate_y(A) 1 4
+vline metal4 $x_landing $y_x_via $gate_y(A)
 set x_vamp 37.5
 hline metal1 $gate_y(B) [expr {$pair_lo + 0.4}] [expr {$x_vamp + 0.2}] 0.21
 via via1 $x_vamp $gate_y(B)
