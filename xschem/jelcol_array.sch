@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {jelcol_wire instances are estimated wire loads, removed once the block is extracted} -560 380 0 0 0.25 0.25 {}
+T {wiring comes from the extracted layout of jelcol_core} -560 380 0 0 0.25 0.25 {}
 T {OTA (jelcol_core)} 150 30 0 0 0.25 0.25 {}
 T {C_in, 5 units of 40 fF} -480 -60 0 0 0.2 0.2 {}
 T {C_f at gain 4, one unit} -380 -540 0 0 0.2 0.2 {}
@@ -129,6 +129,3 @@ C {lab_pin.sym} 120 -290 0 1 {name=l5 sig_type=std_logic lab=VSSA}
 C {lab_wire.sym} 0 -480 0 0 {name=l6 sig_type=std_logic lab=F}
 C {lab_wire.sym} -240 -240 0 0 {name=l7 sig_type=std_logic lab=F2}
 C {lab_wire.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=X}
-C {jelcol_wire.sym} -300 150 0 0 {name=xw1 c=10f}
-C {jelcol_wire.sym} 100 -340 0 0 {name=xw2 c=4f}
-C {jelcol_wire.sym} -280 -100 0 0 {name=xw3 c=3f}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {jelcol_wire instances are estimated wire loads, removed once the block is extracted} -200 290 0 0 0.25 0.25 {}
+T {wiring comes from the extracted layout of jelcol_core} -200 290 0 0 0.25 0.25 {}
 T {tail, 16 units of 5 uA} 400 -370 0 0 0.2 0.2 {}
 T {80 uA, set by settling at ss, 105 C} 400 -350 0 0 0.2 0.2 {}
 T {gm 380 uS at ss 105 C} 60 -170 0 0 0.2 0.2 {}
@@ -112,13 +112,6 @@ C {lab_wire.sym} 450 10 0 0 {name=l7 sig_type=std_logic lab=FR}
 C {lab_wire.sym} -50 -140 0 0 {name=l8 sig_type=std_logic lab=ML}
 C {lab_wire.sym} -20 -270 0 0 {name=l9 sig_type=std_logic lab=PL}
 C {lab_wire.sym} 630 -270 0 0 {name=l10 sig_type=std_logic lab=PR}
-C {jelcol_wire.sym} 300 150 0 0 {name=xw1 c=3f}
-C {jelcol_wire.sym} 100 150 0 0 {name=xw2 c=3f}
-C {jelcol_wire.sym} 500 150 0 0 {name=xw3 c=3f}
-C {jelcol_wire.sym} 60 -90 0 0 {name=xw4 c=3f}
 C {lab_pin.sym} 60 -60 0 1 {name=l11 sig_type=std_logic lab=VSSA}
-C {jelcol_wire.sym} -70 -270 1 0 {name=xw5 c=2f}
 C {lab_pin.sym} -100 -270 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-C {jelcol_wire.sym} 670 -270 3 0 {name=xw6 c=2f}
 C {lab_pin.sym} 700 -270 0 1 {name=l13 sig_type=std_logic lab=VSSA}
-C {jelcol_wire.sym} 760 150 0 0 {name=xw7 c=5f}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {jelcol_wire instances are estimated wire loads, removed once the block is extracted} -440 280 0 0 0.25 0.25 {}
+T {wiring comes from the extracted layout of jelcol_core} -440 280 0 0 0.25 0.25 {}
 T {C_S, 22 units of 40 fF} -420 -140 0 0 0.2 0.2 {}
 T {bottom plates on COL} -420 -125 0 0 0.2 0.2 {}
 T {fractional unit, trims k to 0.800} -230 150 0 0 0.2 0.2 {}
@@ -66,5 +66,3 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -40 -120 3 1 {name=MCN l=0.45u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 3 0 {name=MXP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 1 0 {name=MXN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 20 0 0 0 {name=l1 sig_type=std_logic lab=A}
-C {jelcol_wire.sym} 100 150 0 0 {name=xw1 c=8f}
-C {jelcol_wire.sym} 600 150 0 0 {name=xw2 c=8f}
