@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all netlist rtl typ corners fpn signoff test layout lvs pex model datasheet clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # leaf netlists from the schematics, one xschem at a time
 netlist: $(NETLISTS)

@@ -124,10 +124,11 @@ set c_a_plot = $curplot
 alter iprobe_a acmag = 0
 
 * reset read, tick 42 to 48
-* C_PD is PD with RST open, the follower gate bootstrapped, and the follower gain is COL over PD.
+* C_PD is PD with RST open at the reset drain, the follower gate bootstrapped, and the follower
+* gain is COL over PD.
 alter vae_src dc = $high
 op
-if abs(v(pd) - v(vdda)) > 0.05 | v(col) < 0.5
+if abs(v(pd) - v(vrst)) > 0.05 | v(col) < 0.5
   set ops_ok = 0
 end
 

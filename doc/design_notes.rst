@@ -234,3 +234,40 @@ Asynchronous start test too gentle
    The first asynchronous row-start source drifted only 18 ns over 50 rows, so every start
    came 80 ticks apart. A period of 4001.13 ns with seeded jitter now gives synchronised
    spacings of 79, 80 and 81 ticks.
+
+Layout
+------
+
+Narrow switch against the Metal1 rules
+   The kit generator's 0.3 um device (the first MAZD) put its gate contact 0.168 um from
+   the drain and source Metal1 (M1.b) and left too little Metal1 area (M1.d). The switch
+   now gets its own poly contact and wider Metal1.
+
+Vias beside the MIM plates
+   Via4 must stay 0.81 um from the MIM and TopVia1 1.12 um from the top-plate contacts, so
+   the bottom plates connect through tabs into the channels beside the centre column, and
+   the top-plate nets leave beyond the dummy ring.
+
+Tail drains on the pair's source line
+   The tail's Via2 collided with the input pair's source Via2 on one line, so the tail
+   drains have a line of their own.
+
+N-well ties in thick oxide
+   The n-well ties needed 0.62 um of enclosure inside the thick-oxide marker (NW.e1).
+
+Gain at gain 4 low after extraction
+   The whole column with the extracted core gave gain_g4 = 3.09 and gain_g1 = 0.945 at
+   typical on the first routed layout (``gain`` bench). The dummies over the OTA were tied
+   to A and added 75 fF there, and the F, F2 and X lines on Metal4 ran beside or over other
+   strips. Attempts, ``gain`` bench at typical with the extracted core:
+
+   1. Dummy ring on COL, A brought out at the bottom, switches reordered so that no F, OUT,
+      A or B strip lies under the X or F2 lines: 3.725 (gain_g1 1.009).
+   2. COL stripes between the centre-column plates: 3.633.
+   3. VSSA stripes, or F2 routed under the C_S plates: 3.707.
+
+   The extraction shows about 3 fF between F2 and F. F2 sits on X at gain 4, so that
+   coupling adds to the 40 fF of C_f, which alone takes the gain 7 % low, and A carries
+   about 30 fF more to ground than the schematic (k about 3 % low). The C_S trim moves both
+   gains together and cannot mend the ratio. gain_g4 stays unmet after extraction, with
+   the best figure of these runs.
