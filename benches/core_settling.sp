@@ -39,7 +39,6 @@ vclampb clampb_src 0 pwl(0 0 {trow+30*tick} 0 {trow+30*tick+edge} {vdd} {trow+56
 vxfer xfer_src 0 pwl(0 {vdd} {trow+4*tick} {vdd} {trow+4*tick+edge} 0 {trow+48*tick} 0 {trow+48*tick+edge} {vdd})
 vxferb xferb_src 0 pwl(0 0 {trow+4*tick} 0 {trow+4*tick+edge} {vdd} {trow+48*tick} {vdd} {trow+48*tick+edge} 0)
 vaz az_src 0 pwl(0 {vdd} {trow+52*tick} {vdd} {trow+52*tick+edge} 0 {trow+69*tick} 0 {trow+69*tick+edge} {vdd})
-vazb azb_src 0 pwl(0 0 {trow+52*tick} 0 {trow+52*tick+edge} {vdd} {trow+69*tick} {vdd} {trow+69*tick+edge} 0)
 vazf azf_src 0 pwl(0 {vdd} {trow+53*tick} {vdd} {trow+53*tick+edge} 0 {trow+69*tick} 0 {trow+69*tick+edge} {vdd})
 vazfb azfb_src 0 pwl(0 0 {trow+53*tick} 0 {trow+53*tick+edge} {vdd} {trow+69*tick} {vdd} {trow+69*tick+edge} 0)
 vampf ampf_src 0 pwl(0 0 {trow+54*tick} 0 {trow+54*tick+edge} {vdd} {trow+68*tick} {vdd} {trow+68*tick+edge} 0)
@@ -51,7 +50,6 @@ rclampb clampb_src clampb 2k
 rxfer xfer_src xfer 2k
 rxferb xferb_src xferb 2k
 raz az_src az 2k
-razb azb_src azb 2k
 razf azf_src azf 2k
 razfb azfb_src azfb 2k
 rampf ampf_src ampf 2k
@@ -63,13 +61,12 @@ cclampb clampb 0 20f
 cxfer xfer 0 20f
 cxferb xferb 0 20f
 caz az 0 20f
-cazb azb 0 20f
 cazf azf 0 20f
 cazfb azfb 0 20f
 campf ampf 0 20f
 campfb ampfb 0 20f
 
-xcore col out vm vamp clamp clampb xfer xferb az azb azf azfb ampf ampfb g4 g4b
+xcore col out vm vamp clamp clampb xfer xferb az azf azfb ampf ampfb g4 g4b
 + vbp vbpc vbn vbnc vdda vssa jelcol_core
 cbus out 0 1p
 

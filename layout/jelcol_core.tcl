@@ -6,8 +6,8 @@ cd $out
 
 # unit counts: tail fingers, sink and cascode units per side, input pair cells of two fingers,
 # mirror fingers per side
-set tail_units 13
-set sink_units 13
+set tail_units 16
+set sink_units 16
 set cascode_units 7
 set pair_cells 8
 set mirror_units 2
@@ -165,7 +165,10 @@ for {set r 2} {$r <= 10} {incr r} {
 # Every transistor is a generator cell. Source and drain strips run on Metal2 into the channel beside
 # their row, where Metal3 lines carry the nets across; gates of one row share a Metal1 line on their
 # contacts. Switch gates go on Metal2 to the phase lines.
-set width [expr {$xr + 0.73 + 0.4}]
+# The core is 1.2 um wider than the array on the right, so that the 16-finger tail and sinks keep
+# clear of both supply spines.
+set width [expr {$xr + 0.73 + 1.6}]
+set x_units 21.0
 set vssa_x 0.75
 set vdda_x [expr {$width - 0.75}]
 
@@ -217,12 +220,12 @@ pin VDDA metal2 [expr {$vdda_x - 0.25}] 0.9 [expr {$vdda_x + 0.25}] 1.6
 # ---- switches: NMOS row with gates below, PMOS row with gates above, one channel between them
 set y_rail1 1.3
 rail p $y_rail1 2.0 [expr {$width - 2.0}]
-set phase_n {CLAMP XFER G4B G4 AZ AZB AZF AMPF}
+set phase_n {CLAMP XFER G4B G4 AZ AZFBN AZF AMPF}
 set y 2.2
 foreach name $phase_n {
     set line_y($name) $y
     line $y 0 $width
-    pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}]
+    if {$name ne "AZFBN"} { pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}] }
     set y [expr {$y + 0.8}]
 }
 set y 13.8
@@ -250,8 +253,8 @@ set slots {
     MAB 0   4 F   OUT  {}    AMPFB
     MG1 1   2 F2  F    G4B   G4P
     MG4 0.5 0 F2  X    G4    {}
-    MAZ 0.6 0 X   OUT  AZ    {}
-    MAZD 0.3 0 X  X    AZB   {}
+    MAZ 1.8 0 X   OUT  AZ    {}
+    MAZD 0.75 0 X X    AZFBN {}
 }
 set slot_pitch 2.0
 set x 3.6
@@ -266,17 +269,7 @@ proc span {net x} {
 foreach {name wn wp drain source gn gp} $slots {
     foreach {kind w gate} [list nmos $wn $gn pmos $wp $gp] {
         if {$w == 0} { continue }
-        if {$kind eq "nmos" && $w < 0.5} {
-            # The generator's gate contact on a narrow device sits too close to the drain and source
-            # Metal1, so this one gets its own contact further down and wider drain Metal1.
-            set cell [fet ${name}N nmos $w 0.45 1 $x 8.8 none]
-            set edge [expr {[dict get $cell dc] - $w / 2.0}]
-            rect poly [expr {$x - 0.225}] [expr {$edge - 0.75}] [expr {$x + 0.225}] $edge
-            rect polycont [expr {$x - 0.15}] [expr {$edge - 0.7}] [expr {$x + 0.15}] [expr {$edge - 0.4}]
-            via via1 $x [dict get $cell gy]
-            lassign [dict get $cell contacts] xd xs
-            rect metal1 [expr {$xd - 0.15}] [expr {$edge + 0.1}] [expr {$xs + 0.15}] [expr {$edge + $w + 0.5}]
-        } elseif {$kind eq "nmos"} {
+        if {$kind eq "nmos"} {
             set cell [fet ${name}N nmos $w 0.45 1 $x 8.6 bottom 100]
         } else {
             set cell [fet ${name}P pmos $w 0.45 1 $x 20.2 top 100]
@@ -295,11 +288,15 @@ foreach {name wn wp drain source gn gp} $slots {
 rect nwell 1.9 20.2 16.4 [expr {$y_rail2 + 0.95}]
 rail n $y_rail2 2.8 15.6
 
-# G4 reaches the NMOS and the PMOS gate lines
+# G4 and AZFB reach the NMOS and the PMOS gate lines
 set x_g4 38.5
 vline metal4 $x_g4 $line_y(G4) $line_y(G4P)
 via via3 $x_g4 $line_y(G4)
 via via3 $x_g4 $line_y(G4P)
+set x_azfb 39.5
+vline metal4 $x_azfb $line_y(AZFBN) $line_y(AZFB)
+via via3 $x_azfb $line_y(AZFBN)
+via via3 $x_azfb $line_y(AZFB)
 
 # array nets come down on Metal4 to the switch channel. B and F turn left above the PMOS switches
 # and come down beside the first slot, F2 comes straight down right of X, and the two A landings
@@ -377,7 +374,7 @@ to_line $x_vamp $gate_y(B) $bus_y(VAMP)
 set y_tail_rail 45.2
 set y_tail 45.9
 set y_tail_drain 45.65
-set cell [fet MT pmos 4 2 $tail_units 20.2 $y_tail top]
+set cell [fet MT pmos 4 2 $tail_units $x_units $y_tail top]
 set dc [dict get $cell dc]
 set i 0
 foreach c [dict get $cell contacts] {
@@ -484,7 +481,7 @@ foreach row {0 1} {
     set bus_y(FR_$row) [expr {$y + 0.8}]
     set y_rail [expr {$y + 1.8}]
     set y_cell [expr {$y + 2.6}]
-    set cell [fet MS$row nmos 4 2 [expr {2 * $sink_units / 2}] 20.2 $y_cell top]
+    set cell [fet MS$row nmos 4 2 $sink_units $x_units $y_cell top]
     set dc [dict get $cell dc]
     set i 0
     foreach c [dict get $cell contacts] {
@@ -499,8 +496,10 @@ foreach row {0 1} {
     rail p $y_rail 2.0 [expr {$width - 2.0}]
     set sink_gy($row) [dict get $cell gy]
     hline metal1 $sink_gy($row) 0 $width 0.21
-    line $bus_y(FL_$row) [expr {$x_fl - 0.25}] [expr {[dict get $cell x2] - 0.5}]
-    line $bus_y(FR_$row) [expr {$x_fr - 0.25}] [expr {[dict get $cell x2] - 0.5}]
+    set line_lo [expr {min($x_fl, [lindex [dict get $cell contacts] 0]) - 0.25}]
+    set line_hi [expr {[lindex [dict get $cell contacts] end] + 0.25}]
+    line $bus_y(FL_$row) $line_lo $line_hi
+    line $bus_y(FR_$row) $line_lo $line_hi
     via via3 $x_fl $bus_y(FL_$row)
     via via3 $x_fr $bus_y(FR_$row)
     set y [expr {$dc + 4.0}]
