@@ -269,5 +269,11 @@ Gain at gain 4 low after extraction
    The extraction shows about 3 fF between F2 and F. F2 sits on X at gain 4, so that
    coupling adds to the 40 fF of C_f, which alone takes the gain 7 % low, and A carries
    about 30 fF more to ground than the schematic (k about 3 % low). The C_S trim moves both
-   gains together and cannot mend the ratio. gain_g4 stays unmet after extraction, with
-   the best figure of these runs.
+   gains together and cannot mend the ratio. The drawing for the 16-unit OTA and the 1.8 um
+   reset switch gave 3.742 and 1.011.
+
+   4. The gain-4 feedback unit CF1 trimmed from 5.2 to 5.05 um square, in the schematic and
+      the layout, which takes about 2.5 fF off C_f at gain 4 and about 1.5 % off C_f at
+      gain 1: gain_g4 3.945 and gain_g1 1.025 at typical, 3.973 and 1.026 at slow, 3.910 and
+      1.023 at fast. Both rows are met, with gain 1 about 0.5 % inside its limit. A shield
+      that takes the F2 to F coupling out would return CF1 to a whole unit.

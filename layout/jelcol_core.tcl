@@ -15,6 +15,8 @@ set mirror_units 2
 # array
 set unit 5.2
 set trim 2.2
+# C_f at gain 4 is trimmed for the F2 to F coupling that the extraction adds to it
+set feedback_unit 5.05
 set pitch 7.0
 set pitch_centre 8.2
 set x0 5.0
@@ -86,8 +88,11 @@ set count 0
 for {set c 0} {$c < 5} {incr c} {
     for {set r 0} {$r < 13} {incr r} {
         if {$r == 0 && $c >= 1 && $c <= 3} { continue }
-        box values [um [expr {[col_x $c] - $plate}]] [um [expr {[row_y $r] - $plate}]] [um [expr {[col_x $c] - $plate}]] [um [expr {[row_y $r] - $plate}]]
-        magic::gencell sg13g2::cap_cmim unit[incr count] w $unit l $unit
+        set side $unit
+        if {$c == 2 && [lindex $centre $r] eq "F"} { set side $feedback_unit }
+        set edge [expr {$side / 2.0 + 0.6}]
+        box values [um [expr {[col_x $c] - $edge}]] [um [expr {[row_y $r] - $edge}]] [um [expr {[col_x $c] - $edge}]] [um [expr {[row_y $r] - $edge}]]
+        magic::gencell sg13g2::cap_cmim unit[incr count] w $side l $side
     }
 }
 set tx [col_x 1]
