@@ -277,3 +277,61 @@ Gain at gain 4 low after extraction
       gain 1: gain_g4 3.945 and gain_g1 1.025 at typical, 3.973 and 1.026 at slow, 3.910 and
       1.023 at fast. Both rows are met, with gain 1 about 0.5 % inside its limit. A shield
       that takes the F2 to F coupling out would return CF1 to a whole unit.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the two crossings that the
+specification's ranges allow, with ``signoff sim`` on a scratch configuration that adds the
+two corners below. Cold is ss, -40 C, VDDA 3.6 V, VDDL 1.08 V with bcs passives, and hot is ff,
+105 C, VDDA 3.0 V, VDDL 1.08 V with wcs passives. All figures are from the schematic. The
+block benches ran with the core leaves still carrying their estimated wire loads, and the
+column bench ran with the core's schematic after the wire loads had left it. The reset loop
+was a scratch copy of the stability bench in the reset state, with the clamp open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - Figure
+     - Cold
+     - Hot
+   * - level shifter, ``ls``
+     - rise and fall delay
+     - 1.34 and 1.87 ns
+     - 1.03 and 1.77 ns
+   * - pixel and load, ``pixel_load``
+     - reset level, anti-eclipse floor
+     - 2.128 V, 1.329 V
+     - 1.707 V, 1.320 V
+   * - pixel and load, ``pixel_load``
+     - follower gain, deviation from a line
+     - 0.850, 0.058 %
+     - 0.845, 0.138 %
+   * - pixel and load, ``drift``
+     - dark drift, next row to 1 ms
+     - 0.007 mV
+     - 1.36 mV, over the 1 mV of dark_drift
+   * - sampler, ``charge_share``
+     - k
+     - 0.7985
+     - 0.8004
+   * - OTA and array, ``stability``
+     - gain-1 margin
+     - 86.4 deg
+     - 87.2 deg
+   * - OTA and array, reset loop
+     - reset margin, gain 1
+     - 73.2 deg
+     - 71.3 deg
+   * - core and bias, ``settling``
+     - gain-4 settling to 0.1 %
+     - 123.5 ns
+     - 162.0 ns
+   * - whole column, ``column``
+     - readout error at VDDA 3.0 and 3.6 V
+     - 0.75 and 0.69 %
+     - 0.93 and 0.98 %
+
+Every block works at both crossings. The only miss is the dark drift at the hot crossing,
+which is the same leakage balance as at the fast corner and is listed with dark_drift.
