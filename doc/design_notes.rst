@@ -275,8 +275,15 @@ Gain at gain 4 low after extraction
    4. The gain-4 feedback unit CF1 trimmed from 5.2 to 5.05 um square, in the schematic and
       the layout, which takes about 2.5 fF off C_f at gain 4 and about 1.5 % off C_f at
       gain 1: gain_g4 3.945 and gain_g1 1.025 at typical, 3.973 and 1.026 at slow, 3.910 and
-      1.023 at fast. Both rows are met, with gain 1 about 0.5 % inside its limit. A shield
-      that takes the F2 to F coupling out would return CF1 to a whole unit.
+      1.023 at fast. Both rows are met, with gain 1 about 0.5 % inside its limit.
+
+   A further layout pass on a side branch turned the gain switch MG1 round, moved MAZ after
+   MAZD, shortened the run of F beside B and added a VDDA shield between F2 and column 3. It
+   cut the parasitic that adds to C_f at gain 4 from 5.6 to 4.2 fF, and with a whole CF1
+   unit gave 3.871 and 1.017 at typical, still under the gain-4 limit. That pass is not in
+   the product yet, because with it the CF1 trim has to be made again and rerun at every
+   corner. A shield that takes the rest of the F2 to F coupling out would return CF1 to a
+   whole unit.
 
 Crossings
 ---------
