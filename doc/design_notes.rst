@@ -285,6 +285,14 @@ Gain at gain 4 low after extraction
    corner. A shield that takes the rest of the F2 to F coupling out would return CF1 to a
    whole unit.
 
+Planted OTA fault no longer caught by settling
+   The fault that draws the OTA tail as seven units was caught by the settling row while
+   the core was simulated from its schematic. Once the settling bench simulated the
+   extracted core, the patched schematic no longer reached it, and the first clean-clone
+   run reported the fault as not caught. The fault now belongs to the drawn core's
+   configuration, where LVS finds the schematic short of the nine tail units that the
+   layout holds.
+
 Crossings
 ---------
 

@@ -56,9 +56,7 @@ The core is drawn by one Magic script with the kit's device generators. C_S, C_i
 share one common-centroid array of 5.2 um cap_cmim units, five columns by thirteen rows with a
 ring of dummies, placed over the OTA and switches. The input pair is drawn in ABBA cells on
 both sides of the X contact, and the tail, sink and cascode units as unit fingers. The strip
-is 40.4 um wide, which is the column pitch it fits, and 93.2 um tall (3763.5 um2, from the
-drawing of the previous core with 13 tail units; the figure of the present drawing is in the
-results table). `scripts/layout_rules.py` measures the latch-up tie rule LU.b and the
+is 41.6 um wide, which is the column pitch it fits, and 93.2 um tall (3875 um2). `scripts/layout_rules.py` measures the latch-up tie rule LU.b and the
 wide-metal spacing rules on the GDS, which the kit's deck does not check.
 
 ![Drawn core, Magic script rendered with KLayout](doc/jelcol_core_layout.png)
