@@ -26,7 +26,45 @@ from the column line to the output.
 
 ## Results
 
-RESULTS
+Figures from `.ci/run` on a clean clone of commit bad3272, 2026-12-24, 20 min 55 s on 8 cores,
+`signoff/jelcol.toml` SIGNOFF OPEN and `signoff/jelcol_core.toml` SIGNOFF PASS, from that run's
+`spec/table.md`. "Extracted core" means the whole column with the drawn core (sampler, OTA and
+array) from its extracted layout and every other block from its schematic. The open items are in
+`signoff/pending`. Read noise is an estimate from .noise of each on-phase plus kT/C of each
+sampled node. The noise bench has no figure on the extracted core yet, so its column gives the
+schematic figure of `signoff sim signoff/jelcol.toml noise --schematic` on the same circuit.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical, readout error | at most 3 % | 2.496 % | typical | extracted core | met |
+| function_corners, readout error | at most 3 % | 2.623 % | slow, 3.0 V | extracted core | met |
+| fpn_dark_g4, 40 samples, 3.4 us exposure | at most 2 mV | 0.850 mV | fast | extracted core | met |
+| read_noise_g4 | at most 500 uV | 432.7 uV | fast, 105 C | schematic | pending after extraction |
+| gain_g1 | 0.97 to 1.03 | 1.0255 | slow | extracted core | met |
+| gain_g4 | 3.88 to 4.12 | 3.9096 | fast | extracted core | met |
+| inl_g1, 0.1 to 1.0 V | at most 1 % | 0.048 % | fast | extracted core | met |
+| settling_g4, 0.1 % into 1 pF | at most 200 ns | 170.8 ns | slow, 105 C | extracted core | met |
+| core_settling_g4, core alone | at most 200 ns | met | slow | extracted layout | met |
+| phase_margin_g1 | at least 60 deg | 86.4 deg | fast, -40 C | schematic | met |
+| phase_margin_g4 | at least 60 deg | 90.4 deg | fast, -40 C | schematic | met |
+| phase_margin_reset | at least 60 deg | 70.3 deg | slow, 105 C | schematic | met |
+| supply_current at 3.3 V | at most 220 uA | 203.5 uA | typical | extracted core | met |
+| dark_drift, next row to 1 ms | at most 1 mV | 2.736 mV | fast | schematic | missed, pending |
+| sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | | Icarus RTL | met |
+| model_gain_g1, model_gain_g4 | at most 0.5 % | | | model | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | | | | not built, pending |
+| DRC, LVS of jelcol_core | 0, match | 0, match | | layout | met |
+| fpn stretch | at most 1 mV | 0.850 mV | fast | extracted core | met (stretch) |
+| read noise stretch | at most 350 uV | 432.7 uV | fast, 105 C | schematic | missed (stretch) |
+| pd_reset_noise | no limit | 558.4 uV | fast | schematic | measured |
+| core_area | no limit | 3875.4 um2 | | layout | measured |
+
+The readout error is now set by gain 1 sitting 2.5 % high after the gain-4 feedback unit was
+trimmed for the drawn core's coupling (doc/design_notes.rst, Layout).
+
+![Column line and output of the nine rows of the column bench at typical, schematic, from an
+earlier run](doc/column_typical.png)
+
 
 ## Blocks
 
