@@ -44,7 +44,7 @@ schematic figure of `signoff sim signoff/jelcol.toml noise --schematic` on the s
 | gain_g4 | 3.88 to 4.12 | 3.9096 | fast | extracted core | met |
 | inl_g1, 0.1 to 1.0 V | at most 1 % | 0.048 % | fast | extracted core | met |
 | settling_g4, 0.1 % into 1 pF | at most 200 ns | 170.8 ns | slow, 105 C | extracted core | met |
-| core_settling_g4, core alone | at most 200 ns | met | slow | extracted layout | met |
+| core_settling_g4, core alone | at most 200 ns | 173.2 ns | slow, 105 C | extracted layout | met |
 | phase_margin_g1 | at least 60 deg | 86.4 deg | fast, -40 C | schematic | met |
 | phase_margin_g4 | at least 60 deg | 90.4 deg | fast, -40 C | schematic | met |
 | phase_margin_reset | at least 60 deg | 70.3 deg | slow, 105 C | schematic | met |
