@@ -9,7 +9,7 @@ CELLS := jelcol_pixel jelcol_load jelcol_sampler jelcol_ota jelcol_array jelcol_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist rtl typ corners fpn signoff test layout lvs pex model datasheet clean
+.PHONY: all netlist rtl typ corners fpn signoff test layout lvs pex flow model datasheet clean
 
 all: netlist rtl layout
 
@@ -62,6 +62,10 @@ lvs: layout netlist
 # extracted core into build/extracted
 pex: layout netlist
 	signoff extract signoff/jelcol_core.toml jelcol_core
+
+# sequencer through the kit's OpenROAD flow into build/flow, timed at slow and fast
+flow:
+	scripts/flow_bench.sh
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
