@@ -235,6 +235,28 @@ Asynchronous start test too gentle
    came 80 ticks apart. A period of 4001.13 ns with seeded jitter now gives synchronised
    spacings of 79, 80 and 81 ticks.
 
+Sequencer flow
+--------------
+
+The sequencer goes through the kit's stock OpenROAD flow from ``flow/run.sh``, and the
+``flow`` bench times the routed result with OpenSTA at the slow and the fast Liberty corner,
+one corner loaded at a time, with the flow's extracted parasitics and the 5 % derate of
+``flow/jelcol_seq.sdc``.
+
+Both slacks printed as zero
+   The first timing script printed ``setup_slack_ns = 0.0000`` and ``hold_slack_ns =
+   0.0000`` at both corners. The Tcl call behind it returns seconds, and four decimals in
+   nanoseconds round that to zero, which meets both rows whatever the layout. The slacks now
+   come from ``report_worst_slack``, which prints in the Liberty's unit (38.94 ns of setup
+   slack at slow), and the bench's tests hold known slacks exactly.
+
+Density items from the kit's DRC deck
+   The flow's ``make drc`` was run once by hand on the routed GDS, outside the bench. The
+   kit's minimal KLayout deck gave 15 items, all global density and coverage rules of
+   Activ, GatPoly, Metal1 to Metal5 and both top metals, which a 126 um block can't meet
+   without the chip's fill. It gave none on width, spacing or vias. The bench judges the
+   router's own violation count, and this deck is not part of it.
+
 Layout
 ------
 

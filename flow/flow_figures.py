@@ -8,11 +8,12 @@ import re
 import sys
 
 CORNERS = ("slow", "fast")
-FIGURE_LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>\S+)$")
-CORNER_FIGURES = ("setup_slack_ns", "hold_slack_ns", "timing_problems", "electrical_violations")
+COUNT_LINE = re.compile(r"^(?P<name>corner|timing_problems|electrical_violations) = (?P<value>\S+)$")
+SLACK_LINE = re.compile(r"^worst slack (?P<check>max|min) (?P<value>\S+)$")
+SLACK_FIGURES = {"max": "setup_slack_ns", "min": "hold_slack_ns"}
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 
-# OpenSTA reports an unconstrained design as a huge slack, which must never read as a pass.
+# OpenSTA reports an unconstrained design as a huge or infinite slack, which must never read as a pass.
 LARGEST_SLACK_NS = 1000.0
 
 
@@ -29,38 +30,44 @@ def read_text(path):
 
 
 def read_corner(path, corner):
-    figures = {}
+    """Slack from report_worst_slack and the counts that flow/sta.tcl prints after it."""
+    found = {}
     for line in read_text(path).splitlines():
         line = line.strip()
-        name = line.split(" = ")[0]
-        if name not in CORNER_FIGURES and name != "corner":
+        if line.startswith("worst slack "):
+            match = SLACK_LINE.match(line)
+            key = SLACK_FIGURES[match.group("check")] if match else None
+        elif line.split(" = ")[0] in ("corner", "timing_problems", "electrical_violations"):
+            match = COUNT_LINE.match(line)
+            key = match.group("name") if match else None
+        else:
             continue
-        match = FIGURE_LINE.match(line)
         if not match:
             raise FigureError(f"{path}: garbled line '{line}'")
-        if name in figures:
-            raise FigureError(f"{path}: {name} printed twice")
-        figures[name] = match.group("value")
+        if key in found:
+            raise FigureError(f"{path}: {key} printed twice")
+        found[key] = match.group("value")
 
-    missing = [name for name in ("corner",) + CORNER_FIGURES if name not in figures]
+    expected = ("corner", "setup_slack_ns", "hold_slack_ns", "timing_problems", "electrical_violations")
+    missing = [name for name in expected if name not in found]
     if missing:
         raise FigureError(f"{path}: no {', '.join(missing)}")
-    if figures["corner"] != corner:
-        raise FigureError(f"{path}: timed at {figures['corner']}, expected {corner}")
+    if found["corner"] != corner:
+        raise FigureError(f"{path}: timed at {found['corner']}, expected {corner}")
 
     result = {}
     for name in ("setup_slack_ns", "hold_slack_ns"):
         try:
-            value = float(figures[name])
+            value = float(found[name])
         except ValueError as error:
-            raise FigureError(f"{path}: {name} is not a number: {figures[name]}") from error
+            raise FigureError(f"{path}: {name} is not a number: {found[name]}") from error
         if not math.isfinite(value) or abs(value) >= LARGEST_SLACK_NS:
-            raise FigureError(f"{path}: {name} = {figures[name]}, no constrained path")
+            raise FigureError(f"{path}: {name} is {found[name]}, no constrained path")
         result[name] = value
     for name in ("timing_problems", "electrical_violations"):
-        if not figures[name].isdigit():
-            raise FigureError(f"{path}: {name} is not a count: {figures[name]}")
-        result[name] = int(figures[name])
+        if not found[name].isdigit():
+            raise FigureError(f"{path}: {name} is not a count: {found[name]}")
+        result[name] = int(found[name])
     if result["timing_problems"]:
         raise FigureError(f"{path}: {result['timing_problems']} timing problems (unconstrained or unclocked)")
     return result

@@ -25,7 +25,7 @@ set problems [sta::check_timing_cmd 1 1 1 1 1 1 1]
 set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
   + [sta::max_fanout_violation_count]}]
 puts "corner = $corner"
-puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
-puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
 puts "timing_problems = [llength $problems]"
 puts "electrical_violations = $electrical"

@@ -44,7 +44,7 @@ def test_corner_figures_exact():
 
 
 def test_negative_slack_keeps_its_sign(tmp_path):
-    path = edited(tmp_path, FAST, "hold_slack_ns = 0.1711", "hold_slack_ns = -0.0230")
+    path = edited(tmp_path, FAST, "worst slack min 0.1711", "worst slack min -0.0230")
     assert flow_figures.read_corner(path, "fast")["hold_slack_ns"] == -0.0230
 
 
@@ -54,16 +54,20 @@ def test_report_lines_above_figures_are_ignored():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("setup_slack_ns = 38.9363", "setup_slack_ns = 38.9.363"),
-    ("setup_slack_ns = 38.9363", "setup_slack_ns = nan"),
-    ("setup_slack_ns = 38.9363", "setup_slack_ns = 1e+30"),
-    ("setup_slack_ns = 38.9363", "setup_slack_ns ="),
-    ("setup_slack_ns = 38.9363", "setup_slack_ns = 38.9363 ns"),
-    ("hold_slack_ns = 0.4821\n", ""),
+    ("worst slack max 38.9363", "worst slack max 38.9.363"),
+    ("worst slack max 38.9363", "worst slack max nan"),
+    ("worst slack max 38.9363", "worst slack max INF"),
+    ("worst slack max 38.9363", "worst slack max 1e+30"),
+    ("worst slack max 38.9363", "worst slack max"),
+    ("worst slack max 38.9363", "worst slack max 38.9363 ns"),
+    ("worst slack max 38.9363", "worst slack max = 38.9363"),
+    ("worst slack min 0.4821\n", ""),
     ("corner = slow\n", ""),
+    ("corner = slow", "corner = slow fast"),
     ("timing_problems = 0", "timing_problems = 2"),
     ("timing_problems = 0", "timing_problems = zero"),
-    ("hold_slack_ns = 0.4821", "hold_slack_ns = 0.4821\nhold_slack_ns = 0.9000"),
+    ("electrical_violations = 0\n", ""),
+    ("worst slack min 0.4821", "worst slack min 0.4821\nworst slack min 0.9000"),
 ])
 def test_garbled_corner_fails(tmp_path, old, new):
     path = edited(tmp_path, SLOW, old, new)
@@ -95,8 +99,8 @@ def test_worst_picks_each_figure_from_its_own_corner():
 
 
 def test_worst_follows_swapped_values(tmp_path):
-    slow = edited(tmp_path, SLOW, "hold_slack_ns = 0.4821", "hold_slack_ns = 0.0500")
-    fast = edited(tmp_path, FAST, "setup_slack_ns = 39.4399", "setup_slack_ns = 12.5000")
+    slow = edited(tmp_path, SLOW, "worst slack min 0.4821", "worst slack min 0.0500")
+    fast = edited(tmp_path, FAST, "worst slack max 39.4399", "worst slack max 12.5000")
     for order in ((("slow", slow), ("fast", fast)), (("fast", fast), ("slow", slow))):
         worst, _ = flow_figures.worst_figures(dict(order), DRC, METRICS)
         assert worst["setup_slack_ns"] == 12.5
