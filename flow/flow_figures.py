@@ -111,7 +111,7 @@ def main(argv=None):
     try:
         for item in args.sta:
             corner, separator, path = item.partition("=")
-            if not separator or corner in corner_logs:
+            if not separator or corner not in CORNERS or corner in corner_logs:
                 raise FigureError(f"bad --sta {item}")
             corner_logs[corner] = path
         worst, corners = worst_figures(corner_logs, args.drc, args.metrics)

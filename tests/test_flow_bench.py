@@ -172,6 +172,13 @@ def test_main_fails_on_a_repeated_corner(capsys):
     assert out == ""
 
 
+def test_main_refuses_another_corner(capsys):
+    status, out, _ = run_main(capsys, ["--sta", f"slow={SLOW}", "--sta", f"fast={FAST}",
+                                       "--sta", f"typical={FAST}", "--drc", DRC, "--metrics", METRICS])
+    assert status == 1
+    assert out == ""
+
+
 # the bench itself
 
 def test_bench_fails_without_the_flow(tmp_path):
