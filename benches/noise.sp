@@ -51,14 +51,19 @@ cbus out 0 1p
 * Hot and fast, 10 Gohm let junction leakage pull the island 130 mV off VM. A 1 Tohm keeper
 * left the operating point to gmin stepping, whose fallback transient operating point put
 * the column line at 0 V.
+* Node A is xsampler.a in the schematic core and xsampler_a in the flat extracted one, and
+* the net of the other name is left with its keeper and probe alone. The control section
+* takes the probe on the node that the netlist of the run holds.
 rkeep_pd pd vrst 10g noisy=0
 rkeep_a xcol.xcore.xsampler.a vm 1g noisy=0
+rkeep_a_flat xcol.xcore.xsampler_a vm 1g noisy=0
 rkeep_b xcol.xcore.b vm 1g noisy=0
 rkeep_x xcol.xcore.x out 1g noisy=0
 
 * admittance probes
 iprobe_pd 0 pd dc 0 ac 0
 iprobe_a 0 xcol.xcore.xsampler.a dc 0 ac 0
+iprobe_a_flat 0 xcol.xcore.xsampler_a dc 0 ac 0
 iprobe_b 0 xcol.xcore.b dc 0 ac 0
 iprobe_x 0 xcol.xcore.x dc 0 ac 0
 
@@ -75,6 +80,21 @@ btemp temp_probe 0 v = temper
 * phases where op itself converged.
 option itl1=500
 
+* switches and sampled nodes of the core in this run
+* The extracted core numbers its devices, so the switches are the transistors whose gate is
+* a phase port, found in the netlist that the run is given.
+set names_ok = 0
+shell python3 $ROOT/benches/noise_devices.py cells.spice noise_devices.ctl --switches jelcol_core xcol.xcore clamp clampb xfer xferb az azf azfb ampf ampfb g4 g4b --switches jelcol_pixel xcol.xpixel rstb --node node_a clamp vm --node node_b xfer node_a --node node_x az out
+source noise_devices.ctl
+strcmp a_schematic $node_a "xcol.xcore.xsampler.a"
+strcmp a_flat $node_a "xcol.xcore.xsampler_a"
+strcmp b_other $node_b "xcol.xcore.b"
+strcmp x_other $node_x "xcol.xcore.x"
+set probe_a = iprobe_a
+if $a_flat = 0
+  set probe_a = iprobe_a_flat
+end
+
 * levels and temperature
 op
 let logic_level = v(vddl_s)
@@ -84,6 +104,9 @@ set temp_k = "$&temp_k"
 let temp_c = v(temp_probe)
 echo "temp_c = $&temp_c"
 set ops_ok = 1
+if $names_ok = 0 | $a_schematic <> 0 & $a_flat <> 0 | $b_other <> 0 | $x_other <> 0
+  set ops_ok = 0
+end
 set fprobe = 100k
 
 * .noise band
@@ -98,7 +121,7 @@ set band = "dec 20 40k 1g 1"
 * C_B is B with XFER open, A held by the clamp and X by AZ.
 alter vxfer_src dc = 0
 op
-if abs(v(xcol.xcore.xsampler.a) - v(vm)) > 0.05 | abs(v(xcol.xcore.x) - v(vamp)) > 0.05 | v(col) < 0.5
+if abs(v($node_a) - v(vm)) > 0.05 | abs(v($node_x) - v(vamp)) > 0.05 | v(col) < 0.5
   set ops_ok = 0
 end
 
@@ -114,14 +137,14 @@ set col_signal_plot = $curplot
 * C_A is A with the clamp open, the column line held by the pixel.
 alter vclamp_src dc = 0
 op
-if abs(v(xcol.xcore.xsampler.a) - v(vm)) > 0.05 | abs(v(xcol.xcore.x) - v(vamp)) > 0.05 | v(col) < 0.5
+if abs(v($node_a) - v(vm)) > 0.05 | abs(v($node_x) - v(vamp)) > 0.05 | v(col) < 0.5
   set ops_ok = 0
 end
 
-alter iprobe_a acmag = 1
+alter $probe_a acmag = 1
 ac lin 1 $fprobe $fprobe
 set c_a_plot = $curplot
-alter iprobe_a acmag = 0
+alter $probe_a acmag = 0
 
 * reset read, tick 42 to 48
 * C_PD is PD with RST open at the reset drain, the follower gate bootstrapped, and the follower
@@ -142,12 +165,12 @@ set follower_gain = "$&value"
 * k is B over COL with the island floating and X held, as in the charge-sharing run.
 alter vxfer_src dc = $high
 op
-if abs(v(xcol.xcore.b) - v(vm)) > 0.05 | abs(v(xcol.xcore.x) - v(vamp)) > 0.05 | v(col) < 0.5
+if abs(v($node_b) - v(vm)) > 0.05 | abs(v($node_x) - v(vamp)) > 0.05 | v(col) < 0.5
   set ops_ok = 0
 end
 
 ac lin 1 $fprobe $fprobe
-let value = real(v(xcol.xcore.b)/v(col))
+let value = real(v($node_b)/v(col))
 set k_share = "$&value"
 alter iprobe_pd acmag = 0
 
@@ -155,7 +178,7 @@ noise v(col) vvm_src $band
 set col_reset_plot = $curplot
 
 * OTA in unity gain on X, frozen when AZ opens
-noise v(xcol.xcore.x) vvm_src $band
+noise v($node_x) vvm_src $band
 set x_az_plot = $curplot
 
 * AZ open, tick 52 to 53
@@ -164,7 +187,7 @@ alter vaz_src dc = 0
 alter vae_src dc = 0
 alter chold c = 1
 op
-if abs(v(xcol.xcore.b) - v(vm)) > 0.05 | abs(v(xcol.xcore.x) - v(vamp)) > 0.05 | v(col) < 0.5
+if abs(v($node_b) - v(vm)) > 0.05 | abs(v($node_x) - v(vamp)) > 0.05 | v(col) < 0.5
   set ops_ok = 0
 end
 
@@ -179,19 +202,19 @@ alter chold c = 1e-18
 alter vazf_src dc = 0
 alter vampf_src dc = $high
 op
-if abs(v(xcol.xcore.b) - v(vm)) > 0.05 | abs(v(xcol.xcore.x) - v(vamp)) > 0.05 | abs(v(out) - v(vamp)) > 0.05
+if abs(v($node_b) - v(vm)) > 0.05 | abs(v($node_x) - v(vamp)) > 0.05 | abs(v(out) - v(vamp)) > 0.05
   set ops_ok = 0
 end
 
-alter iprobe_a acmag = 1
+alter $probe_a acmag = 1
 ac lin 1 $fprobe $fprobe
 set c_island_plot = $curplot
-alter iprobe_a acmag = 0
+alter $probe_a acmag = 0
 
 * re-clamp and amplify, tick 56 to 68
 alter vclamp_src dc = $high
 op
-if abs(v(xcol.xcore.b) - v(vm)) > 0.05 | abs(v(xcol.xcore.x) - v(vamp)) > 0.05 | abs(v(out) - v(vamp)) > 0.05
+if abs(v($node_b) - v(vm)) > 0.05 | abs(v($node_x) - v(vamp)) > 0.05 | abs(v(out) - v(vamp)) > 0.05
   set ops_ok = 0
 end
 
@@ -203,7 +226,7 @@ alter iprobe_x acmag = 0
 
 alter vvm_src acmag = 1
 ac lin 1 $fprobe $fprobe
-let value = -real(v(out)/v(xcol.xcore.b))
+let value = -real(v(out)/v($node_b))
 set ratio_in_f = "$&value"
 alter vvm_src acmag = 0
 
@@ -216,8 +239,6 @@ set out_amp_plot = $curplot
 * are on in amplify, and they add under 25 uV at OUT. The bench's 100 ohm reference
 * resistors belong to the references, not the column.
 set parts = ( ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell )
-set switches_n = ( xcol.xcore.xsampler.xmcn xcol.xcore.xsampler.xmxn xcol.xcore.xarray.xmaz xcol.xcore.xarray.xmazd xcol.xcore.xarray.xmfn xcol.xcore.xarray.xman xcol.xcore.xarray.xmg1n xcol.xcore.xarray.xmg4n )
-set switches_p = ( xcol.xcore.xsampler.xmcp xcol.xcore.xsampler.xmxp xcol.xcore.xarray.xmfp xcol.xcore.xarray.xmap xcol.xcore.xarray.xmg1p xcol.xpixel.xm1 )
 set references = ( rvm rvamp )
 set noise_runs = ( $col_signal_plot $col_reset_plot $x_az_plot $out_amp_plot )
 let n_runs = 4
@@ -239,19 +260,19 @@ end
 * is kept as a string, because a vector lives only in the plot where it was made.
 set cap_feedback = 0
 set cap_plot = $c_a_plot
-set cap_node = xcol.xcore.xsampler.a
+set cap_node = $node_a
 source $ROOT/benches/node_capacitance.ctl
 set c_a = "$&node_cap"
 set cap_plot = $c_b_plot
-set cap_node = xcol.xcore.b
+set cap_node = $node_b
 source $ROOT/benches/node_capacitance.ctl
 set c_b = "$&node_cap"
 set cap_plot = $c_x_plot
-set cap_node = xcol.xcore.x
+set cap_node = $node_x
 source $ROOT/benches/node_capacitance.ctl
 set c_x = "$&node_cap"
 set cap_plot = $c_island_plot
-set cap_node = xcol.xcore.xsampler.a
+set cap_node = $node_a
 source $ROOT/benches/node_capacitance.ctl
 set c_island = "$&node_cap"
 set cap_plot = $c_pd_plot

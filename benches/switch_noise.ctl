@@ -6,6 +6,17 @@
 let active_v = vector(n_runs)*0
 let runs_ok = 1
 let run = 0
+
+* switch count
+* An empty list would take nothing out and leave the switches in the active noise.
+let switch_count = 0
+foreach dev $switches_n $switches_p
+  let switch_count = switch_count + 1
+end
+if switch_count = 0
+  let runs_ok = 0
+end
+
 foreach run_plot $noise_runs
   let removed = 0
 

@@ -49,6 +49,7 @@ def test_switch_noise_follows_capacitance(tmp_path):
 
 @pytest.mark.parametrize("old,new", [
     ("set switches_n = ( xmsw )", "set switches_n = ( xmnosuch )"),
+    ("set switches_n = ( xmsw )", "set switches_n = ( )"),
     ("set references = ( rref )", "set references = ( rnosuch )"),
     ("let n_runs = 2", "let n_runs = 3"),
     ("set noise_runs = ( $sum_plot $half_plot )", "set noise_runs = ( $sum_plot nosuchplot )"),
