@@ -100,6 +100,61 @@ Read noise above the plan's budget
    173 uV (planned 70). The levers for the stretch row are a narrower OTA bandwidth during
    AZ and the 60 fF unit capacitor, which are left for the layout pass.
 
+Noise bench blind on the extracted core
+   With the drawn core extracted, the ``noise`` bench stopped at fast with an invalid
+   vector for every switch, because it took each switch's .noise contribution out by its
+   schematic instance name (``xcol.xcore.xsampler.xmcn``) and the flat extracted core
+   numbers its devices (``xcol.xcore.x31``). The same run showed a quieter hazard. The
+   keeper and probe of node A named ``xcol.xcore.xsampler.a``, which the extracted core
+   calls ``xcol.xcore.xsampler_a``, and ngspice made a new net of the unknown name, so the
+   operating-point checks on A read the keeper's own level and passed. signoff renames such
+   nodes only for a cell that the deck instantiates itself, not for the core inside the
+   column.
+
+   The bench now runs ``benches/noise_devices.py`` on the netlist of each run. It takes as
+   switches every transistor of the core whose gate is a phase port (CLAMP, CLAMPB, XFER,
+   XFERB, AZ, AZF, AZFB, AMPF, AMPFB, G4, G4B) and the pixel's device on RSTB, and it finds
+   A, B and X as the far side of the clamp, transfer and AZ switches. The run stops with an
+   error when a cell, a port, a gated device or a single far node is missing, and fails its
+   checks when the switch list is empty or A, B or X is not a net that the bench's keepers
+   and probes hold. On the extracted core it finds 15 switches, since MAP is drawn as two
+   4 um devices. The physics of the estimate is unchanged.
+
+   Terms at fast and 105 C from ``signoff sim signoff/jelcol.toml noise --corner fast``,
+   with ``--schematic`` for the schematic column. Both are estimates from .noise of each
+   on-phase and kT/C of each sampled node, in uV at the column line unless marked.
+
+   =====================  =========  =========
+   Term                   Schematic  Extracted
+   =====================  =========  =========
+   C_A (fF)               831.2      880.7
+   C_B (fF)               188.1      221.5
+   C_Xeff (fF)            264.7      286.9
+   C_island (fF)          1021.1     1138.8
+   C_f (fF)               35.68      41.07
+   k                      0.8110     0.7837
+   gain                   4.245      3.962
+   a_clamp                79.5       76.0
+   b_xfer                 37.8       38.1
+   b_ota                  33.2       33.4
+   x_switch               245.5      237.9
+   x_ota                  257.0      253.4
+   reclamp                88.2       86.4
+   ota_amp                115.3      109.1
+   col_line               170.1      167.7
+   read_noise_g4          430.3      420.3
+   pd_reset_noise         558.4      558.4
+   =====================  =========  =========
+
+   The plate parasitics raise every sampled capacitance, but the estimate falls by 10 uV.
+   The extraction adds about 21 fF between B and X (C_in from 187 to 208 fF, read as the
+   measured C_in over C_f times C_f), more in proportion than it adds to C_Xeff. The kT/C
+   of X referred to the column line therefore comes out smaller, and the OTA's terms change
+   little. The extracted core gives 311.7, 357.3 and 404.8 uV at typical (-40, 27 and
+   105 C), 300.1, 341.0 and 392.6 uV at slow and 324.2, 371.3 and 420.3 uV at fast, so
+   read_noise_g4 is met at every corner with 420.3 uV at worst. The 350 uV stretch row is
+   still missed hot.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1
