@@ -67,9 +67,23 @@ pex: layout netlist
 flow:
 	scripts/flow_bench.sh
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# model records too long for CI: 64-level linearity and the 256-column FPN image at typical
+MODEL_SIM := build/signoff/jelcol.sim.model/spec/model
+FPN_RUN := build/signoff/jelcol.sim.fpn/spec
+
+model: all
+	signoff sim -j $(JOBS) $(CONFIG) model
+	signoff sim -j $(JOBS) $(CONFIG) fpn --corner typical --samples 40
+	python3 model/long_runs.py --parameters $(MODEL_SIM)/typical/model_parameters.txt \
+	  --fpn-values $(FPN_RUN)/values.csv --work build/model --plots doc \
+	  --label "model, typical, make model"
+
+# datasheet plots from the runs of make model, the flow and the drawn core
+datasheet: model flow
+	python3 scripts/datasheet_plots.py --model-dir build/model --typical $(MODEL_SIM)/typical \
+	  --slow $(MODEL_SIM)/slow --fast $(MODEL_SIM)/fast --out doc
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/jelcol_core.gds doc/jelcol_core_layout.png
+	flow/layout_png.sh
 
 clean:
 	rm -rf build spec

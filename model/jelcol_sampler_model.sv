@@ -1,0 +1,68 @@
+// Double sampler of the jelcol column as a real-number model.
+// CLAMP opening holds the signal level, hold_delay_ns after the clamp's logic edge and read on
+// the column line's slope, since light may still move the line then. With XFER closed, A and B
+// form one island that rises over VM by share(swing), the table of the sampler's
+// charge-sharing run, and CLAMP closing pulls it back to VM. The read noise is one seeded
+// Gaussian term a row on the held level, as its estimate is referred to the column line.
+
+`timescale 1ns/1ps
+
+module jelcol_sampler_model #(
+  parameter int POINTS = 5
+) (
+  input  real  col,
+  input  real  col_slope,
+  input  real  vm,
+  input  logic clamp,
+  input  logic xfer,
+  input  real  share_step,
+  input  real  share [POINTS],
+  input  real  hold_delay_ns,
+  input  real  noise_in_rms,
+  input  logic [31:0] seed,
+  output real  b
+);
+
+  real col_signal;
+  real b_held;
+  int  noise_seed;
+  bit  seeded = 0;
+
+  // Box-Muller on the column's own seed
+  function automatic real gaussian();
+    real u1, u2;
+    if (!seeded) begin
+      noise_seed = seed;
+      seeded = 1;
+    end
+    u1 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
+    u2 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  // island rise over VM for a column swing, piecewise linear through the table
+  function automatic real island(input real swing);
+    real position;
+    int  index;
+    position = swing / share_step;
+    if (position <= 0.0)
+      return share[1] * position;
+    index = int'($floor(position));
+    if (index >= POINTS - 1)
+      index = POINTS - 2;
+    return share[index] + (share[index + 1] - share[index]) * (position - index);
+  endfunction
+
+  // held level, on the column line's slope at the clamp edge
+  always @(negedge clamp)
+    col_signal = col + col_slope * hold_delay_ns + noise_in_rms * gaussian();
+
+  always @(col or vm or clamp or xfer) begin
+    if (clamp && xfer)
+      b_held = vm;
+    else if (!clamp && xfer)
+      b_held = vm + island(col - col_signal);
+    b = b_held;
+  end
+
+endmodule

@@ -1,0 +1,264 @@
+import math
+import statistics
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import model_bench as bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def ideal_parameters(**changes):
+    # k = 0.8, C_in = 200 fF, C_f = 160 and 40 fF, infinite OTA gain: gains of exactly 1 and 4
+    parameters = {
+        "share_step": 0.25, "c_island_g1_ff": 200.0, "c_island_g4_ff": 200.0,
+        "c_f_g1_ff": 160.0, "c_f_g4_ff": 40.0, "c_tot_g1_ff": 400.0, "c_tot_g4_ff": 400.0,
+        "out_step": 0.25, "offset_g1": 0.0, "offset_g4": 0.0, "tau_ns": 20.0,
+        "slew_v_per_ns": 0.06, "noise_in_rms": 0.0, "hold_delay_ns": 0.0, "clamp_delay_ns": 0.0,
+    }
+    for n in range(5):
+        parameters[f"share_{n}"] = 0.2 * n
+        parameters[f"inverse_gain_{n}"] = 0.0
+    parameters.update(changes)
+    return parameters
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    return bench.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def run(image, tmp_path, rows, seed=1, **changes):
+    parameters = tmp_path / "parameters.txt"
+    bench.write_parameters(parameters, ideal_parameters(**changes))
+    row_file = tmp_path / "rows.txt"
+    row_file.write_text("".join(f"{gain} {swing} 2.0\n" for gain, swing in rows))
+    outputs = bench.run_model(image, parameters, row_file, tmp_path, seed=seed)
+    return [outputs[(row, 0)][2] - 1.1 for row in range(len(rows))]
+
+
+def test_ideal_gains(image, tmp_path):
+    rise = run(image, tmp_path, [(1, 0.2), (1, 0.8), (4, 0.05), (4, 0.2)])
+    assert rise == pytest.approx([0.2, 0.8, 0.2, 0.8], abs=1e-6)
+
+
+def test_gain_pin_picks_its_feedback(image, tmp_path):
+    # unequal feedback capacitors in both orders, so a swapped gain pin shows
+    rise = run(image, tmp_path, [(1, 0.4), (4, 0.1)], c_f_g1_ff=100.0, c_f_g4_ff=50.0)
+    assert rise == pytest.approx([0.64, 0.32], abs=1e-6)
+    rise = run(image, tmp_path, [(1, 0.4), (4, 0.1)], c_f_g1_ff=50.0, c_f_g4_ff=100.0)
+    assert rise == pytest.approx([1.28, 0.16], abs=1e-6)
+
+
+def test_finite_gain_and_offset(image, tmp_path):
+    # rise v solves 40 v + 400 (0.001 v) = 200 * 0.16, so v = 32 / 40.4
+    rise = run(image, tmp_path, [(4, 0.2)], inverse_gain_0=0.001, inverse_gain_1=0.001,
+               inverse_gain_2=0.001, inverse_gain_3=0.001, inverse_gain_4=0.001, offset_g4=0.01)
+    assert rise[0] == pytest.approx(0.01 + 32 / 40.4, abs=1e-6)
+
+
+def test_share_table_is_interpolated(image, tmp_path):
+    # island rise 0.1 V at 0.25 V swing, then steeper: 0.125 V swing gives half of 0.1 V
+    rise = run(image, tmp_path, [(1, 0.125), (1, 0.375)], share_1=0.1, share_2=0.3)
+    assert rise == pytest.approx([0.0625, 0.25], abs=1e-6)
+
+
+def test_slew_limit(image, tmp_path):
+    # 0.8 V target at 0.5 V/us slews for the 600 ns from the re-clamp to the read
+    rise = run(image, tmp_path, [(1, 0.8)], slew_v_per_ns=0.0005, tau_ns=1.0)
+    assert rise[0] == pytest.approx(0.3, abs=0.01)
+
+
+def test_settling_time_constant(image, tmp_path):
+    # 600 ns of settling with tau = 200 ns leaves exp(-3) of the step
+    rise = run(image, tmp_path, [(1, 0.8)], tau_ns=200.0, slew_v_per_ns=1.0)
+    assert rise[0] == pytest.approx(0.8 * (1 - math.exp(-3)), abs=0.01)
+
+
+def test_noise_rms_and_seed(image, tmp_path):
+    rows = [(4, 0.0)] * 256
+    first = run(image, tmp_path, rows, seed=3, noise_in_rms=0.001)
+    again = run(image, tmp_path, rows, seed=3, noise_in_rms=0.001)
+    other = run(image, tmp_path, rows, seed=4, noise_in_rms=0.001)
+    assert first == again
+    assert first != other
+    assert 0.0035 < statistics.pstdev(first) < 0.0045
+
+
+def test_missing_parameter_fails(image, tmp_path):
+    parameters = tmp_path / "parameters.txt"
+    bench.write_parameters(parameters, ideal_parameters())
+    text = "".join(line for line in parameters.read_text().splitlines(True) if not line.startswith("c_f_g4_ff"))
+    parameters.write_text(text)
+    rows = tmp_path / "rows.txt"
+    rows.write_text("4 0.1 2.0\n")
+    with pytest.raises(bench.BenchError, match="c_f_g4_ff missing"):
+        bench.run_model(image, parameters, rows, tmp_path)
+
+
+def test_missing_or_garbled_files_fail(image, tmp_path):
+    rows = tmp_path / "rows.txt"
+    rows.write_text("4 0.1 2.0\n")
+    with pytest.raises(bench.BenchError, match="cannot open parameter file"):
+        bench.run_model(image, tmp_path / "none.txt", rows, tmp_path)
+    parameters = tmp_path / "parameters.txt"
+    bench.write_parameters(parameters, ideal_parameters())
+    parameters.write_text(parameters.read_text() + "tau_ns twenty\n")
+    with pytest.raises(bench.BenchError):
+        bench.run_model(image, parameters, rows, tmp_path)
+    bench.write_parameters(parameters, ideal_parameters())
+    rows.write_text("2 0.1 2.0\n")
+    with pytest.raises(bench.BenchError, match="neither 1 nor 4"):
+        bench.run_model(image, parameters, rows, tmp_path)
+
+
+def test_offsets_per_column(tmp_path):
+    image = bench.compile_model(tmp_path, columns=3)
+    parameters = tmp_path / "parameters.txt"
+    bench.write_parameters(parameters, ideal_parameters())
+    rows = tmp_path / "rows.txt"
+    rows.write_text("4 0.1 2.0\n")
+    offsets = tmp_path / "offsets.txt"
+    offsets.write_text("0.003\n-0.002\n0.0\n")
+    outputs = bench.run_model(image, parameters, rows, tmp_path, offsets_path=offsets)
+    assert [outputs[(0, column)][2] - 1.1 for column in range(3)] == pytest.approx([0.403, 0.398, 0.4], abs=1e-6)
+    offsets.write_text("0.003\n-0.002\n")
+    with pytest.raises(bench.BenchError, match="2 offsets"):
+        bench.run_model(image, parameters, rows, tmp_path, offsets_path=offsets)
+
+
+# measures of the bench
+
+def slew_then_exponential(slew, tau, step, start=100e-9, end=700e-9):
+    times, values = [], []
+    linear_time = (step - slew * tau) / slew
+    t = 0.0
+    while t <= end + 1e-12:
+        elapsed = (t - start) * 1e9
+        if elapsed <= 0:
+            level = 1.0
+        elif elapsed < linear_time:
+            level = 1.0 + slew * elapsed
+        else:
+            level = 1.0 + step - slew * tau * math.exp(-(elapsed - linear_time) / tau)
+        times.append(t)
+        values.append(level)
+        t += 0.1e-9
+    return times, values
+
+
+def test_step_response_known_answer():
+    times, values = slew_then_exponential(0.05, 20.0, 2.0)
+    slew, tau = bench.step_response(times, values, 100e-9, 690e-9)
+    assert slew == pytest.approx(0.05, rel=0.02)
+    assert tau == pytest.approx(20.0, rel=0.02)
+
+
+def test_step_response_falling_and_too_small():
+    times, values = slew_then_exponential(0.05, 10.0, 1.0)
+    falling = [2.0 - value for value in values]
+    slew, tau = bench.step_response(times, falling, 100e-9, 690e-9)
+    assert slew == pytest.approx(0.05, rel=0.02)
+    assert tau == pytest.approx(10.0, rel=0.02)
+    flat = [1.0 + 0.01 * (value - 1.0) for value in values]
+    with pytest.raises(bench.BenchError, match="too small"):
+        bench.step_response(times, flat, 100e-9, 690e-9)
+
+
+def test_wrdata_garbled_or_missing(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.read_wrdata(tmp_path / "none.dat", 3)
+    path = tmp_path / "steps.dat"
+    path.write_text(" time v(out) v(clamp) v(vamp)\n" + " 0 1 2 3\n" * 20 + " 0 1 2\n")
+    with pytest.raises(bench.BenchError, match="fields"):
+        bench.read_wrdata(path, 3)
+
+
+def test_two_level_gain_in_both_orders():
+    rows = [(1, 0.2, 2.0, 0.21), (1, 0.8, 2.0, 0.81), (4, 0.05, 2.0, 0.2), (4, 0.2, 2.0, 0.79)]
+    assert bench.two_level_gain(rows, 1) == pytest.approx(1.0)
+    assert bench.two_level_gain(rows, 4) == pytest.approx(0.59 / 0.15)
+    assert bench.two_level_gain([rows[1], rows[0]], 1) == pytest.approx(1.0)
+    with pytest.raises(bench.BenchError):
+        bench.two_level_gain(rows[:1], 1)
+
+
+def test_gain_error_both_ways():
+    assert bench.gain_error_pct(1.01, 1.0) == pytest.approx(1.0)
+    assert bench.gain_error_pct(0.99, 1.0) == pytest.approx(1.0)
+    assert bench.gain_error_pct(3.96, 4.0) == pytest.approx(1.0)
+
+
+def test_chain_rows_from_printed_levels():
+    figures = bench.parse_figures((CASES / "model_chain.log").read_text())
+    rows = bench.chain_rows(figures)
+    assert [row[0] for row in rows] == [1, 1, 4, 4]
+    assert rows[0][1] == pytest.approx(2.0 - 1.8)
+    assert rows[3][3] == pytest.approx(1.9 - 1.1)
+    assert bench.two_level_gain(rows, 4) == pytest.approx(0.6 / 0.15)
+    figures["o_out"].pop()
+    with pytest.raises(bench.BenchError, match="uneven"):
+        bench.chain_rows(figures)
+
+
+def test_figures_garbled_and_tables():
+    assert bench.parse_figures("a = 1\nb = 2e-3\nnoise\n") == {"a": [1.0], "b": [0.002]}
+    with pytest.raises(bench.BenchError):
+        bench.parse_figures("a = 1.2.3\n")
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.share_table({f"share_{n}": [0.2 * n if n != 3 else 0.1] for n in range(5)})
+    with pytest.raises(bench.BenchError, match="out of range"):
+        bench.inverse_gain_table({f"inverse_gain_{n}": [0.0004 if n else -0.0004] for n in range(5)})
+
+
+def test_model_output_garbled_or_short():
+    good = "row 0 column 0 gain 4 swing 0.1 out 1.5\nrow 1 column 0 gain 4 swing 0.1 out 1.5\nmodel_rows = 2\n"
+    assert len(bench.parse_model_output(good)) == 2
+    with pytest.raises(bench.BenchError, match="did not finish"):
+        bench.parse_model_output(good.replace("model_rows = 2\n", ""))
+    with pytest.raises(bench.BenchError, match="rows"):
+        bench.parse_model_output(good.replace("model_rows = 2", "model_rows = 3"))
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.parse_model_output(good + "row 2 column x\n")
+
+
+def test_flatten_expands_drops_and_fails(tmp_path):
+    inner = tmp_path / "inner.inc"
+    inner.write_text("r1 a b 1k\n.include jelcol_core.spice\n")
+    outer = tmp_path / "outer.sp"
+    outer.write_text(f"* title\n.include {inner}\nv1 a 0 $ROOT\n")
+    text = bench.flatten(outer, {"jelcol_core.spice"})
+    assert "r1 a b 1k" in text and f"v1 a 0 {bench.ROOT}" in text
+    assert ".include jelcol_core.spice" not in text
+    outer.write_text(f"* title\n.include {tmp_path / 'none.inc'}\n")
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.flatten(outer, set())
+
+
+def test_light_ramp_and_hold_instant(image, tmp_path):
+    # The column line falls at 0.8 V over 41 ticks; held 10 ns early it has 10/2050 of that left.
+    rise = run(image, tmp_path, [(1, 0.8)], hold_delay_ns=-10.0)
+    assert rise[0] == pytest.approx(0.8 * (1 - 10 / 2050), abs=2e-5)
+    rise = run(image, tmp_path, [(1, 0.8)], hold_delay_ns=10.0)
+    assert rise[0] == pytest.approx(0.8 * (1 + 10 / 2050), abs=2e-5)
+    # held exactly where the clamp line crosses half supply, the swing is the row's own
+    rise = run(image, tmp_path, [(1, 0.8)], hold_delay_ns=20.0, clamp_delay_ns=20.0)
+    assert rise[0] == pytest.approx(0.8, abs=2e-5)
+
+
+def test_aperture_from_two_rows():
+    share = [0.0, 0.197256, 0.394339, 0.591141, 0.787913]
+    figures = {"clamp_delay_ns": [1.7], "ramp_v_per_ns": [0.00050083], "island_still": [1.392654],
+               "island_ramp": [1.393589], "col_still": [1.15], "col_at_logic": [1.149416]}
+    result = bench.aperture_parameters(figures, share)
+    assert result["clamp_delay_ns"] == pytest.approx(1.7)
+    assert result["hold_delay_ns"] == pytest.approx(-1.204, abs=0.01)
+    figures["island_still"], figures["island_ramp"] = [1.393589], [1.392654]
+    assert bench.aperture_parameters(figures, share)["hold_delay_ns"] == pytest.approx(3.538, abs=0.01)
+    del figures["ramp_v_per_ns"]
+    with pytest.raises(bench.BenchError, match="ramp_v_per_ns"):
+        bench.aperture_parameters(figures, share)
