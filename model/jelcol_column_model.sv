@@ -18,6 +18,8 @@ module jelcol_column_model #(
   input  real  share_step,
   input  real  share [POINTS],
   input  real  hold_delay_ns,
+  input  real  precharge_track_ns,
+  input  real  precharge_coupling,
   input  real  c_island_g1,
   input  real  c_island_g4,
   input  real  c_f_g1,
@@ -54,6 +56,7 @@ module jelcol_column_model #(
   jelcol_sampler_model #(.POINTS(POINTS)) sampler (
     .col(col), .col_slope(col_slope), .vm(vm), .clamp(clamp), .xfer(xfer),
     .share_step(share_step), .share(share), .hold_delay_ns(hold_delay_ns),
+    .precharge_track_ns(precharge_track_ns), .precharge_coupling(precharge_coupling),
     .noise_in_rms(noise_in_rms), .seed(seed), .b(b)
   );
 

@@ -17,6 +17,7 @@ module jelcol_model_tb;
   // parameters of the blocks
   real share_step, c_island_g1, c_island_g4, c_f_g1, c_f_g4, c_tot_g1, c_tot_g4, out_step;
   real offset_g1, offset_g4, tau_ns, slew_v_per_ns, noise_in_rms, hold_delay_ns, clamp_delay_ns;
+  real precharge_track_ns, precharge_coupling;
   real share [POINTS];
   real inverse_gain [POINTS];
   real vm = 1.0;
@@ -45,7 +46,8 @@ module jelcol_model_tb;
 
     jelcol_column_model #(.POINTS(POINTS)) dut (
       .clk(clk), .rst_n(rst_n), .row_start(row_start), .gain4(gain4), .col(col), .col_slope(col_slope), .vm(vm),
-      .vamp(vamp), .share_step(share_step), .share(share), .hold_delay_ns(hold_delay_ns), .c_island_g1(c_island_g1), .c_island_g4(c_island_g4),
+      .vamp(vamp), .share_step(share_step), .share(share), .hold_delay_ns(hold_delay_ns),
+      .precharge_track_ns(precharge_track_ns), .precharge_coupling(precharge_coupling), .c_island_g1(c_island_g1), .c_island_g4(c_island_g4),
       .c_f_g1(c_f_g1), .c_f_g4(c_f_g4), .c_tot_g1(c_tot_g1), .c_tot_g4(c_tot_g4),
       .out_step(out_step), .inverse_gain(inverse_gain), .offset_g1(offset_g1),
       .offset_g4(offset_g4), .column_offset(column_offset[INDEX]), .tau_ns(tau_ns),
@@ -61,11 +63,11 @@ module jelcol_model_tb;
   end
 
   // parameter file
-  localparam int PARAMETERS = 25;
+  localparam int PARAMETERS = 27;
   string parameter_names [PARAMETERS] = '{
     "share_step", "c_island_g1_ff", "c_island_g4_ff", "c_f_g1_ff", "c_f_g4_ff", "c_tot_g1_ff", "c_tot_g4_ff",
     "out_step", "offset_g1", "offset_g4", "tau_ns", "slew_v_per_ns", "noise_in_rms",
-    "hold_delay_ns", "clamp_delay_ns",
+    "hold_delay_ns", "clamp_delay_ns", "precharge_track_ns", "precharge_coupling",
     "share_0", "share_1", "share_2", "share_3", "share_4",
     "inverse_gain_0", "inverse_gain_1", "inverse_gain_2", "inverse_gain_3", "inverse_gain_4"};
 
@@ -115,9 +117,11 @@ module jelcol_model_tb;
     noise_in_rms  = values[12];
     hold_delay_ns  = values[13];
     clamp_delay_ns = values[14];
+    precharge_track_ns = values[15];
+    precharge_coupling = values[16];
     for (int i = 0; i < POINTS; i++) begin
-      share[i] = values[15 + i];
-      inverse_gain[i] = values[20 + i];
+      share[i] = values[17 + i];
+      inverse_gain[i] = values[22 + i];
     end
     if (c_f_g1 <= 0.0 || c_f_g4 <= 0.0 || c_island_g1 <= 0.0 || c_island_g4 <= 0.0 || share_step <= 0.0 || out_step <= 0.0 ||
         tau_ns <= 0.0 || slew_v_per_ns <= 0.0 || noise_in_rms < 0.0 || clamp_delay_ns < 0.0)

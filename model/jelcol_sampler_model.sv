@@ -2,8 +2,9 @@
 // CLAMP opening holds the signal level, hold_delay_ns after the clamp's logic edge and read on
 // the column line's slope, since light may still move the line then. With XFER closed, A and B
 // form one island that rises over VM by share(swing), the table of the sampler's
-// charge-sharing run, and CLAMP closing pulls it back to VM. The read noise is one seeded
-// Gaussian term a row on the held level, as its estimate is referred to the column line.
+// charge-sharing run, plus the shift that B took while it floated with A clamped, and CLAMP
+// closing pulls it back to VM. The read noise is one seeded Gaussian term a row on the held
+// level, as its estimate is referred to the column line.
 
 `timescale 1ns/1ps
 
@@ -18,6 +19,8 @@ module jelcol_sampler_model #(
   input  real  share_step,
   input  real  share [POINTS],
   input  real  hold_delay_ns,
+  input  real  precharge_track_ns,
+  input  real  precharge_coupling,
   input  real  noise_in_rms,
   input  logic [31:0] seed,
   output real  b
@@ -25,6 +28,8 @@ module jelcol_sampler_model #(
 
   real col_signal;
   real b_held;
+  real b_shift = 0.0;
+  real col_floating;
   int  noise_seed;
   bit  seeded = 0;
 
@@ -53,15 +58,26 @@ module jelcol_sampler_model #(
     return share[index] + (share[index + 1] - share[index]) * (position - index);
   endfunction
 
+  // B cut off while A is clamped: A's lag behind VM, then the line's coupling onto B
+  always @(negedge xfer)
+    if (clamp) begin
+      b_shift = precharge_track_ns * col_slope;
+      col_floating = col;
+    end
+
   // held level, on the column line's slope at the clamp edge
-  always @(negedge clamp)
+  always @(negedge clamp) begin
+    if (!xfer)
+      b_shift += precharge_coupling * (col - col_floating);
     col_signal = col + col_slope * hold_delay_ns + noise_in_rms * gaussian();
+  end
 
   always @(col or vm or clamp or xfer) begin
-    if (clamp && xfer)
+    if (clamp && xfer) begin
       b_held = vm;
-    else if (!clamp && xfer)
-      b_held = vm + island(col - col_signal);
+      b_shift = 0.0;
+    end else if (!clamp && xfer)
+      b_held = vm + b_shift + island(col - col_signal);
     b = b_held;
   end
 

@@ -269,6 +269,30 @@ def aperture_parameters(figures, share):
     return {"clamp_delay_ns": logic_to_line, "hold_delay_ns": hold}
 
 
+def precharge_parameters(figures):
+    """Island shift from the column line's movement while B floats and A is clamped.
+
+    Row 2 of the precharge run steps the line by -0.5 V once B floats, which gives the
+    coupling (island volts per line volt). Row 3 ramps it through the XFER edge, and what its
+    island shows beyond the coupling of the fall after the edge is the slope times a time
+    constant, the lag of A behind VM when B is cut off.
+    """
+    run = "precharge"
+    still = one(figures, "island_still", run)
+    step = one(figures, "island_step", run)
+    ramp = one(figures, "island_ramp", run)
+    slope = one(figures, "col_slope_v_per_ns", run)
+    col_at_open, col_still = one(figures, "col_at_open", run), one(figures, "col_still", run)
+    if slope >= 0:
+        raise BenchError(f"precharge ramp of {slope} V/ns does not fall")
+    coupling = (step - still) / -0.5
+    fall_after_open = col_still - col_at_open
+    track = (ramp - still - coupling * fall_after_open) / slope
+    if not -0.1 < coupling < 0.1 or not -50 < track < 50:
+        raise BenchError(f"precharge coupling {coupling} or time constant {track} ns is out of range")
+    return {"precharge_coupling": coupling, "precharge_track_ns": track}
+
+
 def chain_rows(figures):
     """Rows of the gain bench: (gain, swing, reset level, output over VAMP), flush row left out."""
     names = ("c_sig", "c_rst", "o_out", "o_amp")
@@ -323,7 +347,7 @@ def gain_error_pct(model_gain, chain_gain):
 def write_parameters(path, parameters):
     names = ["share_step", "c_island_g1_ff", "c_island_g4_ff", "c_f_g1_ff", "c_f_g4_ff", "c_tot_g1_ff", "c_tot_g4_ff",
              "out_step", "offset_g1", "offset_g4", "tau_ns", "slew_v_per_ns", "noise_in_rms",
-             "hold_delay_ns", "clamp_delay_ns"]
+             "hold_delay_ns", "clamp_delay_ns", "precharge_track_ns", "precharge_coupling"]
     names += [f"share_{n}" for n in range(POINTS)] + [f"inverse_gain_{n}" for n in range(POINTS)]
     with open(path, "w") as handle:
         for name in names:
@@ -406,6 +430,7 @@ def main():
     block("steps", "jelcol core steps")
     parameters = steps_parameters(work)
     parameters.update(aperture_parameters(block("aperture", "jelcol clamp aperture"), share))
+    parameters.update(precharge_parameters(block("precharge", "jelcol B precharge")))
     noise = run_ngspice(compose("jelcol read noise", strip_title_and_end(flatten(ROOT / "benches" / "noise.sp", drop)),
                                 header, netlist, schematic_names), "noise", work)
     parameters["noise_in_rms"] = one(noise, "read_noise_g4_uv", "noise") * 1e-6

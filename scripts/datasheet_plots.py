@@ -119,7 +119,7 @@ def timing(work, out):
     values = {"share_step": 0.25, "c_island_g1_ff": 200, "c_island_g4_ff": 200, "c_f_g1_ff": 160,
               "c_f_g4_ff": 40, "c_tot_g1_ff": 400, "c_tot_g4_ff": 400, "out_step": 0.25, "offset_g1": 0,
               "offset_g4": 0, "tau_ns": 20, "slew_v_per_ns": 0.05, "noise_in_rms": 0,
-              "hold_delay_ns": 0, "clamp_delay_ns": 0}
+              "hold_delay_ns": 0, "clamp_delay_ns": 0, "precharge_track_ns": 0, "precharge_coupling": 0}
     values.update({f"share_{n}": 0.2 * n for n in range(5)})
     values.update({f"inverse_gain_{n}": 0 for n in range(5)})
     bench.write_parameters(parameters, values)

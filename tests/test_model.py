@@ -19,6 +19,7 @@ def ideal_parameters(**changes):
         "c_f_g1_ff": 160.0, "c_f_g4_ff": 40.0, "c_tot_g1_ff": 400.0, "c_tot_g4_ff": 400.0,
         "out_step": 0.25, "offset_g1": 0.0, "offset_g4": 0.0, "tau_ns": 20.0,
         "slew_v_per_ns": 0.06, "noise_in_rms": 0.0, "hold_delay_ns": 0.0, "clamp_delay_ns": 0.0,
+        "precharge_track_ns": 0.0, "precharge_coupling": 0.0,
     }
     for n in range(5):
         parameters[f"share_{n}"] = 0.2 * n
@@ -262,3 +263,27 @@ def test_aperture_from_two_rows():
     del figures["ramp_v_per_ns"]
     with pytest.raises(bench.BenchError, match="ramp_v_per_ns"):
         bench.aperture_parameters(figures, share)
+
+
+def test_precharge_shift_follows_the_light(image, tmp_path):
+    # The line falls 0.8 V over 41 ticks, 26 of them between XFER opening and CLAMP opening,
+    # and 1 % of that fall stays on the island; the slope term adds 0.8 / 2050 V/ns times 5 ns.
+    # The island reaches the output through C_in / C_f = 1.25.
+    slope = 0.8 / 2050
+    expected = 0.8 - 1.25 * (0.01 * 0.8 * 26 / 41 + slope * 5.0)
+    rise = run(image, tmp_path, [(1, 0.8)], precharge_coupling=0.01, precharge_track_ns=5.0)
+    assert rise[0] == pytest.approx(expected, abs=3e-5)
+    # a dark row moves nothing
+    rise = run(image, tmp_path, [(1, 0.0)], precharge_coupling=0.01, precharge_track_ns=5.0)
+    assert rise[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_precharge_from_three_rows():
+    figures = {"island_still": [0.9999729], "island_step": [0.9979887], "island_ramp": [0.9988412],
+               "col_slope_v_per_ns": [-0.0008], "col_at_open": [1.349176], "col_still": [1.15]}
+    result = bench.precharge_parameters(figures)
+    assert result["precharge_coupling"] == pytest.approx(0.0039684, rel=1e-3)
+    assert result["precharge_track_ns"] == pytest.approx(0.427, abs=0.01)
+    figures["col_slope_v_per_ns"] = [0.0008]
+    with pytest.raises(bench.BenchError, match="does not fall"):
+        bench.precharge_parameters(figures)
