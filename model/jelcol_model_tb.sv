@@ -39,6 +39,18 @@ module jelcol_model_tb;
   real  col_slope = 0.0;
   int   row_now = -1;
 
+  // Seeds of neighbouring columns are mixed apart, because $random's first draws from seeds
+  // that differ by a constant follow each other and striped the FPN image by row.
+  function automatic logic [31:0] column_seed(input logic [31:0] base, input logic [31:0] index);
+    logic [31:0] x;
+    x = base ^ (index * 32'h9e3779b9);
+    x = x ^ (x >> 16);
+    x = x * 32'h85ebca6b;
+    x = x ^ (x >> 13);
+    x = x * 32'hc2b2ae35;
+    return x ^ (x >> 16);
+  endfunction
+
   for (genvar c = 0; c < COLUMNS; c++) begin : column
     localparam int INDEX = c;
     real  out;
@@ -51,7 +63,7 @@ module jelcol_model_tb;
       .c_f_g1(c_f_g1), .c_f_g4(c_f_g4), .c_tot_g1(c_tot_g1), .c_tot_g4(c_tot_g4),
       .out_step(out_step), .inverse_gain(inverse_gain), .offset_g1(offset_g1),
       .offset_g4(offset_g4), .column_offset(column_offset[INDEX]), .tau_ns(tau_ns),
-      .slew_v_per_ns(slew_v_per_ns), .noise_in_rms(noise_in_rms), .seed(seed + 7919 * INDEX),
+      .slew_v_per_ns(slew_v_per_ns), .noise_in_rms(noise_in_rms), .seed(column_seed(seed, INDEX)),
       .out(out), .sel(sel), .rst(rst), .clamp(clamp), .az(az), .valid(valid)
     );
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench as bench  # noqa: E402
 
 LEVELS = 64
+READS = 16
 COLUMNS = 256
 IMAGE_ROWS = 32
 FULL_SCALE = 1.0
@@ -70,9 +71,10 @@ def linearity(image, parameters, work, seed):
     for gain, (low, high) in SPANS.items():
         swings = [low + (high - low) * n / (LEVELS - 1) for n in range(LEVELS)]
         rows = work / f"linearity_g{gain}_rows.txt"
-        rows.write_text("".join(f"{gain} {swing:.9f} {COL_RESET}\n" for swing in swings))
+        rows.write_text("".join(f"{gain} {swing:.9f} {COL_RESET}\n" for _ in range(READS) for swing in swings))
         outputs = bench.run_model(image, parameters, rows, work, seed=seed)
-        levels = [outputs[(row, 0)][2] - VAMP for row in range(LEVELS)]
+        levels = [statistics.fmean(outputs[(read * LEVELS + level, 0)][2] for read in range(READS)) - VAMP
+                  for level in range(LEVELS)]
         inl, slope = fit_inl(swings, levels)
         results[gain] = {"swings": swings, "outputs": levels, "inl_pct": inl, "gain": slope}
         (work / f"linearity_g{gain}.csv").write_text(
@@ -113,7 +115,7 @@ def plot(results, image_result, out_dir, label):
         axis.set_ylabel("deviation from fit (% FS)")
         axis.set_title(f"gain {gain}: INL {result['inl_pct']:.3f} %", fontsize=9)
         axis.grid(True, alpha=0.3)
-    figure.suptitle(f"64-level linearity, {label}", fontsize=9)
+    figure.suptitle(f"64-level linearity, each level the mean of {READS} reads with read noise, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out_dir / "model_linearity.png")
     plt.close(figure)
