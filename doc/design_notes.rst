@@ -312,6 +312,50 @@ Density items from the kit's DRC deck
    without the chip's fill. It gave none on width, spacing or vias. The bench judges the
    router's own violation count, and this deck is not part of it.
 
+Model
+-----
+
+The real-number model in ``model/`` takes every parameter from block runs of the extracted
+core at the corner of the model bench: the island table from a charge-sharing run, the
+capacitances on X from an AC run with the island, F and X held by sources, the OTA's gain
+at five output levels from an AC run with the loop closed at DC only, offset and settling
+from a four-row transient, the clamp's hold instant from a run through a level shifter, B's
+shift while it floats from a run that moves the column line then, and the read noise from
+the noise bench. The bench compares its gain with the whole column's at
+the same swings.
+
+Model gain 0.45 % above the column at slow
+   The first model bench run at slow gave 1.0300 and 3.9922 against the column's 1.0255
+   and 3.9732 (0.44 and 0.48 %). A transient of the core with ideal phases and a still
+   column line gave 1.0300 and 3.9907, so the model held the core and the difference lay in
+   the column. The gain bench's light runs until tick 32, so the column line still falls
+   while the clamp opens at tick 30, and the bench reads the signal level where the clamp
+   line crosses half supply. A run through the level shifter put the switch's hold 2.9 ns
+   before that crossing at slow. The model now holds the signal level at the measured
+   instant on the line's slope, which gave 1.0286 and 3.9865 (0.30 and 0.34 %). A copy of
+   the gain bench with the light off at tick 26 moved the column's gains up by 0.15 and
+   0.13 %, as the hold instant predicts.
+
+   The rest, about 0.3 % at both gains, came from B. XFER opens at tick 4 while the
+   light still pulls the column line down, and B floats with A clamped until tick 30, so
+   the line's fall couples onto B and A's lag behind VM is frozen on it. A core transient
+   with the pixel and load driving the line from a photodiode source showed the island
+   0.34 % short at full scale. A block run now steps and ramps the line while B floats and
+   gives the coupling (0.0040 of the fall at slow) and the lag (0.43 ns times the slope).
+   With it the model stands 0.05 % and 0.01 % from the column at slow.
+
+Icarus and the model's ports
+   A genvar read inside its generate block printed as z in Icarus 13, so every column drew
+   the same noise seed and printed column z. The block now copies it into a localparam. An
+   ``int`` port fed from such an expression read 0 in the sampler, and the seed port is a
+   32-bit logic vector. A ``case`` on a string stopped vvp with operand width errors, so the
+   parameter file is matched name by name with ``==``.
+
+FPN image striped by row
+   The first 256-column image showed bright and dark rows across every column. The
+   columns' noise seeds differed by a constant, and the first draws of ``$random`` from
+   such seeds follow each other. The seeds are now mixed apart by a hash of the column.
+
 Layout
 ------
 

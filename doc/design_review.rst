@@ -7,8 +7,10 @@ added the cases marked S1 and S2. The first cut was then reviewed by reading its
 netlists, benches and waveforms and by short runs (C1 to C6). The change of the pixel,
 the amplifier reset switch and the OTA current that followed was reviewed once more by a
 reviewer who was given only the specification and the changed plan, and worked its cases
-by hand and in small decks of its own (P1 to P6). The table keeps each fault that was
-shown with a failing case, its fix, and the test or run that covers it now.
+by hand and in small decks of its own (P1 to P6). The work on the model, the sequencer's
+flow and the noise bench on the extracted core found the cases M1 to M7 by runs, which are
+named in each row. The table keeps each fault that was shown with a failing case, its fix,
+and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +181,59 @@ shown with a failing case, its fix, and the test or run that covers it now.
      - minor
      - Reported apart from the read noise, as the specification asks.
      - row pd_reset_noise (reported).
+   * - M1
+     - The gain bench reads the signal level where the clamp line crosses half supply while
+       the light still moves the column line. At slow the clamp lets go 2.9 ns before that
+       crossing, and B, cut off at tick 4 while the line falls, keeps 0.4 % of the line's
+       fall. The column's gain reads about 0.45 % below the core's charge gain (1.0255
+       against 1.0300 at slow, gain 1).
+     - moderate
+     - The bench keeps the specification's instants. The model takes both effects from
+       block runs of their own (clamp aperture and B precharge), so it answers to the
+       column as measured.
+     - ``model`` bench, rows model_gain_g1 and model_gain_g4 at every corner.
+   * - M2
+     - Before M1 was found, the model stood 0.30 to 0.44 % above the column at every corner
+       (0.435 % at fast, gain 1), inside the 0.5 % row with little margin.
+     - moderate
+     - Aperture and precharge runs added to the model bench; 0.05 % and 0.01 % at slow
+       after that.
+     - ``model`` bench at every corner, and the model's known-answer tests.
+   * - M3
+     - The sequencer's rst_n clears its flip-flops directly. Its release is timed only
+       against the input delay of the SDC, so a release at any moment of the clock could
+       leave the flip-flops in different states.
+     - moderate
+     - No change to the RTL. The datasheet states that rst_n must be released in step
+       with the clock.
+     - ``flow`` bench times rst_n as an input at slow and fast.
+   * - M4
+     - On the extracted core the noise bench's keeper and probe on node A, named as in the
+       schematic, made ngspice create a new, empty node, so the operating-point checks on A
+       read the keeper's own level and passed.
+     - serious
+     - The bench finds its switches and sampled nodes in the netlist of the run and fails
+       if a name is not in it.
+     - ``noise`` bench, tests/test_noise_devices.py.
+   * - M5
+     - The first timing script of the flow printed both slacks as zero, because the Tcl
+       call it used returns seconds, so the slack rows would have passed whatever the
+       layout.
+     - serious
+     - Slack read from report_worst_slack, which prints nanoseconds, with tests on known
+       slacks.
+     - ``flow`` bench, tests/test_flow_bench.py.
+   * - M6
+     - The pixel's follower gain at ss and 105 C is 0.57 in the noise bench's operating
+       point, against 0.81 at -40 C. Slow and hot is not one of the row corners.
+     - minor
+     - No change. It lowers pd_reset_noise, which is reported, not judged.
+     - ``noise`` bench at slow, 105 C.
+   * - M7
+     - A transfer switch wired to the clamp phase lines in the column level would leave
+       every block run of the model unchanged, since they drive the core's phases
+       directly.
+     - moderate
+     - The model rows compare the model with the whole column, so such a slip shows as a
+       gain error of the model.
+     - planted fault transfer_on_clamp_phase on row model_gain_g4.

@@ -121,7 +121,7 @@ through an XSPICE bridge and a kit sg13g2_buf_1 on VDDL.
 ## Running it
 
 The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang,
-Magic and Netgen, Python 3 with the packages of `tests/requirements.txt` (pytest, matplotlib
+Magic, Netgen, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with the packages of `tests/requirements.txt` (pytest, matplotlib
 and the klayout module), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
 sign-off tool. Only a `SIGNOFF PASS` from `signoff run` is signed off; an open run lists
 what is still pending in `signoff/pending`.
@@ -132,9 +132,15 @@ what is still pending in `signoff/pending`.
 `make corners` runs `signoff run` over every row and corner as CI does, and `make fpn` runs
 the 40-sample dark FPN at typical. `make layout` writes the core's GDS into build/layout and
 runs the project's rule script on it, `make lvs` runs DRC and LVS of the core, and `make pex`
-writes its extracted netlist into build/extracted. `.ci/run` installs the test packages at
-their pinned versions and any missing system package first. `.ci/run` builds from source, runs `signoff run` on each
-configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+writes its extracted netlist into build/extracted. `make flow` places and routes the sequencer
+with the kit's stock OpenROAD flow into build/flow and times it at the slow and fast logic
+corners. `make model` runs the model bench at every corner, the 40-sample FPN at typical, and
+then the records too long for CI on the model (64-level linearity at both gains and a
+256-column FPN image), and `make datasheet` draws the datasheet's plots from those runs.
+
+`.ci/run` installs the test packages at their pinned versions and any missing system package
+first. It then builds from source, runs `signoff run` on each configuration in `signoff/`,
+prints `signoff/pending` and runs `make test`.
 
 ## Benches
 
@@ -149,6 +155,8 @@ configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 | stability | OTA with its feedback network, loop broken at X, in amplify at gain 1 and 4 and in reset at both gains | pm_g1_deg, pm_g4_deg, pm_reset_deg |
 | drift | pixel, load and bias, dark, read one row after reset and at 1 ms | dark_drift_mv |
 | sequencer | Icarus: self-checking testbench and reset test | failures, unknown_outputs |
+| model | command: block runs of the extracted core at the corner, the real-number model in Icarus, and the whole column at the same swings | gain_error_g1_pct, gain_error_g4_pct |
+| flow | command: the kit's OpenROAD flow on jelcol_seq, OpenSTA at slow and fast with 5 % derate, the routed netlist through the sequencer testbench | setup_slack_ns, hold_slack_ns, route_violations |
 | core_settling | drawn core alone (signoff/jelcol_core.toml), bias from bench devices | settle_g4_ns |
 | ls, pixel_load, charge_share | block benches, run by hand | level shifter delays, column levels, k |
 
@@ -165,5 +173,6 @@ shortest bench (slow and cold at VDDA 3.6 V, fast and hot at 3.0 V, both with VD
 
 ## Documents
 
+`doc/datasheet.rst` is the datasheet for a designer who integrates the column.
 `doc/design_review.rst` holds the review of the plan and the test or run that covers each
 finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix.
