@@ -145,9 +145,10 @@ foreach c {1 2 3} {
 rect metal5 [expr {$xc - 1.0}] $yb [expr {$xc + 1.0}] [expr {[row_y 1] - $plate + 0.1}]
 
 # Plate tabs of the centre column. Via4 must stay 0.81 um from the MIM, so each tab reaches into the
-# channel beside the column: B and F on the left at two distances, F2 alone on the right.
+# channel beside the column: B on the left next to the column, F on the left next to column 1, F2
+# alone on the right.
 set tab_b [expr {$xc - $half - 1.0}]
-set tab_f [expr {$xc - $half - 1.8}]
+set tab_f [expr {[col_x 1] + $half + 1.1}]
 set tab_f2 [expr {$xc + $half + 1.0}]
 array set tab_x [list B $tab_b F2 $tab_f2 F $tab_f]
 array set highest {B 0 F2 0 F 0}
@@ -250,16 +251,18 @@ foreach name {CLAMPB XFERB G4P AZFB AMPFB} {
 # slot: NMOS w, PMOS w, drain, source, NMOS gate, PMOS gate
 # The slots run towards X, so that no strip of F, OUT, A or B lies under the Metal4 of X or F2.
 # Charge coupled into X or into F2 at gain 4 from any net that moves in amplify is a gain error.
+# MG1 has its F2 strip towards MG4 and MAZ comes last, so that no F or OUT strip of a neighbouring
+# slot runs beside a strip of F2 or X. Either adjacency adds to C_f at gain 4.
 set slots {
     MX  1   2 B   A    XFER  XFERB
     MC  1   2 A   VM   CLAMP CLAMPB
     MF  1   1 F   VAMP AZF   AZFB
     MA  4   4 F   OUT  AMPF  AMPFB
     MAB 0   4 F   OUT  {}    AMPFB
-    MG1 1   2 F2  F    G4B   G4P
+    MG1 1   2 F   F2   G4B   G4P
     MG4 0.5 0 F2  X    G4    {}
-    MAZ 1.8 0 X   OUT  AZ    {}
     MAZD 0.75 0 X X    AZFBN {}
+    MAZ 1.8 0 X   OUT  AZ    {}
 }
 set slot_pitch 2.0
 set x 3.6
@@ -303,19 +306,23 @@ vline metal4 $x_azfb $line_y(AZFBN) $line_y(AZFB)
 via via3 $x_azfb $line_y(AZFBN)
 via via3 $x_azfb $line_y(AZFB)
 
-# array nets come down on Metal4 to the switch channel. B and F turn left above the PMOS switches
-# and come down beside the first slot, F2 comes straight down right of X, and the two A landings
-# join under the array.
+# array nets come down on Metal4 to the switch channel. B and F2 come straight down beside the
+# centre column. F turns left just below the FL and FR risers and comes down beside the first slot,
+# so that it runs beside B only from there to its tab. The two A landings join under the array.
 set x_out 36.5
 set x_a 23.0
-array set drop [list B 2.4 F 1.6 F2 $tab_f2 X $x_landing OUT $x_out A $x_a]
-array set turn {B 25.95 F 26.75}
-foreach net {B F} {
-    vline metal4 $tab_x($net) [expr {min($turn($net), $lowest($net))}] $highest($net)
-    hline metal4 $turn($net) [expr {$drop($net) - 0.2}] [expr {$tab_x($net) + 0.2}]
-    vline metal4 $drop($net) $bus_y($net) $turn($net)
-}
+array set drop [list B $tab_b F 1.6 F2 $tab_f2 X $x_landing OUT $x_out A $x_a]
+set turn 42.0
+vline metal4 $tab_f $turn $highest(F)
+hline metal4 $turn [expr {$drop(F) - 0.2}] [expr {$tab_f + 0.2}]
+vline metal4 $drop(F) $bus_y(F) $turn
+vline metal4 $tab_b $bus_y(B) $highest(B)
 vline metal4 $tab_f2 $bus_y(F2) $highest(F2)
+
+# VDDA shield between F2 and the sampling plates of column 3
+set x_shield [expr {$tab_f2 + 0.8}]
+vline metal4 $x_shield $y_rail2 [expr {$highest(F2) + $plate}]
+stack $x_shield $y_rail2 1 4
 hline metal4 $yb [expr {[col_x 1] + 0.4}] [expr {[col_x 3] + 0.8}]
 vline metal4 $x_a $yb $bus_y(A)
 foreach net {A B F2 F X OUT} {
