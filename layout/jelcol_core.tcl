@@ -149,7 +149,7 @@ rect metal5 [expr {$xc - 1.0}] $yb [expr {$xc + 1.0}] [expr {[row_y 1] - $plate 
 # alone on the right.
 set tab_b [expr {$xc - $half - 1.0}]
 set tab_f [expr {[col_x 1] + $half + 1.1}]
-set tab_f2 [expr {$xc + $half + 1.0}]
+set tab_f2 [expr {$xc + $half + 1.4}]
 array set tab_x [list B $tab_b F2 $tab_f2 F $tab_f]
 array set highest {B 0 F2 0 F 0}
 array set lowest {B 1e9 F2 1e9 F 1e9}
