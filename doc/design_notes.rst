@@ -277,13 +277,57 @@ Gain at gain 4 low after extraction
       gain 1: gain_g4 3.945 and gain_g1 1.025 at typical, 3.973 and 1.026 at slow, 3.910 and
       1.023 at fast. Both rows are met, with gain 1 about 0.5 % inside its limit.
 
-   A further layout pass on a side branch turned the gain switch MG1 round, moved MAZ after
-   MAZD, shortened the run of F beside B and added a VDDA shield between F2 and column 3. It
-   cut the parasitic that adds to C_f at gain 4 from 5.6 to 4.2 fF, and with a whole CF1
-   unit gave 3.871 and 1.017 at typical, still under the gain-4 limit. That pass is not in
-   the product yet, because with it the CF1 trim has to be made again and rerun at every
-   corner. A shield that takes the rest of the F2 to F coupling out would return CF1 to a
-   whole unit.
+   5. A second layout pass turned the gain switch MG1 round, moved MAZ after MAZD, kept F
+      off B, added a VDDA shield on Metal4 between F2 and column 3 and moved the F2 tabs
+      0.4 um further out. It cut the parasitic that adds to C_f at gain 4 from 5.6 to
+      4.2 fF. With a whole CF1 unit it gave 3.871 and 1.017, and with CF1 at 5.05 um 4.086
+      and 1.031, which put gain 1 over its limit.
+
+   The ratio of the two gains was then close to 4, but both sat about 3 % high. The
+   extraction showed 9.0 fF from A to X and 6.2 fF from B to X. A and B move together at
+   the re-clamp, so both couplings act as a part of C_in. The B share is the plate fringe
+   of the five input units, which the feedback units carry as well, so it keeps the ratio.
+   The A share is not in the plan. Most of it came from the TopMetal1 strip of X running
+   3.4 um beside the A strips of columns 1 and 3, about 1.3 fF from the A bus beside the
+   X bus in the switch channel and about 1.1 fF from the Metal4 join of the two A landings
+   under the X landing. The C_S trim moves k by only a fifth of its own change, so it
+   cannot take out 3 %. Moving the strips apart alone, with a centre pitch of 11.2 um
+   instead of 8.2 um, took A to X only from 9.0 to 6.4 fF (extraction, no gain run).
+
+   6. Centre pitch 10.0 um, the A bus moved off the X bus (X, VM, A, B, F, OUT, VAMP, F2
+      up the channel), each A landing brought down on its own Metal4, and a TopMetal1
+      shield on VDDA between X and column 3: A to X 2.5 fF, gain_g1 0.999 and gain_g4
+      3.950 with CF1 at 5.05 um.
+   7. A second shield between X and column 1: A to X 0.2 fF, 0.984 and 3.894.
+   8. Both shields on VSSA, CF1 at 5.0 um and the trim unit of C_S from 2.2 um to a whole
+      5.2 um unit, in the schematics and the layout: 0.996 and 3.997.
+
+   Attempt 8 is the product. Its figures from the ``gain`` bench with the extracted core:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - gain_g1
+        - gain_g4
+      * - typical
+        - 0.9964
+        - 3.9971
+      * - slow
+        - 1.0003
+        - 4.0309
+      * - fast
+        - 0.9908
+        - 3.9556
+
+   Each row keeps at least 1.9 % from its limits. Gain 1 now spreads 1.0 % over the
+   corners instead of 0.3 %, probably because the shields add metal capacitance to A that
+   does not follow the MIM corner. The shields also put about 13 fF from X to VSSA.
+   core_settling_g4 at slow went from 175.0 ns with attempt 5 to 177.9 ns without the
+   shields and to 180.3 ns with them, and the ``settling`` bench of the column reads
+   177.7 ns at slow and 105 C, all under the 200 ns limit. The trim unit now fills its slot
+   under column 1, so the layout has no upward C_S trim left. The 2.2 fF from F2 to F is
+   still there and CF1 is trimmed for it. The core is 45.2 um wide instead of 41.6 um.
 
 Planted OTA fault no longer caught by settling
    The fault that draws the OTA tail as seven units was caught by the settling row while

@@ -14,11 +14,13 @@ set mirror_units 2
 
 # array
 set unit 5.2
-set trim 2.2
+# The trim unit fills its slot, since the shields beside X add to the capacitance of A
+set trim 5.2
 # C_f at gain 4 is trimmed for the F2 to F coupling that the extraction adds to it
-set feedback_unit 5.05
+set feedback_unit 5.0
 set pitch 7.0
-set pitch_centre 8.2
+# The centre pitch leaves room for a TopMetal1 shield on each side of the X strip
+set pitch_centre 10.0
 set x0 5.0
 set y0 5.0
 
@@ -234,8 +236,10 @@ foreach name $phase_n {
     if {$name ne "AZFBN"} { pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}] }
     set y [expr {$y + 0.8}]
 }
+# X and F2 take the ends of the channel, each beside a quiet reference. A bus beside X adds to
+# C_in, and one beside F2 adds to C_f or to C_in at gain 4.
 set y 13.8
-foreach name {X A B VM F2 VAMP F OUT} {
+foreach name {X VM A B F OUT VAMP F2} {
     set bus_y($name) $y
     set y [expr {$y + 0.8}]
 }
@@ -308,10 +312,10 @@ via via3 $x_azfb $line_y(AZFB)
 
 # array nets come down on Metal4 to the switch channel. B and F2 come straight down beside the
 # centre column. F turns left just below the FL and FR risers and comes down beside the first slot,
-# so that it runs beside B only from there to its tab. The two A landings join under the array.
+# so that it runs beside B only from there to its tab. Each A landing comes down on its own, so
+# that no A strip passes under the X landing.
 set x_out 36.5
-set x_a 23.0
-array set drop [list B $tab_b F 1.6 F2 $tab_f2 X $x_landing OUT $x_out A $x_a]
+array set drop [list B $tab_b F 1.6 F2 $tab_f2 X $x_landing OUT $x_out A [expr {[col_x 3] + 0.6}]]
 set turn 42.0
 vline metal4 $tab_f $turn $highest(F)
 hline metal4 $turn [expr {$drop(F) - 0.2}] [expr {$tab_f + 0.2}]
@@ -320,11 +324,22 @@ vline metal4 $tab_b $bus_y(B) $highest(B)
 vline metal4 $tab_f2 $bus_y(F2) $highest(F2)
 
 # VDDA shield between F2 and the sampling plates of column 3
-set x_shield [expr {$tab_f2 + 0.8}]
+set x_shield [expr {$tab_f2 + 1.0}]
 vline metal4 $x_shield $y_rail2 [expr {$highest(F2) + $plate}]
 stack $x_shield $y_rail2 1 4
-hline metal4 $yb [expr {[col_x 1] + 0.4}] [expr {[col_x 3] + 0.8}]
+
+# TopMetal1 shields on VSSA between the X strip and both A strips. Without them A coupled about
+# 9 fF into X, which acts as a part of C_in.
+foreach x [list [expr {2 * $xc - $x_shield}] $x_shield] {
+    vline metal6 $x [expr {$yb - 0.73}] [expr {[row_y 11] + $contact}] 1.8
+    stack $x $y_rail1 1 6
+}
+
+# A landings of columns 1 and 3
+set x_a [expr {[col_x 1] + 0.6}]
 vline metal4 $x_a $yb $bus_y(A)
+via via3 $x_a $bus_y(A)
+vline metal4 $drop(A) $yb $bus_y(A)
 foreach net {A B F2 F X OUT} {
     via via3 $drop($net) $bus_y($net)
     span $net $drop($net)
@@ -524,13 +539,13 @@ via via1 $x_vbn $sink_gy(1)
 
 # FL and FR: pair drains, NMOS cascode sources and sink drains
 foreach net {FL FR} x [list $x_fl $x_fr] {
-    line $bus_y($net) [expr {$x - 0.25}] 33.5
+    line $bus_y($net) [expr {$x - 0.25}] [expr {$pair_hi - 0.2}]
     line $bus_y(${net}6) [expr {$x - 0.25}] $cascode_hi
     via via3 $x $bus_y($net)
     via via3 $x $bus_y(${net}6)
     vline metal4 $x $bus_y($net) $bus_y(FR_1)
 }
-line $bus_y(TAIL) [expr {$x_tail_riser - 0.25}] 34.5
+line $bus_y(TAIL) [expr {$x_tail_riser - 0.25}] [expr {$pair_hi + 0.8}]
 line $y_tail_drain [expr {min($x_tail_riser, $tail_lo + 0.77) - 0.25}] [expr {$tail_hi - 0.5}]
 vline metal2 $x_tail_riser $bus_y(TAIL) $y_tail_drain
 via via2 $x_tail_riser $y_tail_drain

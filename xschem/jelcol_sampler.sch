@@ -7,7 +7,7 @@ E {}
 T {wiring comes from the extracted layout of jelcol_core} -440 280 0 0 0.25 0.25 {}
 T {C_S, 22 units of 40 fF} -420 -140 0 0 0.2 0.2 {}
 T {bottom plates on COL} -420 -125 0 0 0.2 0.2 {}
-T {fractional unit, trims k to 0.800} -230 150 0 0 0.2 0.2 {}
+T {trim unit at full size for the drawn core} -230 150 0 0 0.2 0.2 {}
 T {clamp to VM} 140 -310 0 0 0.2 0.2 {}
 T {PMOS twice the NMOS, carries A above 2.2 V} 140 -295 0 0 0.2 0.2 {}
 T {transfer to the input array} 440 -240 0 0 0.2 0.2 {}
@@ -60,7 +60,7 @@ C {ipin.sym} -80 -160 0 0 {name=p7 lab=CLAMP}
 C {ipin.sym} 360 -20 0 0 {name=p8 lab=XFERB}
 C {ipin.sym} 360 20 0 0 {name=p9 lab=XFER}
 C {sg13g2_pr/cap_cmim.sym} -300 0 1 0 {name=CS[21:0] model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -300 130 1 0 {name=CST model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 130 1 0 {name=CST model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -40 -240 1 1 {name=MCP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -40 -120 3 1 {name=MCN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 3 0 {name=MXP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
