@@ -300,9 +300,22 @@ Gain at gain 4 low after extraction
       3.950 with CF1 at 5.05 um.
    7. A second shield between X and column 1: A to X 0.2 fF, 0.984 and 3.894.
    8. Both shields on VSSA, CF1 at 5.0 um and the trim unit of C_S from 2.2 um to a whole
-      5.2 um unit, in the schematics and the layout: 0.996 and 3.997.
+      5.2 um unit, in the schematics and the layout: 0.996 and 3.997 (1.000 and 4.031 at
+      slow, 0.991 and 3.956 at fast).
 
-   Attempt 8 is the product. Its figures from the ``gain`` bench with the extracted core:
+   Attempt 8 raised the dark output at gain 4. The ``fpn`` bench at fast over 8 samples
+   gave dark levels of 14.2 to 17.1 mV against 3.0 to 5.3 mV with attempt 5, and a sigma
+   of 0.972 mV against 0.917 mV. Runs of 2 samples put about 6 mV of the rise on the bus order, about
+   2 mV on the shields and the rest on the wider pitch and the separate A landings. With
+   F2 on the top line of the channel, the gain-4 feedback node took 0.06 fF more from
+   CLAMPB, which falls 3.3 V at the re-clamp after AZ has opened.
+
+   9. Channel order F2, VAMP, X, VM, A, B, F, OUT from the bottom, and CF1 at 4.97 um. The
+      plate tabs now reach into the plate of whatever unit size the row holds, since a
+      4.97 um unit left the F tab 15 nm short of its plate, and the ``gain`` bench read
+      1.28 and 1.59 with CF1 open.
+
+   Attempt 9 is the product. Its figures from the ``gain`` bench with the extracted core:
 
    .. list-table::
       :header-rows: 1
@@ -311,23 +324,26 @@ Gain at gain 4 low after extraction
         - gain_g1
         - gain_g4
       * - typical
-        - 0.9964
-        - 3.9971
+        - 0.9943
+        - 4.0098
       * - slow
-        - 1.0003
-        - 4.0309
+        - 0.9986
+        - 4.0466
       * - fast
-        - 0.9908
-        - 3.9556
+        - 0.9881
+        - 3.9648
 
-   Each row keeps at least 1.9 % from its limits. Gain 1 now spreads 1.0 % over the
+   Each row keeps at least 1.7 % from its limits. Gain 1 now spreads 1.0 % over the
    corners instead of 0.3 %, probably because the shields add metal capacitance to A that
    does not follow the MIM corner. The shields also put about 13 fF from X to VSSA.
-   core_settling_g4 at slow went from 175.0 ns with attempt 5 to 177.9 ns without the
-   shields and to 180.3 ns with them, and the ``settling`` bench of the column reads
-   177.7 ns at slow and 105 C, all under the 200 ns limit. The trim unit now fills its slot
-   under column 1, so the layout has no upward C_S trim left. The 2.2 fF from F2 to F is
-   still there and CF1 is trimmed for it. The core is 45.2 um wide instead of 41.6 um.
+   core_settling_g4 at slow went from 175.0 ns with attempt 5 to 177.9 ns with attempt 8
+   less its shields, 180.3 ns with attempt 8 and 180.8 ns with attempt 9, and the
+   ``settling`` bench of the column read 177.7 ns at slow and 105 C with attempt 8, all
+   under the 200 ns limit. The trim unit now fills its slot under column 1, so the layout
+   has no upward C_S trim left. The 2.2 fF from F2 to F is still there and CF1 is trimmed
+   for it. The core is 45.2 um wide instead of 41.6 um. The ``fpn`` bench at fast over 8
+   samples gave a sigma of 0.955 mV and dark levels of 5.1 to 8.2 mV with attempt 9, and
+   0.899 mV and 1.8 to 4.6 mV with the layout before attempt 5.
 
 Planted OTA fault no longer caught by settling
    The fault that draws the OTA tail as seven units was caught by the settling row while

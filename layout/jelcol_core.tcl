@@ -17,7 +17,7 @@ set unit 5.2
 # The trim unit fills its slot, since the shields beside X add to the capacitance of A
 set trim 5.2
 # C_f at gain 4 is trimmed for the F2 to F coupling that the extraction adds to it
-set feedback_unit 5.0
+set feedback_unit 4.97
 set pitch 7.0
 # The centre pitch leaves room for a TopMetal1 shield on each side of the X strip
 set pitch_centre 10.0
@@ -159,10 +159,11 @@ for {set r 2} {$r <= 10} {incr r} {
     set net [lindex $centre $r]
     set y [row_y $r]
     set x $tab_x($net)
+    set inner [expr {($net eq "F" ? $feedback_unit : $unit) / 2.0 + 0.5}]
     if {$x < $xc} {
-        rect metal5 [expr {$x - 0.25}] [expr {$y - 0.4}] [expr {$xc - $plate + 0.1}] [expr {$y + 0.4}]
+        rect metal5 [expr {$x - 0.25}] [expr {$y - 0.4}] [expr {$xc - $inner}] [expr {$y + 0.4}]
     } else {
-        rect metal5 [expr {$xc + $plate - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
+        rect metal5 [expr {$xc + $inner}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
     }
     via via4 $x $y
     set highest($net) [expr {max($highest($net), $y)}]
@@ -236,10 +237,11 @@ foreach name $phase_n {
     if {$name ne "AZFBN"} { pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}] }
     set y [expr {$y + 0.8}]
 }
-# X and F2 take the ends of the channel, each beside a quiet reference. A bus beside X adds to
-# C_in, and one beside F2 adds to C_f or to C_in at gain 4.
+# X and F2 sit between the quiet references at the bottom of the channel. A bus beside X adds to
+# C_in, and one beside F2 adds to C_f or to C_in at gain 4. F2 on the top line coupled more of
+# CLAMPB into the gain-4 feedback node and raised the dark output by about 5 mV.
 set y 13.8
-foreach name {X VM A B F OUT VAMP F2} {
+foreach name {F2 VAMP X VM A B F OUT} {
     set bus_y($name) $y
     set y [expr {$y + 0.8}]
 }

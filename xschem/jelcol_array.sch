@@ -7,7 +7,7 @@ E {}
 T {wiring comes from the extracted layout of jelcol_core} -560 380 0 0 0.25 0.25 {}
 T {OTA (jelcol_core)} 150 30 0 0 0.25 0.25 {}
 T {C_in, 5 units of 40 fF} -480 -60 0 0 0.2 0.2 {}
-T {C_f at gain 4, one unit at 5.0 um} -380 -540 0 0 0.2 0.2 {}
+T {C_f at gain 4, one unit at 4.97 um} -380 -540 0 0 0.2 0.2 {}
 T {the layout adds about 3 fF from F2 at gain 4} -380 -525 0 0 0.2 0.2 {}
 T {join C_f at gain 1, three units} -380 -300 0 0 0.2 0.2 {}
 T {F held at VAMP in amplifier reset} 300 -720 0 0 0.2 0.2 {}
@@ -111,7 +111,7 @@ C {ipin.sym} -120 -220 0 0 {name=p12 lab=G4B}
 C {ipin.sym} 160 -130 0 0 {name=p13 lab=AZ}
 C {lab_pin.sym} 30 80 2 0 {name=l20 sig_type=std_logic lab=AZFB}
 C {sg13g2_pr/cap_cmim.sym} -420 0 1 0 {name=CI[4:0] model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -300 -480 3 0 {name=CF1 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -480 3 0 {name=CF1 model=cap_cmim w=4.97e-6 l=4.97e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -300 -240 3 0 {name=CF[4:2] model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 -680 1 1 {name=MFP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -560 3 1 {name=MFN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
