@@ -305,10 +305,10 @@ Gain at gain 4 low after extraction
 
    Attempt 8 raised the dark output at gain 4. The ``fpn`` bench at fast over 8 samples
    gave dark levels of 14.2 to 17.1 mV against 3.0 to 5.3 mV with attempt 5, and a sigma
-   of 0.972 mV against 0.917 mV. Runs of 2 samples put about 6 mV of the rise on the bus order, about
-   2 mV on the shields and the rest on the wider pitch and the separate A landings. With
-   F2 on the top line of the channel, the gain-4 feedback node took 0.06 fF more from
-   CLAMPB, which falls 3.3 V at the re-clamp after AZ has opened.
+   of 0.972 mV against 0.917 mV. Runs of 2 samples put about 6 mV of the rise on the bus
+   order, about 2 mV on the shields and the rest on the wider pitch and the separate A
+   landings. With F2 on the top line of the channel, the gain-4 feedback node took
+   0.06 fF more from CLAMPB, which falls 3.3 V at the re-clamp after AZ has opened.
 
    9. Channel order F2, VAMP, X, VM, A, B, F, OUT from the bottom, and CF1 at 4.97 um. The
       plate tabs now reach into the plate of whatever unit size the row holds, since a
@@ -343,7 +343,8 @@ Gain at gain 4 low after extraction
    has no upward C_S trim left. The 2.2 fF from F2 to F is still there and CF1 is trimmed
    for it. The core is 45.2 um wide instead of 41.6 um. The ``fpn`` bench at fast over 8
    samples gave a sigma of 0.955 mV and dark levels of 5.1 to 8.2 mV with attempt 9, and
-   0.899 mV and 1.8 to 4.6 mV with the layout before attempt 5.
+   0.899 mV and 1.8 to 4.6 mV with the layout before attempt 5. The ``column`` bench at
+   typical gave a readout error of 1.95 % with attempt 9 and 2.53 % with attempt 8.
 
 Planted OTA fault no longer caught by settling
    The fault that draws the OTA tail as seven units was caught by the settling row while

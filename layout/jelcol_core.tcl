@@ -237,8 +237,8 @@ foreach name $phase_n {
     if {$name ne "AZFBN"} { pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}] }
     set y [expr {$y + 0.8}]
 }
-# X and F2 sit between the quiet references at the bottom of the channel. A bus beside X adds to
-# C_in, and one beside F2 adds to C_f or to C_in at gain 4. F2 on the top line coupled more of
+# F2 and X sit at the bottom of the channel beside the quiet VAMP and VM lines. A bus beside X adds
+# to C_in, and one beside F2 adds to C_f or to C_in at gain 4. F2 on the top line coupled more of
 # CLAMPB into the gain-4 feedback node and raised the dark output by about 5 mV.
 set y 13.8
 foreach name {F2 VAMP X VM A B F OUT} {
