@@ -344,7 +344,10 @@ Gain at gain 4 low after extraction
    for it. The core is 45.2 um wide instead of 41.6 um. The ``fpn`` bench at fast over 8
    samples gave a sigma of 0.955 mV and dark levels of 5.1 to 8.2 mV with attempt 9, and
    0.899 mV and 1.8 to 4.6 mV with the layout before attempt 5. The ``column`` bench at
-   typical gave a readout error of 1.95 % with attempt 9 and 2.53 % with attempt 8.
+   typical gave a readout error of 1.95 % with attempt 9 and 2.53 % with attempt 8, and at
+   slow 2.42 % with attempt 9. The ``charge_share`` bench, which runs the sampler and array
+   schematics, now gives k = 0.817 at typical, so k from that bench no longer stands for
+   the drawn core, whose A carries the shields and the wiring.
 
 Planted OTA fault no longer caught by settling
    The fault that draws the OTA tail as seven units was caught by the settling row while
