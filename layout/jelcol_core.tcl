@@ -14,11 +14,13 @@ set mirror_units 2
 
 # array
 set unit 5.2
-set trim 2.2
+# The trim unit fills its slot, since the shields beside X add to the capacitance of A
+set trim 5.2
 # C_f at gain 4 is trimmed for the F2 to F coupling that the extraction adds to it
-set feedback_unit 5.05
+set feedback_unit 4.97
 set pitch 7.0
-set pitch_centre 8.2
+# The centre pitch leaves room for a TopMetal1 shield on each side of the X strip
+set pitch_centre 10.0
 set x0 5.0
 set y0 5.0
 
@@ -145,10 +147,11 @@ foreach c {1 2 3} {
 rect metal5 [expr {$xc - 1.0}] $yb [expr {$xc + 1.0}] [expr {[row_y 1] - $plate + 0.1}]
 
 # Plate tabs of the centre column. Via4 must stay 0.81 um from the MIM, so each tab reaches into the
-# channel beside the column: B and F on the left at two distances, F2 alone on the right.
+# channel beside the column: B on the left next to the column, F on the left next to column 1, F2
+# alone on the right.
 set tab_b [expr {$xc - $half - 1.0}]
-set tab_f [expr {$xc - $half - 1.8}]
-set tab_f2 [expr {$xc + $half + 1.0}]
+set tab_f [expr {[col_x 1] + $half + 1.1}]
+set tab_f2 [expr {$xc + $half + 1.4}]
 array set tab_x [list B $tab_b F2 $tab_f2 F $tab_f]
 array set highest {B 0 F2 0 F 0}
 array set lowest {B 1e9 F2 1e9 F 1e9}
@@ -156,10 +159,11 @@ for {set r 2} {$r <= 10} {incr r} {
     set net [lindex $centre $r]
     set y [row_y $r]
     set x $tab_x($net)
+    set inner [expr {($net eq "F" ? $feedback_unit : $unit) / 2.0 + 0.5}]
     if {$x < $xc} {
-        rect metal5 [expr {$x - 0.25}] [expr {$y - 0.4}] [expr {$xc - $plate + 0.1}] [expr {$y + 0.4}]
+        rect metal5 [expr {$x - 0.25}] [expr {$y - 0.4}] [expr {$xc - $inner}] [expr {$y + 0.4}]
     } else {
-        rect metal5 [expr {$xc + $plate - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
+        rect metal5 [expr {$xc + $inner}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
     }
     via via4 $x $y
     set highest($net) [expr {max($highest($net), $y)}]
@@ -233,8 +237,11 @@ foreach name $phase_n {
     if {$name ne "AZFBN"} { pin $name metal3 0 [expr {$y - 0.25}] 0.4 [expr {$y + 0.25}] }
     set y [expr {$y + 0.8}]
 }
+# F2 and X sit at the bottom of the channel beside the quiet VAMP and VM lines. A bus beside X adds
+# to C_in, and one beside F2 adds to C_f or to C_in at gain 4. F2 on the top line coupled more of
+# CLAMPB into the gain-4 feedback node and raised the dark output by about 5 mV.
 set y 13.8
-foreach name {X A B VM F2 VAMP F OUT} {
+foreach name {F2 VAMP X VM A B F OUT} {
     set bus_y($name) $y
     set y [expr {$y + 0.8}]
 }
@@ -250,16 +257,18 @@ foreach name {CLAMPB XFERB G4P AZFB AMPFB} {
 # slot: NMOS w, PMOS w, drain, source, NMOS gate, PMOS gate
 # The slots run towards X, so that no strip of F, OUT, A or B lies under the Metal4 of X or F2.
 # Charge coupled into X or into F2 at gain 4 from any net that moves in amplify is a gain error.
+# MG1 has its F2 strip towards MG4 and MAZ comes last, so that no F or OUT strip of a neighbouring
+# slot runs beside a strip of F2 or X. Either adjacency adds to C_f at gain 4.
 set slots {
     MX  1   2 B   A    XFER  XFERB
     MC  1   2 A   VM   CLAMP CLAMPB
     MF  1   1 F   VAMP AZF   AZFB
     MA  4   4 F   OUT  AMPF  AMPFB
     MAB 0   4 F   OUT  {}    AMPFB
-    MG1 1   2 F2  F    G4B   G4P
+    MG1 1   2 F   F2   G4B   G4P
     MG4 0.5 0 F2  X    G4    {}
-    MAZ 1.8 0 X   OUT  AZ    {}
     MAZD 0.75 0 X X    AZFBN {}
+    MAZ 1.8 0 X   OUT  AZ    {}
 }
 set slot_pitch 2.0
 set x 3.6
@@ -303,21 +312,36 @@ vline metal4 $x_azfb $line_y(AZFBN) $line_y(AZFB)
 via via3 $x_azfb $line_y(AZFBN)
 via via3 $x_azfb $line_y(AZFB)
 
-# array nets come down on Metal4 to the switch channel. B and F turn left above the PMOS switches
-# and come down beside the first slot, F2 comes straight down right of X, and the two A landings
-# join under the array.
+# array nets come down on Metal4 to the switch channel. B and F2 come straight down beside the
+# centre column. F turns left just below the FL and FR risers and comes down beside the first slot,
+# so that it runs beside B only from there to its tab. Each A landing comes down on its own, so
+# that no A strip passes under the X landing.
 set x_out 36.5
-set x_a 23.0
-array set drop [list B 2.4 F 1.6 F2 $tab_f2 X $x_landing OUT $x_out A $x_a]
-array set turn {B 25.95 F 26.75}
-foreach net {B F} {
-    vline metal4 $tab_x($net) [expr {min($turn($net), $lowest($net))}] $highest($net)
-    hline metal4 $turn($net) [expr {$drop($net) - 0.2}] [expr {$tab_x($net) + 0.2}]
-    vline metal4 $drop($net) $bus_y($net) $turn($net)
-}
+array set drop [list B $tab_b F 1.6 F2 $tab_f2 X $x_landing OUT $x_out A [expr {[col_x 3] + 0.6}]]
+set turn 42.0
+vline metal4 $tab_f $turn $highest(F)
+hline metal4 $turn [expr {$drop(F) - 0.2}] [expr {$tab_f + 0.2}]
+vline metal4 $drop(F) $bus_y(F) $turn
+vline metal4 $tab_b $bus_y(B) $highest(B)
 vline metal4 $tab_f2 $bus_y(F2) $highest(F2)
-hline metal4 $yb [expr {[col_x 1] + 0.4}] [expr {[col_x 3] + 0.8}]
+
+# VDDA shield between F2 and the sampling plates of column 3
+set x_shield [expr {$tab_f2 + 1.0}]
+vline metal4 $x_shield $y_rail2 [expr {$highest(F2) + $plate}]
+stack $x_shield $y_rail2 1 4
+
+# TopMetal1 shields on VSSA between the X strip and both A strips. Without them A coupled about
+# 9 fF into X, which acts as a part of C_in.
+foreach x [list [expr {2 * $xc - $x_shield}] $x_shield] {
+    vline metal6 $x [expr {$yb - 0.73}] [expr {[row_y 11] + $contact}] 1.8
+    stack $x $y_rail1 1 6
+}
+
+# A landings of columns 1 and 3
+set x_a [expr {[col_x 1] + 0.6}]
 vline metal4 $x_a $yb $bus_y(A)
+via via3 $x_a $bus_y(A)
+vline metal4 $drop(A) $yb $bus_y(A)
 foreach net {A B F2 F X OUT} {
     via via3 $drop($net) $bus_y($net)
     span $net $drop($net)
@@ -517,13 +541,13 @@ via via1 $x_vbn $sink_gy(1)
 
 # FL and FR: pair drains, NMOS cascode sources and sink drains
 foreach net {FL FR} x [list $x_fl $x_fr] {
-    line $bus_y($net) [expr {$x - 0.25}] 33.5
+    line $bus_y($net) [expr {$x - 0.25}] [expr {$pair_hi - 0.2}]
     line $bus_y(${net}6) [expr {$x - 0.25}] $cascode_hi
     via via3 $x $bus_y($net)
     via via3 $x $bus_y(${net}6)
     vline metal4 $x $bus_y($net) $bus_y(FR_1)
 }
-line $bus_y(TAIL) [expr {$x_tail_riser - 0.25}] 34.5
+line $bus_y(TAIL) [expr {$x_tail_riser - 0.25}] [expr {$pair_hi + 0.8}]
 line $y_tail_drain [expr {min($x_tail_riser, $tail_lo + 0.77) - 0.25}] [expr {$tail_hi - 0.5}]
 vline metal2 $x_tail_riser $bus_y(TAIL) $y_tail_drain
 via via2 $x_tail_riser $y_tail_drain
