@@ -356,6 +356,13 @@ FPN image striped by row
    columns' noise seeds differed by a constant, and the first draws of ``$random`` from
    such seeds follow each other. The seeds are now mixed apart by a hash of the column.
 
+Spike in the averaged linearity
+   With every level the mean of 16 reads, both gains showed one level 0.05 % (gain 1) and
+   0.13 % (gain 4) off the line, at the same row of the run, while the model without noise
+   was smooth there. The noise draws came from ``$random``, read 64 rows apart for one
+   level. The sampler now draws from its own splitmix64 generator, and the spike is gone
+   (0.032 % and 0.084 % with noise, ``make datasheet``).
+
 Layout
 ------
 

@@ -30,18 +30,29 @@ module jelcol_sampler_model #(
   real b_held;
   real b_shift = 0.0;
   real col_floating;
-  int  noise_seed;
-  bit  seeded = 0;
+  logic [63:0] noise_state;
+  bit          seeded = 0;
+
+  // splitmix64, since $random's draws a row apart left a pattern in averaged levels
+  function automatic real uniform();
+    logic [63:0] z;
+    noise_state = noise_state + 64'h9e3779b97f4a7c15;
+    z = noise_state;
+    z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
+    z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
+    z = z ^ (z >> 31);
+    return (real'(z >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
 
   // Box-Muller on the column's own seed
   function automatic real gaussian();
     real u1, u2;
     if (!seeded) begin
-      noise_seed = seed;
+      noise_state = {32'h6a09e667, seed};
       seeded = 1;
     end
-    u1 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
-    u2 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
+    u1 = uniform();
+    u2 = uniform();
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
