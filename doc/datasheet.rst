@@ -35,7 +35,8 @@ The gain is, with k the charge-sharing factor of the island of A and B,
     OUT - VAMP = (C_in / C_f) * k * (COL_reset - COL_signal)
 
 C_in is five units of 5.2 um cap_cmim, C_f is one unit at gain 4 and four units at gain 1,
-and C_S is about 22 units, which puts k near 0.8 so that the gain is 1 or 4.
+and C_S is 23 units (22 and a trim unit drawn whole), which puts k near 0.79. C_f at
+gain 4 is trimmed to a 4.97 um unit for the 2.2 fF that the drawn core couples from F2 onto F.
 
 ::
 
@@ -173,7 +174,119 @@ The timing diagram is drawn from a run of the sequencer RTL in Icarus (``make da
 Results
 -------
 
-@@RESULTS@@
+The table holds every row of the specification and the project's own rows, from ``.ci/run``
+on a clean clone of commit 703081f (2026-12-24, 35 min 36 s on 8 cores, ``signoff/jelcol.toml``
+SIGNOFF OPEN with dark_drift the one open row, ``signoff/jelcol_core.toml`` SIGNOFF PASS). The
+worst value is over the three corners and, where a row asks for it, both ends of VDDA or of
+temperature. "Extracted core" is the whole column with the drawn core from its extracted
+layout and the other blocks from their schematics, which signoff prints as "on the schematic".
+Read noise is an estimate from .noise of each on-phase plus kT/C of each sampled node,
+because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 16 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Readout error, typical
+     - at most 3 %
+     - 1.955 %
+     - typical
+     - extracted core
+   * - Readout error, every corner and both ends of VDDA
+     - at most 3 %
+     - 2.423 %
+     - slow, 3.0 V
+     - extracted core
+   * - Column FPN, dark, gain 4, 40 samples, 3.4 us exposure
+     - at most 2 mV (stretch 1)
+     - 0.937 mV
+     - fast
+     - extracted core
+   * - Read noise at gain 4, input-referred
+     - at most 500 uV (stretch 350)
+     - 441.2 uV
+     - fast, 105 C
+     - extracted core, estimate
+   * - Gain at gain 1
+     - 0.97 to 1.03
+     - 0.9881 to 0.9986
+     - fast, slow
+     - extracted core
+   * - Gain at gain 4
+     - 3.88 to 4.12
+     - 3.9648 to 4.0466
+     - fast, slow
+     - extracted core
+   * - Deviation from the best-fit line, gain 1, 0.1 to 1.0 V
+     - at most 1 %
+     - 0.042 %
+     - fast
+     - extracted core
+   * - Settling to 0.1 % at gain 4 into 1 pF
+     - at most 200 ns
+     - 178.2 ns
+     - slow, 105 C
+     - extracted core
+   * - Settling, drawn core alone
+     - at most 200 ns
+     - 180.8 ns
+     - slow, 105 C
+     - extracted layout
+   * - OTA phase margin, gain 1 / gain 4 / amplifier reset
+     - at least 60 deg
+     - 86.4 / 90.4 / 70.3 deg
+     - fast -40 C / fast -40 C / slow 105 C
+     - schematic
+   * - Column supply current at 3.3 V
+     - at most 220 uA
+     - 203.5 uA
+     - typical
+     - extracted core
+   * - Model gain against the column, gain 1 / gain 4
+     - at most 0.5 %
+     - 0.055 / 0.033 %
+     - typical / fast
+     - model and extracted core
+   * - Sequencer testbench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     - Icarus RTL
+   * - Routed sequencer: setup slack, hold slack, route violations
+     - at least 0 ns, 0 ns; 0
+     - 38.94 ns, 0.171 ns, 0
+     - slow and fast logic corners, 5 % derate
+     - OpenROAD flow, OpenSTA
+   * - Dark level drift, next row to 1 ms (project's own row)
+     - at most 1 mV
+     - 2.736 mV, missed
+     - fast
+     - schematic pixel, load and bias
+   * - DRC and LVS of the drawn core
+     - 0, match
+     - 0, match
+     -
+     - layout
+   * - Photodiode reset noise (reported)
+     - none
+     - 421.6 to 558.4 uV
+     - every corner
+     - schematic pixel, estimate
+   * - Area of the drawn core
+     - none
+     - 4210.8 um2 (45.2 um wide)
+     -
+     - layout
+
+The dark drift row stays open: six recorded attempts show that the reset drain's junction
+and the reset PMOS's channel leakage balance on the photodiode only within about 10 mV, so
+at 105 C the dark level moves by 2.7 mV over 1 ms of exposure. The FPN rows are met at the
+3.4 us exposure of the fpn bench, and the drift is common to all columns.
 
 Curves
 ------
@@ -199,15 +312,152 @@ Curves
 Model
 -----
 
-@@MODEL@@
+The real-number model in ``model/`` is SystemVerilog for Icarus: the sequencer's RTL drives a
+double-sampler model and a switched-capacitor amplifier model, and the testbench gives the
+column line as a pixel under light. It reads like the circuit's equations. The island of A
+and B rises over VM by the table share(swing) when XFER closes, plus the shift that B took
+while it floated with A clamped. The charge C_island times the island's return to VM lands
+on C_f, less what the OTA's finite gain A(u) leaves on C_tot, so the output rise v solves
+C_f v + C_tot x(v) = C_island (b_ref - b) with x(v) the integral of du / A(u). The output then
+slews and settles with one time constant, an output offset is added for each gain, and the
+read noise is one seeded Gaussian term a row on the held signal level.
+
+Every parameter comes from a block run of the extracted core at the corner of the model
+bench, never from the column run that the model is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 10 10 10
+
+   * - Parameter
+     - Block run
+     - Typical
+     - Slow
+     - Fast
+   * - Island rise at 1.0 V swing (k at full scale)
+     - charge sharing, XFER closed, X held in reset
+     - 0.7871
+     - 0.7900
+     - 0.7836
+   * - C_island to X, gain 1 / gain 4 (fF)
+     - AC, island driven, X held
+     - 213.3 / 216.6
+     - 233.5 / 236.9
+     - 193.0 / 196.4
+   * - C_f, gain 1 / gain 4 (fF)
+     - AC, F and OUT driven, X held
+     - 168.2 / 42.33
+     - 184.0 / 46.03
+     - 152.3 / 38.64
+   * - C_tot on X, gain 1 / gain 4 (fF)
+     - AC, X driven
+     - 462.9 / 355.6
+     - 499.3 / 379.9
+     - 426.7 / 331.5
+   * - OTA gain at 0, 0.5 and 1.0 V above VAMP
+     - AC at 10 Hz, loop closed at DC only
+     - 2492, 2691, 2651
+     - 2457, 2614, 2384
+     - 2471, 2732, 2763
+   * - Output offset, gain 1 / gain 4 (mV)
+     - four-row transient, dark rows
+     - -1.92 / 3.76
+     - -0.91 / 6.47
+     - -3.18 / 0.25
+   * - Settling time constant (ns)
+     - four-row transient, full-scale gain-4 step
+     - 19.8
+     - 18.4
+     - 22.0
+   * - Slew rate (V/us)
+     - the same step
+     - 41.3
+     - 44.8
+     - 37.0
+   * - Clamp line delay / hold instant after the logic edge (ns)
+     - clamp through buffer and level shifter, line still and ramped
+     - 1.29 / -1.61
+     - 1.70 / -1.29
+     - 1.17 / -1.68
+   * - B precharge coupling / lag (ns)
+     - line stepped and ramped while B floats
+     - 0.0017 / 0.41
+     - 0.0016 / 0.41
+     - 0.0019 / 0.40
+   * - Read noise, input-referred (uV)
+     - noise bench at the corner's temperature
+     - 373
+     - 312
+     - 441
+
+The parameters are those of the model bench in the same CI run (commit 703081f). The model
+bench runs these blocks, then the whole column at the gain bench's rows, and then the model
+at the same column swings, each row 64 times so that the read noise averages out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Column, gain 1
+     - Model, gain 1
+     - Column, gain 4
+     - Model, gain 4
+   * - typical
+     - 0.99426
+     - 0.99372 (0.055 %)
+     - 4.00976
+     - 4.01058 (0.020 %)
+   * - slow
+     - 0.99858
+     - 0.99813 (0.045 %)
+     - 4.04662
+     - 4.04699 (0.009 %)
+   * - fast
+     - 0.98813
+     - 0.98832 (0.019 %)
+     - 3.96484
+     - 3.96615 (0.033 %)
+
+The model's first cut stood 0.3 to 0.44 % above the column, because the column's light still
+moves the line while the clamp opens and while B floats. Both effects now have block runs of
+their own (doc/design_notes.rst, Model).
+
+``make model`` runs the records too long for CI on the model at typical, with the
+parameters of its own model bench run and the FPN spread of its own 40-sample fpn run. The
+figures below come from ``make datasheet`` on the sources of commit 703081f (model, typical).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Record
+     - Result
+   * - 64-level linearity at gain 1, 0.1 to 1.0 V, each level the mean of 16 reads
+     - 0.032 % of full scale, gain 0.99374
+   * - 64-level linearity at gain 4, 25 to 250 mV, each level the mean of 16 reads
+     - 0.084 % of full scale, gain 4.00966
+   * - FPN spread of the transistor columns (fpn bench, 40 samples, typical)
+     - 0.735 mV
+   * - Column offsets drawn for the 256 columns (seeded)
+     - 0.715 mV rms
+   * - 256-column dark image, 32 rows, gain 4: rms of the column means
+     - 0.758 mV
+   * - Temporal noise at the output, gain 4, within a column
+     - 1.48 mV rms
+
+The image's column FPN is the drawn spread with a thirty-second of the temporal noise power
+on top. No record failed. The linearity of the model comes from the island table and the
+OTA's gain over the output range, sampled at five points each, so it is smoother than the
+column's own, which the ``linearity`` bench measures on transistors (0.042 % at fast).
 
 Operating notes
 ---------------
 
 Pixel supply. The pixel resets its photodiode to VRST, 0.35 V below VDDA, while the reset
 PMOS's n-well stays on VDDA. With the drain on VDDA the switch-off kick lifted the photodiode
-above the well and the drain junction bled it for milliseconds. VRST must come from a source
-that holds within a few millivolts during the 0.5 us reset pulse.
+above the well and the drain junction bled it for milliseconds. Every bench feeds VRST
+through 100 ohm, and the figures hold for a source of that impedance or lower.
 
 Bias. IBIAS is 5 uA into the block. The OTA takes 80 uA in its tail and the column load
 about 10 uA, both mirrored from IBIAS, so the column current scales with it.

@@ -26,45 +26,49 @@ from the column line to the output.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit bad3272, 2026-12-24, 20 min 55 s on 8 cores,
-`signoff/jelcol.toml` SIGNOFF OPEN and `signoff/jelcol_core.toml` SIGNOFF PASS, from that run's
-`spec/table.md`. "Extracted core" means the whole column with the drawn core (sampler, OTA and
-array) from its extracted layout and every other block from its schematic. The open items are in
-`signoff/pending`. Read noise is an estimate from .noise of each on-phase plus kT/C of each
-sampled node. The noise bench has no figure on the extracted core yet, so its column gives the
-schematic figure of `signoff sim signoff/jelcol.toml noise --schematic` on the same circuit.
+Figures from `.ci/run` on a clean clone of commit 703081f, 2026-12-24, 35 min 36 s on 8 cores
+(over the 30-minute aim, see below), `signoff/jelcol.toml` SIGNOFF OPEN with dark_drift the
+one open row and `signoff/jelcol_core.toml` SIGNOFF PASS, from that run's tables. "Extracted
+core" means the whole column with the drawn core (sampler, OTA and array) from its extracted
+layout and every other block from its schematic; signoff prints such rows as "on the
+schematic" because the other blocks are. Read noise is an estimate from .noise of each
+on-phase plus kT/C of each sampled node. The datasheet, `doc/datasheet.rst`, has the same
+table with the model's parameters and the long model records.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, readout error | at most 3 % | 2.496 % | typical | extracted core | met |
-| function_corners, readout error | at most 3 % | 2.623 % | slow, 3.0 V | extracted core | met |
-| fpn_dark_g4, 40 samples, 3.4 us exposure | at most 2 mV | 0.850 mV | fast | extracted core | met |
-| read_noise_g4 | at most 500 uV | 432.7 uV | fast, 105 C | schematic | pending after extraction |
-| gain_g1 | 0.97 to 1.03 | 1.0255 | slow | extracted core | met |
-| gain_g4 | 3.88 to 4.12 | 3.9096 | fast | extracted core | met |
-| inl_g1, 0.1 to 1.0 V | at most 1 % | 0.048 % | fast | extracted core | met |
-| settling_g4, 0.1 % into 1 pF | at most 200 ns | 170.8 ns | slow, 105 C | extracted core | met |
-| core_settling_g4, core alone | at most 200 ns | 173.2 ns | slow, 105 C | extracted layout | met |
+| function_typical, readout error | at most 3 % | 1.955 % | typical | extracted core | met |
+| function_corners, readout error | at most 3 % | 2.423 % | slow, 3.0 V | extracted core | met |
+| fpn_dark_g4, 40 samples, 3.4 us exposure | at most 2 mV | 0.937 mV | fast | extracted core | met |
+| read_noise_g4 | at most 500 uV | 441.2 uV | fast, 105 C | extracted core | met |
+| gain_g1 | 0.97 to 1.03 | 0.9881 to 0.9986 | fast, slow | extracted core | met |
+| gain_g4 | 3.88 to 4.12 | 3.9648 to 4.0466 | fast, slow | extracted core | met |
+| inl_g1, 0.1 to 1.0 V | at most 1 % | 0.042 % | fast | extracted core | met |
+| settling_g4, 0.1 % into 1 pF | at most 200 ns | 178.2 ns | slow, 105 C | extracted core | met |
+| core_settling_g4, core alone | at most 200 ns | 180.8 ns | slow, 105 C | extracted layout | met |
 | phase_margin_g1 | at least 60 deg | 86.4 deg | fast, -40 C | schematic | met |
 | phase_margin_g4 | at least 60 deg | 90.4 deg | fast, -40 C | schematic | met |
 | phase_margin_reset | at least 60 deg | 70.3 deg | slow, 105 C | schematic | met |
 | supply_current at 3.3 V | at most 220 uA | 203.5 uA | typical | extracted core | met |
-| dark_drift, next row to 1 ms | at most 1 mV | 2.736 mV | fast | schematic | missed, pending |
+| model_gain_g1, model_gain_g4 | at most 0.5 % | 0.055 %, 0.033 % | typical, fast | model against extracted core | met |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | | Icarus RTL | met |
-| model_gain_g1, model_gain_g4 | at most 0.5 % | | | model | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | | | | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 38.94 ns, 0.171 ns, 0 | slow and fast, 5 % derate | OpenROAD flow | met |
+| dark_drift, next row to 1 ms | at most 1 mV | 2.736 mV | fast | schematic | missed, pending |
 | DRC, LVS of jelcol_core | 0, match | 0, match | | layout | met |
-| fpn stretch | at most 1 mV | 0.850 mV | fast | extracted core | met (stretch) |
-| read noise stretch | at most 350 uV | 432.7 uV | fast, 105 C | schematic | missed (stretch) |
-| pd_reset_noise | no limit | 558.4 uV | fast | schematic | measured |
-| core_area | no limit | 3875.4 um2 | | layout | measured |
+| faults (transfer_on_clamp_phase, clamp_one_tick_late; array_unit_on_wrong_plate, ota_tail_short) | caught | caught | | | met |
+| fpn stretch | at most 1 mV | 0.937 mV | fast | extracted core | met (stretch) |
+| read noise stretch | at most 350 uV | 441.2 uV | fast, 105 C | extracted core | missed (stretch) |
+| pd_reset_noise | no limit | 421.6 to 558.4 uV | every corner | schematic | measured |
+| core_area | no limit | 4210.8 um2 | | layout | measured |
 
-The readout error is now set by gain 1 sitting 2.5 % high after the gain-4 feedback unit was
-trimmed for the drawn core's coupling (doc/design_notes.rst, Layout).
+The run took 35 min 36 s against the 30 minutes that CI aims at. The spec check took 27 min
+and the faults 6.4 min. Of the 206 CPU-minutes of the spec check, the fpn bench's 120 runs
+(40 samples at three corners, about 62 s each with the extracted core) take 124, the column
+bench 25, the linearity bench 16, the model bench 16 and the noise bench 14. The faults run
+the model bench twice more at each corner.
 
 ![Column line and output of the nine rows of the column bench at typical, schematic, from an
 earlier run](doc/column_typical.png)
-
 
 ## Blocks
 
@@ -72,7 +76,7 @@ earlier run](doc/column_typical.png)
 |---|---|---|
 | jelcol_pixel | xschem | PMOS hard reset to VRST, source follower, row select |
 | jelcol_load | xschem | cascoded 10 uA sink and the anti-eclipse floor switched by AE |
-| jelcol_sampler | xschem | C_S (22 units and a trim unit), clamp and transfer transmission gates |
+| jelcol_sampler | xschem | C_S (22 units and a whole trim unit), clamp and transfer transmission gates |
 | jelcol_ota | xschem | PMOS-input folded cascode, 80 uA tail and 80 uA sinks |
 | jelcol_array | xschem | C_in (5 units), C_f (1 or 4 units), reset, plate and gain switches |
 | jelcol_ls | xschem | cross-coupled level shifter from VDDL to VDDA with complementary outputs |
@@ -93,9 +97,12 @@ layout.
 The core is drawn by one Magic script with the kit's device generators. C_S, C_in and C_f
 share one common-centroid array of 5.2 um cap_cmim units, five columns by thirteen rows with a
 ring of dummies, placed over the OTA and switches. The input pair is drawn in ABBA cells on
-both sides of the X contact, and the tail, sink and cascode units as unit fingers. The strip
-is 41.6 um wide, which is the column pitch it fits, and 93.2 um tall (3875 um2). `scripts/layout_rules.py` measures the latch-up tie rule LU.b and the
-wide-metal spacing rules on the GDS, which the kit's deck does not check.
+both sides of the X contact, and the tail, sink and cascode units as unit fingers. TopMetal1
+shields on VSSA run between the X strip and the A strips, because A moves with the island at
+the re-clamp and its coupling onto X acted as extra C_in. The strip is 45.2 um wide, which is
+the column pitch it fits, and 93.2 um tall (4211 um2). `scripts/layout_rules.py` measures the
+latch-up tie rule LU.b and the wide-metal spacing rules on the GDS, which the kit's deck does
+not check.
 
 ![Drawn core, Magic script rendered with KLayout](doc/jelcol_core_layout.png)
 
