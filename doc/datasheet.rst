@@ -30,6 +30,9 @@ is in unity gain, so the OTA offset is stored on C_f and never reaches the outpu
 .. image:: jelcol_core_layout.png
    :alt: Drawn core, sampler, OTA and capacitor array
 
+The drawn core as ``make layout`` writes it, rendered by ``scripts/layout_png.py`` in
+``make datasheet``.
+
 The gain is, with k the charge-sharing factor of the island of A and B,
 
     OUT - VAMP = (C_in / C_f) * k * (COL_reset - COL_signal)
@@ -308,6 +311,9 @@ Curves
 
 .. image:: jelcol_seq_layout.png
    :alt: Routed sequencer
+
+The routed sequencer (6_final.gds of ``make flow``, 174 cells, 125.9 um square, 33 %
+utilisation), rendered in ``make datasheet``.
 
 Model
 -----
