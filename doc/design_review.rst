@@ -52,8 +52,8 @@ and the test or run that covers it now.
      - moderate
      - k for the trim and the model comes from a charge-sharing run of the
        sampler block at the same corner.
-     - ``charge_share`` bench. The model rows model_gain_g1 and
-       model_gain_g4 are not built yet and stand in signoff/pending.
+     - The ``model`` bench takes k as the island table of a charge-sharing run of the
+       extracted core at each corner, rows model_gain_g1 and model_gain_g4.
    * - R5
      - Every corner moved VDDA and VDDL together, so the level shifter never
        met VDDA 3.6 V against VDDL 1.08 V at ss and -40 C.

@@ -131,13 +131,6 @@ def one(figures, name, run):
     return values[0]
 
 
-def series(figures, name, count, run):
-    values = figures.get(name, [])
-    if len(values) != count:
-        raise BenchError(f"{run} printed {name} {len(values)} times, not {count}")
-    return values
-
-
 # waveform measures
 
 def read_wrdata(path, columns):
@@ -218,13 +211,30 @@ def step_response(times, values, start, end):
 # block runs
 
 def share_table(figures):
-    share = series(figures, "share", POINTS, "share") if "share" in figures else None
-    if share is None:
-        share = [one(figures, f"share_{n}", "share") for n in range(POINTS)]
+    share = [one(figures, f"share_{n}", "share") for n in range(POINTS)]
     for n in range(1, POINTS):
         if share[n] <= share[n - 1]:
             raise BenchError(f"share table does not rise: {share}")
     return share
+
+
+def capacitances(figures):
+    """C_island, C_f and C_tot at both gains, in fF.
+
+    A node name that the netlist lacks would give ngspice a new, empty node to force, and
+    its capacitance would read near zero, so each value must look like the array it stands for.
+    """
+    values = {}
+    for gain in (1, 4):
+        for name in ("c_island", "c_f", "c_tot"):
+            values[f"{name}_g{gain}_ff"] = one(figures, f"{name}_g{gain}_ff", "caps")
+        island, feedback, total = (values[f"{name}_g{gain}_ff"] for name in ("c_island", "c_f", "c_tot"))
+        if not (island > 50 and feedback > 10 and total > island + feedback):
+            raise BenchError(f"capacitances on X at gain {gain} are not those of the array: "
+                             f"C_island {island}, C_f {feedback}, C_tot {total} fF")
+    if not values["c_f_g1_ff"] > 2 * values["c_f_g4_ff"]:
+        raise BenchError("C_f at gain 1 is not larger than at gain 4")
+    return values
 
 
 def inverse_gain_table(figures):
@@ -435,9 +445,7 @@ def main():
                                 header, netlist, schematic_names), "noise", work)
     parameters["noise_in_rms"] = one(noise, "read_noise_g4_uv", "noise") * 1e-6
 
-    for gain in (1, 4):
-        for name in ("c_island", "c_f", "c_tot"):
-            parameters[f"{name}_g{gain}_ff"] = one(caps, f"{name}_g{gain}_ff", "caps")
+    parameters.update(capacitances(caps))
     parameters["share_step"] = SHARE_STEP
     parameters["out_step"] = OUT_STEP
     for n in range(POINTS):

@@ -287,3 +287,19 @@ def test_precharge_from_three_rows():
     figures["col_slope_v_per_ns"] = [0.0008]
     with pytest.raises(bench.BenchError, match="does not fall"):
         bench.precharge_parameters(figures)
+
+
+def test_capacitances_of_the_array_or_fail():
+    figures = {"c_island_g1_ff": [213.3], "c_f_g1_ff": [168.2], "c_tot_g1_ff": [462.9],
+               "c_island_g4_ff": [216.6], "c_f_g4_ff": [42.3], "c_tot_g4_ff": [355.6]}
+    assert bench.capacitances(figures)["c_f_g4_ff"] == pytest.approx(42.3)
+    # F forced on a node that does not exist: nothing couples to X from it
+    empty = dict(figures, c_f_g4_ff=[0.001])
+    with pytest.raises(bench.BenchError, match="gain 4"):
+        bench.capacitances(empty)
+    swapped = dict(figures, c_f_g1_ff=[42.3], c_f_g4_ff=[168.2])
+    with pytest.raises(bench.BenchError):
+        bench.capacitances(swapped)
+    del figures["c_tot_g1_ff"]
+    with pytest.raises(bench.BenchError, match="c_tot_g1_ff"):
+        bench.capacitances(figures)
