@@ -178,8 +178,9 @@ Results
 -------
 
 The table holds every row of the specification and the project's own rows, from ``.ci/run``
-on a clean clone of commit 703081f (2026-12-24, 35 min 36 s on 8 cores, ``signoff/jelcol.toml``
-SIGNOFF OPEN with dark_drift the one open row, ``signoff/jelcol_core.toml`` SIGNOFF PASS). The
+on a fresh clone of commit 0a416cc (2026-12-24, exit status 0 in 38 min 15 s on 8 cores,
+``signoff/jelcol.toml`` SIGNOFF OPEN with dark_drift the one open row,
+``signoff/jelcol_core.toml`` SIGNOFF PASS). The
 worst value is over the three corners and, where a row asks for it, both ends of VDDA or of
 temperature. "Extracted core" is the whole column with the drawn core from its extracted
 layout and the other blocks from their schematics, which signoff prints as "on the schematic".
@@ -396,7 +397,7 @@ bench, never from the column run that the model is compared with.
      - 312
      - 441
 
-The parameters are those of the model bench in the same CI run (commit 703081f). The model
+The parameters are those of the model bench in the same CI run (commit 0a416cc). The model
 bench runs these blocks, then the whole column at the gain bench's rows, and then the model
 at the same column swings, each row 64 times so that the read noise averages out.
 
@@ -431,7 +432,8 @@ their own (doc/design_notes.rst, Model).
 
 ``make model`` runs the records too long for CI on the model at typical, with the
 parameters of its own model bench run and the FPN spread of its own 40-sample fpn run. The
-figures below come from ``make datasheet`` on the sources of commit 703081f (model, typical).
+figures below come from ``make datasheet`` on the sources of commit 703081f (model, typical),
+run again on a clean clone of d08c71c with the same figures and plots.
 
 .. list-table::
    :header-rows: 1

@@ -153,7 +153,18 @@ Noise bench blind on the extracted core
    little. The extracted core gives 311.7, 357.3 and 404.8 uV at typical (-40, 27 and
    105 C), 300.1, 341.0 and 392.6 uV at slow and 324.2, 371.3 and 420.3 uV at fast, so
    read_noise_g4 is met at every corner with 420.3 uV at worst. The 350 uV stretch row is
-   still missed hot.
+   still missed hot. With the shields that centred both gains (see Layout), the clean-clone
+   CI run gives 441.2 uV at fast, 105 C.
+
+CI time over its aim
+   The clean-clone CI run took 35 min 36 s on 8 cores against the 30 minutes it aims at,
+   after the model bench, its planted fault and the flow joined it. The spec check holds
+   206 CPU-minutes, of which the fpn bench's 120 runs (40 samples at three corners, about
+   62 s each with the extracted core) take 124, and the faults add 6.4 min, mostly the
+   model bench run twice at each corner. Nothing has been tried to shorten it yet. Running
+   the model bench's blocks side by side would save about 3 min of the faults' wall time,
+   which alone does not reach 30 minutes. The run of 0a416cc, with the lock compared,
+   took 38 min 15 s (spec 31 min, faults 5.8 min).
 
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``

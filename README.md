@@ -26,9 +26,11 @@ from the column line to the output.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 703081f, 2026-12-24, 35 min 36 s on 8 cores
-(over the 30-minute aim, see below), `signoff/jelcol.toml` SIGNOFF OPEN with dark_drift the
-one open row and `signoff/jelcol_core.toml` SIGNOFF PASS, from that run's tables. "Extracted
+Figures from `.ci/run` on a fresh clone of commit 0a416cc with `../shared` beside it and an
+empty HOME, 2026-12-24, exit status 0 in 38 min 15 s on 8 cores (over the 30-minute aim, see
+below), `signoff/jelcol.toml` SIGNOFF OPEN with dark_drift the one open row and the lock
+compared, `signoff/jelcol_core.toml` SIGNOFF PASS, 194 tests passed, from that run's
+`spec/table.md`. "Extracted
 core" means the whole column with the drawn core (sampler, OTA and array) from its extracted
 layout and every other block from its schematic; signoff prints such rows as "on the
 schematic" because the other blocks are. Read noise is an estimate from .noise of each
@@ -61,8 +63,9 @@ table with the model's parameters and the long model records.
 | pd_reset_noise | no limit | 421.6 to 558.4 uV | every corner | schematic | measured |
 | core_area | no limit | 4210.8 um2 | | layout | measured |
 
-The run took 35 min 36 s against the 30 minutes that CI aims at. The spec check took 27 min
-and the faults 6.4 min. Of the 206 CPU-minutes of the spec check, the fpn bench's 120 runs
+The run took 38 min 15 s against the 30 minutes that CI aims at. The spec check took 31 min
+and the faults 5.8 min. In the run of 703081f before it (35 min 36 s), of the 206 CPU-minutes
+of the spec check, the fpn bench's 120 runs
 (40 samples at three corners, about 62 s each with the extracted core) take 124, the column
 bench 25, the linearity bench 16, the model bench 16 and the noise bench 14. The faults run
 the model bench twice more at each corner.
