@@ -25,13 +25,22 @@ vlight light 0 PWL(0 0
 + {tt(7,70)} 0 {tt(7,70)+1n} {0.125*i_row}
 + {tt(8,32)} {0.125*i_row} {tt(8,32)+1n} 0)
 
+* Load replica for the margin figure, with its own bias block and supply so that it draws
+* nothing from the column's. Its line is held at 1.5 V for the first row and then swept down.
+vdda_probe_src vdda_probe_s 0 PWL(0 0 {t_ramp} {vdd})
+rdda_probe vdda_probe_s vdda_probe 0.5
+ibias_probe vdda_probe ibias_probe PWL(0 0 {t_ramp} {ibias})
+xbias_probe ibias_probe vbn_probe vbnc_probe vbp_probe vbpc_probe vae_probe vdda_probe 0 jelcol_bias
+xload_probe line_probe vbn_probe vbnc_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
+vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 6u 1.5 38.6u 0.1)
+
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}
 + {t0+1.5*trow} {vddl} {t0+1.5*trow+2n} 0
 + {t0+4.5*trow} 0 {t0+4.5*trow+2n} {vddl})
 
 .control
-save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src)
+save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src) v(line_probe) i(vline_probe)
 tran 1n 38.6u 0 10n
 wrdata column_waves.txt v(col) v(out) v(valid)
 
@@ -53,6 +62,21 @@ if rows_ok > 0
     echo "out_v_row$&k = $&row_out"
     let k = k + 1
   end
+end
+
+* load margin below a full 1.0 V swing from the full-scale gain-1 row's reset level
+* The row's own light gives about 0.95 V, so its signal sample would flatter the margin.
+let margin_row = 2
+let full_swing = 1.0
+let t_hold_from = 5u
+let t_hold_to = 6u
+set probe = vline_probe
+set probe_line = line_probe
+source $ROOT/benches/load_margin.ctl
+if margin_ok > 0
+  echo "load_margin_mv = $&load_margin_mv"
+else
+  echo "column: no load margin"
 end
 
 * supply current over rows 1 to 8

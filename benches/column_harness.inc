@@ -9,7 +9,7 @@
 * their own reset read, where the sag that the anti-eclipse floor catches happens.
 .param tk=50n t0=2u trow=4.05u lat=0.125u
 .func tt(n, k) {t0 + n*trow + lat + k*tk}
-.param t_ramp=1u ibias=5u cpd=10f i_sat=5.4n vrst_drop=0.35
+.param t_ramp=1u ibias=5u cpd=10f i_sat=5.4n vrst_drop=0.36
 
 * supplies ramp from zero
 vdda_src vdda_s 0 PWL(0 0 {t_ramp} {vdd})

@@ -1,6 +1,6 @@
 * per-row instants and levels of a column run
 .control
-* needs nrows and t_first; gives swing, out_rel, t_sig, t_rst, t_out and rows_ok
+* needs nrows and t_first; gives swing, col_rst, out_rel, t_sig, t_rst, t_out and rows_ok
 
 let n_last = length(v(vdda)) - 1
 let vdda_end = v(vdda)[n_last]
@@ -12,6 +12,7 @@ let t_sig = vector(nrows + 1)*0
 let t_rst = vector(nrows + 1)*0
 let t_out = vector(nrows + 1)*0
 let swing = vector(nrows + 1)*0
+let col_rst = vector(nrows + 1)*0
 let out_rel = vector(nrows + 1)*0
 let rows_ok = 1
 
@@ -84,6 +85,7 @@ if rows_ok > 0
       let rows_ok = 0
     end
     let swing[k] = c_rst - c_sig
+    let col_rst[k] = c_rst
     let out_rel[k] = o_out - o_amp
     let k = k + 1
   end

@@ -3,7 +3,7 @@
 * Row timing as the sequencer's: SEL from tick 0 to 69, RST from 32 to 42, AE from 32 to 52.
 * The pixel is read again one row later (tick 30, 3.4 us after reset) and at 1 ms, each time
 * 1.5 us after SEL, and sits unselected in between, as it does in the array.
-.param tk=50n t1=2u t_ramp=1u ibias=5u cpd=10f vrst_drop=0.35
+.param tk=50n t1=2u t_ramp=1u ibias=5u cpd=10f vrst_drop=0.36 rstb_rise=2n
 
 * supplies and references
 vdda_src vdda_s 0 PWL(0 0 {t_ramp} {vdd})
@@ -19,7 +19,8 @@ vsel_src sel_s 0 PWL(0 0 {t1} 0 {t1+2n} {vdd} {t1+69*tk} {vdd} {t1+69*tk+2n} 0
 + {t1+80*tk} 0 {t1+80*tk+2n} {vdd} {t1+149*tk} {vdd} {t1+149*tk+2n} 0
 + {t1+42*tk+1m-30*tk} 0 {t1+42*tk+1m-30*tk+2n} {vdd} {t1+42*tk+1m+39*tk} {vdd} {t1+42*tk+1m+39*tk+2n} 0)
 rsel sel_s sel 1k
-vrstb_src rstb_s 0 PWL(0 0 {t_ramp} {vdd} {t1+32*tk} {vdd} {t1+32*tk+2n} 0 {t1+42*tk} 0 {t1+42*tk+2n} {vdd})
+* rstb_rise sets the reset PMOS's off edge, which decides how much channel charge lands on PD
+vrstb_src rstb_s 0 PWL(0 0 {t_ramp} {vdd} {t1+32*tk} {vdd} {t1+32*tk+2n} 0 {t1+42*tk} 0 {t1+42*tk+rstb_rise} {vdd})
 rrstb rstb_s rstb 1k
 vae_src ae_s 0 PWL(0 0 {t1+32*tk} 0 {t1+32*tk+2n} {vdd} {t1+52*tk} {vdd} {t1+52*tk+2n} 0)
 rae ae_s ae 1k
@@ -63,6 +64,17 @@ if col_reset > 0 & col_next > 0 & col_late > 0
   echo "dark_drift_mv = $&drift"
 else
   echo "drift: a column level was not measured"
+end
+
+* PD step as the reset PMOS turns off, from late in the reset pulse to the reset read
+let t_reset_on = 4.05u
+let pd_on = -1
+let pd_off = -1
+meas tran pd_on find v(pd) at=$&t_reset_on
+meas tran pd_off find v(pd) at=$&t_reset_read
+if pd_on > 0 & pd_off > 0
+  let kick = 1000*(pd_off - pd_on)
+  echo "pd_kick_mv = $&kick"
 end
 .endc
 .end
