@@ -65,7 +65,7 @@ def read_corner(path, corner):
             raise FigureError(f"{path}: {name} is {found[name]}, no constrained path")
         result[name] = value
     for name in ("timing_problems", "electrical_violations"):
-        if not found[name].isdigit():
+        if not re.fullmatch(r"[0-9]+", found[name]):
             raise FigureError(f"{path}: {name} is not a count: {found[name]}")
         result[name] = int(found[name])
     if result["timing_problems"]:
@@ -96,6 +96,7 @@ def worst_figures(corner_logs, drc_report, metrics_path):
     return {
         "setup_slack_ns": min(figures["setup_slack_ns"] for figures in corners.values()),
         "hold_slack_ns": min(figures["hold_slack_ns"] for figures in corners.values()),
+        "electrical_violations": max(figures["electrical_violations"] for figures in corners.values()),
         "route_violations": count_route_violations(drc_report, metrics_path),
     }, corners
 
@@ -127,6 +128,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
     print(f"route_violations = {worst['route_violations']}")
+    print(f"electrical_violations = {worst['electrical_violations']}")
     return 0
 
 

@@ -67,6 +67,11 @@ def test_report_lines_above_figures_are_ignored():
     ("timing_problems = 0", "timing_problems = 2"),
     ("timing_problems = 0", "timing_problems = zero"),
     ("electrical_violations = 0\n", ""),
+    ("electrical_violations = 0", "electrical_violations = -1"),
+    ("electrical_violations = 0", "electrical_violations = 2.0"),
+    ("electrical_violations = 0", "electrical_violations = two"),
+    ("electrical_violations = 0", "electrical_violations = "),
+    ("electrical_violations = 0", "electrical_violations = 0\nelectrical_violations = 0"),
     ("worst slack min 0.4821", "worst slack min 0.4821\nworst slack min 0.9000"),
 ])
 def test_garbled_corner_fails(tmp_path, old, new):
@@ -112,6 +117,25 @@ def test_one_corner_alone_fails():
         flow_figures.worst_figures({"slow": SLOW}, DRC, METRICS)
 
 
+# slew, capacitance and fanout violations
+
+def test_electrical_violations_read_exactly(tmp_path):
+    assert flow_figures.read_corner(SLOW, "slow")["electrical_violations"] == 0
+    path = edited(tmp_path, FAST, "electrical_violations = 0", "electrical_violations = 17")
+    assert flow_figures.read_corner(path, "fast")["electrical_violations"] == 17
+
+
+@pytest.mark.parametrize("slow_count, fast_count", [(3, 1), (1, 3)])
+def test_worst_electrical_count_is_the_larger(tmp_path, slow_count, fast_count):
+    slow = edited(tmp_path, SLOW, "electrical_violations = 0", f"electrical_violations = {slow_count}")
+    fast = edited(tmp_path, FAST, "electrical_violations = 0", f"electrical_violations = {fast_count}")
+    for order in ((("slow", slow), ("fast", fast)), (("fast", fast), ("slow", slow))):
+        worst, corners = flow_figures.worst_figures(dict(order), DRC, METRICS)
+        assert worst["electrical_violations"] == 3
+        assert corners["slow"]["electrical_violations"] == slow_count
+        assert corners["fast"]["electrical_violations"] == fast_count
+
+
 # routing violations
 
 def test_route_violations_counted():
@@ -148,12 +172,30 @@ def test_missing_route_report_fails(tmp_path):
 
 # command line
 
-def test_main_prints_the_three_figures(capsys):
+def test_main_prints_the_four_figures(capsys):
     status, out, _ = run_main(capsys, ["--sta", f"fast={FAST}", "--sta", f"slow={SLOW}",
                                        "--drc", DRC, "--metrics", METRICS])
     assert status == 0
     assert out.splitlines() == ["setup_slack_ns = 38.9363", "hold_slack_ns = 0.1711",
-                                "route_violations = 2"]
+                                "route_violations = 2", "electrical_violations = 0"]
+
+
+def test_main_prints_the_worst_electrical_count(capsys, tmp_path):
+    fast = edited(tmp_path, FAST, "electrical_violations = 0", "electrical_violations = 4")
+    status, out, err = run_main(capsys, ["--sta", f"slow={SLOW}", "--sta", f"fast={fast}",
+                                         "--drc", DRC, "--metrics", METRICS])
+    assert status == 0
+    assert "electrical_violations = 4" in out.splitlines()
+    assert "fast setup 39.4399 ns, hold 0.1711 ns, 4 slew" in err
+
+
+def test_main_fails_on_a_garbled_electrical_count(capsys, tmp_path):
+    slow = edited(tmp_path, SLOW, "electrical_violations = 0", "electrical_violations = 1e3")
+    status, out, err = run_main(capsys, ["--sta", f"slow={slow}", "--sta", f"fast={FAST}",
+                                         "--drc", DRC, "--metrics", METRICS])
+    assert status == 1
+    assert out == ""
+    assert "electrical_violations" in err
 
 
 def test_main_fails_without_a_corner(capsys, tmp_path):
