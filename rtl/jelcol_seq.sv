@@ -26,13 +26,28 @@ module jelcol_seq (
   localparam logic [6:0] LAST_TICK = 7'd79;
   localparam logic [6:0] HOLD_FROM = 7'd69;
 
-  // synchronisers
+  // reset synchroniser
+  // rst_n still clears every flop at once, but its release reaches them through two flops, so
+  // it is timed against the clock like any other path and can't leave some flops a tick late.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // input synchronisers
   logic [1:0] start_sync;
   logic [1:0] gain_sync;
   logic       start_last;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       start_sync <= 2'b00;
       gain_sync  <= 2'b00;
       start_last <= 1'b0;
@@ -82,8 +97,8 @@ module jelcol_seq (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       running <= 1'b0;
       pending <= 1'b0;
       tick    <= 7'd0;
@@ -122,8 +137,8 @@ module jelcol_seq (
   end
 
   // output flops
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       sel   <= 1'b0;
       rst   <= 1'b0;
       clamp <= 1'b1;

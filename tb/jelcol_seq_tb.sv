@@ -5,6 +5,7 @@ module jelcol_seq_tb;
 
   localparam int    ROW_TICKS = 80;
   localparam int    HELD_FROM = 69;
+  localparam int    RESET_RELEASE = 2;
   localparam int    VALID_FROM = 60;
   localparam int    LAST_CYCLE = 10000;
   localparam int    SHOWN_MISMATCHES = 20;
@@ -319,10 +320,19 @@ module jelcol_seq_tb;
     wait_cycle(2621);
     #5 rst_n = 1'b0;
     cancel_row(2601, 2621);
+
+    // A start held through the release of reset is seen once the reset synchroniser lets go,
+    // two cycles after the release, and then takes the input synchroniser's two cycles.
+    wait_cycle(2622);
+    #(DRIVE_DELAY) row_start = 1'b1;
+    gain4 = 1'b1;
     wait_cycle(2624);
     #5 rst_n = 1'b1;
-    expect_row(2701, 1'b1);
-    start_at(2700, 1'b1);
+    expect_row(2624 + RESET_RELEASE + 2 + 1, 1'b1);
+    wait_cycle(2632);
+    #(DRIVE_DELAY) row_start = 1'b0;
+    expect_row(2751, 1'b0);
+    start_at(2750, 1'b0);
 
     // row starts from an unrelated clock
     run_async_source(2850);

@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "scripts/sequencer_bench.sh"
 
 # Rows of the testbench that run through tick 30, each of which sees a late clamp edge once.
-ROWS_THROUGH_TICK_30 = 76
+ROWS_THROUGH_TICK_30 = 77
 
 # Clock edges in the reset test between reset and the first row start.
-EDGES_BEFORE_FIRST_ROW = 15
+EDGES_BEFORE_FIRST_ROW = 17
 
 
 def run_bench(root, env=None):
@@ -122,3 +122,15 @@ def test_missing_simulator_fails(tmp_path):
     result = run_bench(ROOT, env={"PATH": str(tools)})
     assert result.returncode != 0
     assert "iverilog not found" in result.stderr
+
+
+def test_reset_released_without_its_synchroniser_fails(tmp_path):
+    for source, what in (("rst_n", "reset is released straight from the pin"),
+                         ("reset_sync[0]", "reset is released through one flop")):
+        root = copy_sources(tmp_path / source.replace("[", "_").replace("]", ""))
+        plant(root / "rtl/jelcol_seq.sv", "assign reset_n = reset_sync[1];",
+              f"assign reset_n = {source};", what)
+        result = run_bench(root)
+        assert result.returncode == 0, result.stderr
+        assert figure(result.stdout, "failures") > 0, what
+        assert figure(result.stdout, "unknown_outputs") == 0
