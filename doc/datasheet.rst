@@ -287,6 +287,11 @@ because ngspice has no periodic noise analysis.
      -
      - layout
 
+The routed sequencer above is from before its reset synchroniser. With the synchroniser,
+``signoff sim signoff/jelcol.toml flow`` gave 38.96 ns of setup slack, 0.156 ns of hold
+slack, no route violations and no slew, capacitance or fanout violations (the project's row
+flow_electrical_violations, at most 0), at the slow and fast logic corners.
+
 The dark drift row stays open: six recorded attempts show that the reset drain's junction
 and the reset PMOS's channel leakage balance on the photodiode only within about 10 mV, so
 at 105 C the dark level moves by 2.7 mV over 1 ms of exposure. The FPN rows are met at the
@@ -488,8 +493,9 @@ saturated read pulls X below ground for a moment, and the amplifier reset restor
 the next row.
 
 Row start during a row. A ROW_START seen from tick 69 on is held and starts the next row as
-soon as the cycle ends. An earlier one is ignored. The sequencer's reset (rst_n) releases
-its flip-flops directly, so rst_n must be released in step with the clock, as the flow's
-timing assumes.
+soon as the cycle ends. An earlier one is ignored. The sequencer's reset (rst_n) may be
+asserted and released at any time. It clears every flip-flop at once, and a two-flop
+synchroniser lets them go on the second rising clock edge after rst_n rises, so a ROW_START
+is seen from the edge after that.
 
 Gain change. GAIN is latched when a row begins, so the row that is running keeps its gain.

@@ -301,6 +301,17 @@ Asynchronous start test too gentle
    came 80 ticks apart. A period of 4001.13 ns with seeded jitter now gives synchronised
    spacings of 79, 80 and 81 ticks.
 
+Reset released without a synchroniser
+   rst_n cleared the flip-flops directly, so its release was timed only against the SDC's
+   input delay, and a release near a clock edge could leave some flip-flops a tick behind
+   the others. Two flops now release the reset on the second rising clock edge after rst_n
+   rises, while rst_n still clears everything at once. The testbench holds a row start
+   through a release and expects its row exactly on the cycle that both synchronisers give.
+   It counted 38 failures with the release taken straight from rst_n and 19 with one flop.
+   The first row of the column harness, with rst_n released at 1.4 us and ROW_START at
+   2 us, still raises SEL at 2.127 us and drops CLAMP at 3.627 us, before and after the
+   change (a scratch deck of the harness's sources and ``benches/sequencer.inc``, tt).
+
 Sequencer flow
 --------------
 
@@ -322,6 +333,13 @@ Density items from the kit's DRC deck
    Activ, GatPoly, Metal1 to Metal5 and both top metals, which a 126 um block can't meet
    without the chip's fill. It gave none on width, spacing or vias. The bench judges the
    router's own violation count, and this deck is not part of it.
+
+Electrical violations printed but not judged
+   ``flow/sta.tcl`` printed the count of slew, capacitance and fanout violations at each
+   corner, and nothing failed on it. The bench now prints the larger of the two counts as
+   ``electrical_violations``, held to 0 by the row flow_electrical_violations. The routed
+   sequencer with its reset synchroniser has none at either corner. The same script with
+   2 pF on every output, run once by hand at slow, counted 20.
 
 Model
 -----
@@ -492,9 +510,17 @@ Planted OTA fault no longer caught by settling
    The fault that draws the OTA tail as seven units was caught by the settling row while
    the core was simulated from its schematic. Once the settling bench simulated the
    extracted core, the patched schematic no longer reached it, and the first clean-clone
-   run reported the fault as not caught. The fault now belongs to the drawn core's
-   configuration, where LVS finds the schematic short of the nine tail units that the
-   layout holds.
+   run reported the fault as not caught. It was first moved to the drawn core's
+   configuration, where only LVS found the schematic short of the nine tail units that the
+   layout holds, while its header still named the settling row.
+
+   The fault ``ota_tail_seven_units`` replaces it. It draws seven tail units in both views
+   (``MT[6:0]`` in ``xschem/jelcol_ota.sch`` and ``tail_units`` 7 in
+   ``layout/jelcol_core.tcl``), so DRC and LVS pass on the faulty core (checked once with
+   ``--only drc,lvs`` on a patched copy), and its build remakes the layout and the netlists.
+   ``signoff run signoff/jelcol_core.toml --only faults -j 2`` reported it caught by
+   core_settling_g4 at slow, with 209.2 ns at -40 C and 281.1 ns at 105 C on the extracted
+   core, against 139.4 and 180.8 ns without the fault.
 
 Crossings
 ---------

@@ -9,8 +9,9 @@ the amplifier reset switch and the OTA current that followed was reviewed once m
 reviewer who was given only the specification and the changed plan, and worked its cases
 by hand and in small decks of its own (P1 to P6). The work on the model, the sequencer's
 flow and the noise bench on the extracted core found the cases M1 to M7 by runs, which are
-named in each row. The table keeps each fault that was shown with a failing case, its fix,
-and the test or run that covers it now.
+named in each row. The review of the drawn core, the model and the flow gave the cases
+marked L. The table keeps each fault that was shown with a failing case, its fix, and the
+test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -202,11 +203,16 @@ and the test or run that covers it now.
    * - M3
      - The sequencer's rst_n clears its flip-flops directly. Its release is timed only
        against the input delay of the SDC, so a release at any moment of the clock could
-       leave the flip-flops in different states.
+       leave the flip-flops in different states. The review of the drawn core named the
+       missing reset synchroniser again as a minor item.
      - moderate
-     - No change to the RTL. The datasheet states that rst_n must be released in step
-       with the clock.
-     - ``flow`` bench times rst_n as an input at slow and fast.
+     - At first no change to the RTL, with the datasheet asking for a release in step with
+       the clock. Now a two-flop reset synchroniser: rst_n still clears every flip-flop at
+       once, and its release reaches them on the second rising clock edge after it. Every
+       output still comes from a flop and the tick table is unchanged.
+     - Sequencer testbench (a start held through the release begins its row exactly on the
+       cycle that both synchronisers give), reset test, ``flow`` bench (recovery and
+       removal of the released flip-flops at slow and fast).
    * - M4
      - On the extracted core the noise bench's keeper and probe on node A, named as in the
        schematic, made ngspice create a new, empty node, so the operating-point checks on A
@@ -237,3 +243,22 @@ and the test or run that covers it now.
      - The model rows compare the model with the whole column, so such a slip shows as a
        gain error of the model.
      - planted fault transfer_on_clamp_phase on row model_gain_g4.
+   * - L8
+     - The planted fault ota_tail_short, seven tail units in the OTA schematic alone, no
+       longer reached a simulation once every bench simulated the extracted core. LVS
+       caught it while its header still named the gain-4 settling row, so only one circuit
+       fault was caught by a circuit figure.
+     - serious
+     - The fault ota_tail_seven_units draws seven tail units in the schematic and in the
+       layout script, so LVS matches and the tail runs at about 35 uA. Its header names the
+       row that catches it.
+     - planted fault ota_tail_seven_units on row core_settling_g4 (281.1 ns at slow,
+       105 C, extracted core).
+   * - L10
+     - The flow's timing script printed the slew, capacitance and fanout violations of
+       each corner, and the flow figures read them, but no row judged them.
+     - moderate
+     - The ``flow`` bench prints electrical_violations, the larger count of slow and fast,
+       and the row flow_electrical_violations holds it to 0. The stability part of L10 is
+       not in this row.
+     - ``flow`` bench, row flow_electrical_violations, tests/test_flow_bench.py.

@@ -70,6 +70,15 @@ of the spec check, the fpn bench's 120 runs
 bench 25, the linearity bench 16, the model bench 16 and the noise bench 14. The faults run
 the model bench twice more at each corner.
 
+Three changes came after that run, and the table does not show them yet. The planted fault
+ota_tail_short, which only LVS caught, was replaced by ota_tail_seven_units, drawn alike in the
+schematic and the layout. `signoff run signoff/jelcol_core.toml --only faults -j 2` reported
+it caught by core_settling_g4 at slow, 105 C, with 281.1 ns on the extracted core against
+180.8 ns without it. The flow's slew, capacitance and fanout violations are now judged by
+the project's row flow_electrical_violations (at most 0). The sequencer gained a reset
+synchroniser, and `signoff sim signoff/jelcol.toml flow` on it gave 38.96 ns of setup slack,
+0.156 ns of hold slack at fast, no route violations and no electrical violations.
+
 ![Column line and output of the nine rows of the column bench at typical, schematic, from an
 earlier run](doc/column_typical.png)
 
@@ -166,7 +175,7 @@ prints `signoff/pending` and runs `make test`.
 | drift | pixel, load and bias, dark, read one row after reset and at 1 ms | dark_drift_mv |
 | sequencer | Icarus: self-checking testbench and reset test | failures, unknown_outputs |
 | model | command: block runs of the extracted core at the corner, the real-number model in Icarus, and the whole column at the same swings | gain_error_g1_pct, gain_error_g4_pct |
-| flow | command: the kit's OpenROAD flow on jelcol_seq, OpenSTA at slow and fast with 5 % derate, the routed netlist through the sequencer testbench | setup_slack_ns, hold_slack_ns, route_violations |
+| flow | command: the kit's OpenROAD flow on jelcol_seq, OpenSTA at slow and fast with 5 % derate, the routed netlist through the sequencer testbench | setup_slack_ns, hold_slack_ns, route_violations, electrical_violations |
 | core_settling | drawn core alone (signoff/jelcol_core.toml), bias from bench devices | settle_g4_ns |
 | ls, pixel_load, charge_share | block benches, run by hand | level shifter delays, column levels, k |
 
