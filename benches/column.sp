@@ -32,11 +32,11 @@ vgain gain_s 0 PWL(0 {vddl}
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src)
-tran 1n 38.6u 0 10n
+tran 1n 37.8u 0 10n
 wrdata column_waves.txt v(col) v(out) v(valid)
 
 let nrows = 9
-let t_first = 1.9u
+let t_first = 1.1u
 compose gains values 4 4 1 1 1 4 4 4 4
 compose kinds values 0 1 1 2 2 2 2 1 1
 let full_scale = 1.0

@@ -4,12 +4,12 @@
 .include $ROOT/benches/sequencer.inc
 
 * row timing: starts every 81 ticks, mid-way between clock edges
-* A row's light runs from tick 52 of the row before to tick 32, so each row is exposed on its
+* A row's light runs from tick 70 of the row before to tick 32, so each row is exposed on its
 * own, as a different pixel of the column would be. Over-range rows keep their light through
 * their own reset read, where the sag that the anti-eclipse floor catches happens.
-.param tk=50n t0=2u trow=4.05u lat=0.125u
+.param tk=50n t0=1.2u trow=4.05u lat=0.125u
 .func tt(n, k) {t0 + n*trow + lat + k*tk}
-.param t_ramp=1u ibias=5u cpd=10f i_sat=5.4n vrst_drop=0.35
+.param t_ramp=0.5u ibias=5u cpd=10f i_sat=5.4n vrst_drop=0.35
 
 * supplies ramp from zero
 vdda_src vdda_s 0 PWL(0 0 {t_ramp} {vdd})
@@ -31,10 +31,10 @@ ibias_src vdda ibias PWL(0 0 {t_ramp} {ibias})
 * bench clock and controls at VDDL levels
 * The clock starts once the supplies are up. Clock events in d_cosim while VDDA passes
 * 0.75 V stalled the time step with mismatch models on, and the sequencer is held in
-* reset until 1.4 us anyway.
+* reset until 0.8 us anyway.
 vclk clk_s 0 PULSE(0 {vddl} {t_ramp+25n} 2n 2n 23n 50n)
 rclk clk_s clk 200
-vrstn rstn_s 0 PWL(0 0 1.4u 0 1.402u {vddl})
+vrstn rstn_s 0 PWL(0 0 0.8u 0 0.802u {vddl})
 rrstn rstn_s rst_n 200
 vrow row_s 0 PULSE(0 {vddl} {t0} 2n 2n 200n {trow})
 rrow row_s row_start 200

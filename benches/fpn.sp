@@ -7,10 +7,10 @@ vgain gain_s 0 {vddl}
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
-tran 1n 10.3u 0 10n
+tran 1n 8.9u 0 10n
 
 let nrows = 2
-let t_first = 1.9u
+let t_first = 1.1u
 source $ROOT/benches/column_rows.ctl
 if rows_ok > 0
   let dark_out_mv = 1000*out_rel[1]

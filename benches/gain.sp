@@ -23,10 +23,10 @@ vgain gain_s 0 PWL(0 0
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
-tran 1n 22.4u 0 10n
+tran 1n 21.6u 0 10n
 
 let nrows = 5
-let t_first = 1.9u
+let t_first = 1.1u
 source $ROOT/benches/column_rows.ctl
 if rows_ok > 0
   let row_lo = 1

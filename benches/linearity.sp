@@ -37,10 +37,10 @@ vgain gain_s 0 0
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
-tran 1n 46.7u 0 10n
+tran 1n 45.9u 0 10n
 
 let nrows = 11
-let t_first = 1.9u
+let t_first = 1.1u
 let first_row = 1
 let full_scale = 1.0
 source $ROOT/benches/column_rows.ctl

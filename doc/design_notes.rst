@@ -166,6 +166,31 @@ CI time over its aim
    which alone does not reach 30 minutes. The run of 0a416cc, with the lock compared,
    took 38 min 15 s (spec 31 min, faults 5.8 min).
 
+   The fpn run was then profiled at typical, sample 1, schematic core, alone on one core:
+   31 s, 31152 Newton iterations over 8886 accepted points, 70 % of the time in the
+   PSP103 model of the 254 MOS devices (core 100, level shifters 90, buffers 40, bias 13,
+   load 8, pixel 3), about 3.5 iterations a point, and 20 to 24 points a clock period from
+   the breakpoints of the PULSE clock even when nothing moves. The power-up to 2 us took
+   13 % of the iterations. Tried, each on that sample (baseline 5.354 mV dark output):
+   reltol 1e-3, 20907 iterations but 5.617 mV, rejected as it changes the figure; trtol
+   14, no change; 5 ns clock edges, 30020 iterations, 5.372 mV; a smooth B-source clock,
+   24869 iterations, 5.398 mV, and with a 1 ns bridge delay the digital co-simulation
+   stops on time reversal, rejected; a digital oscillator clock, the same time reversal,
+   rejected; starting from a DC operating point instead of the supply ramp, the operating
+   point fails and the figure is 10.79 mV, rejected. What stays is a shorter power-up in
+   ``column_harness.inc`` (first row at 1.2 us instead of 2 us, supplies ramped in 0.5 us,
+   reset released at 0.8 us) and stop times moved by the same 0.8 us (fpn 8.9 us, which
+   still ends after the row's last read at 8.78 us). Alone on one core the combination gave
+   about 10 % fewer iterations. Figures of the shortened fpn bench against the old one,
+   two samples at each corner, schematic core (``signoff sim ... fpn --samples 2``):
+   typical 5.355 and 5.794 mV (5.354 and 5.796 before), slow 5.085 and 5.584 mV (5.083 and
+   5.588), fast 5.692 and 6.109 mV (5.701 and 6.112): each sample moves by at most 9 uV,
+   against a row sigma of about 0.9 mV at fast. The column bench at typical on the
+   schematic core gives the same readout error (1.955 %) and supply current (203.5 uA) as
+   before. The fpn bench still measures 40 samples with the same seeds and one whole
+   readout cycle at every corner; a cut beyond 10 % would need a cheaper device model or
+   fewer devices in the fpn deck, and both would change what it measures.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1

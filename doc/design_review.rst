@@ -62,7 +62,9 @@ test or run that covers it now.
      - function_corners runs at VDDA 3.0 and 3.6 V at every corner.
      - Row function_corners. The ``ls`` bench was run by hand at both
        crossings (ss, -40 C, 3.6 V against 1.08 V, and ff, 105 C, 3.0 V
-       against 1.08 V). The other blocks' crossings are pending.
+       against 1.08 V). Every other block's shortest bench was run at
+       the same two crossings, outside CI, with the table in the design
+       notes (Crossings).
    * - R6
      - After a saturated read at gain 4 the re-clamp pulls X below ground.
        The plan claimed every junction on X stays reverse biased.
