@@ -32,7 +32,7 @@ rdda_probe vdda_probe_s vdda_probe 0.5
 ibias_probe vdda_probe ibias_probe PWL(0 0 {t_ramp} {ibias})
 xbias_probe ibias_probe vbn_probe vbnc_probe vbp_probe vbpc_probe vae_probe vdda_probe 0 jelcol_bias
 xload_probe line_probe vbn_probe vbnc_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
-vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 6u 1.5 38.6u 0.1)
+vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 37.8u 0.1)
 
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}
@@ -41,11 +41,11 @@ vgain gain_s 0 PWL(0 {vddl}
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src) v(line_probe) i(vline_probe)
-tran 1n 38.6u 0 10n
+tran 1n 37.8u 0 10n
 wrdata column_waves.txt v(col) v(out) v(valid)
 
 let nrows = 9
-let t_first = 1.9u
+let t_first = 1.1u
 compose gains values 4 4 1 1 1 4 4 4 4
 compose kinds values 0 1 1 2 2 2 2 1 1
 let full_scale = 1.0
@@ -68,8 +68,8 @@ end
 * The row's own light gives about 0.95 V, so its signal sample would flatter the margin.
 let margin_row = 2
 let full_swing = 1.0
-let t_hold_from = 5u
-let t_hold_to = 6u
+let t_hold_from = 4.2u
+let t_hold_to = 5.2u
 set probe = vline_probe
 set probe_line = line_probe
 source $ROOT/benches/load_margin.ctl

@@ -166,6 +166,31 @@ CI time over its aim
    which alone does not reach 30 minutes. The run of 0a416cc, with the lock compared,
    took 38 min 15 s (spec 31 min, faults 5.8 min).
 
+   The fpn run was then profiled at typical, sample 1, schematic core, alone on one core:
+   31 s, 31152 Newton iterations over 8886 accepted points, 70 % of the time in the
+   PSP103 model of the 254 MOS devices (core 100, level shifters 90, buffers 40, bias 13,
+   load 8, pixel 3), about 3.5 iterations a point, and 20 to 24 points a clock period from
+   the breakpoints of the PULSE clock even when nothing moves. The power-up to 2 us took
+   13 % of the iterations. Tried, each on that sample (baseline 5.354 mV dark output):
+   reltol 1e-3, 20907 iterations but 5.617 mV, rejected as it changes the figure; trtol
+   14, no change; 5 ns clock edges, 30020 iterations, 5.372 mV; a smooth B-source clock,
+   24869 iterations, 5.398 mV, and with a 1 ns bridge delay the digital co-simulation
+   stops on time reversal, rejected; a digital oscillator clock, the same time reversal,
+   rejected; starting from a DC operating point instead of the supply ramp, the operating
+   point fails and the figure is 10.79 mV, rejected. What stays is a shorter power-up in
+   ``column_harness.inc`` (first row at 1.2 us instead of 2 us, supplies ramped in 0.5 us,
+   reset released at 0.8 us) and stop times moved by the same 0.8 us (fpn 8.9 us, which
+   still ends after the row's last read at 8.78 us). Alone on one core the combination gave
+   about 10 % fewer iterations. Figures of the shortened fpn bench against the old one,
+   two samples at each corner, schematic core (``signoff sim ... fpn --samples 2``):
+   typical 5.355 and 5.794 mV (5.354 and 5.796 before), slow 5.085 and 5.584 mV (5.083 and
+   5.588), fast 5.692 and 6.109 mV (5.701 and 6.112): each sample moves by at most 9 uV,
+   against a row sigma of about 0.9 mV at fast. The column bench at typical on the
+   schematic core gives the same readout error (1.955 %) and supply current (203.5 uA) as
+   before. The fpn bench still measures 40 samples with the same seeds and one whole
+   readout cycle at every corner; a cut beyond 10 % would need a cheaper device model or
+   fewer devices in the fpn deck, and both would change what it measures.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1
@@ -301,6 +326,17 @@ Asynchronous start test too gentle
    came 80 ticks apart. A period of 4001.13 ns with seeded jitter now gives synchronised
    spacings of 79, 80 and 81 ticks.
 
+Reset released without a synchroniser
+   rst_n cleared the flip-flops directly, so its release was timed only against the SDC's
+   input delay, and a release near a clock edge could leave some flip-flops a tick behind
+   the others. Two flops now release the reset on the second rising clock edge after rst_n
+   rises, while rst_n still clears everything at once. The testbench holds a row start
+   through a release and expects its row exactly on the cycle that both synchronisers give.
+   It counted 38 failures with the release taken straight from rst_n and 19 with one flop.
+   The first row of the column harness, with rst_n released at 1.4 us and ROW_START at
+   2 us, still raises SEL at 2.127 us and drops CLAMP at 3.627 us, before and after the
+   change (a scratch deck of the harness's sources and ``benches/sequencer.inc``, tt).
+
 Sequencer flow
 --------------
 
@@ -322,6 +358,13 @@ Density items from the kit's DRC deck
    Activ, GatPoly, Metal1 to Metal5 and both top metals, which a 126 um block can't meet
    without the chip's fill. It gave none on width, spacing or vias. The bench judges the
    router's own violation count, and this deck is not part of it.
+
+Electrical violations printed but not judged
+   ``flow/sta.tcl`` printed the count of slew, capacitance and fanout violations at each
+   corner, and nothing failed on it. The bench now prints the larger of the two counts as
+   ``electrical_violations``, held to 0 by the row flow_electrical_violations. The routed
+   sequencer with its reset synchroniser has none at either corner. The same script with
+   2 pF on every output, run once by hand at slow, counted 20.
 
 Model
 -----
@@ -492,9 +535,17 @@ Planted OTA fault no longer caught by settling
    The fault that draws the OTA tail as seven units was caught by the settling row while
    the core was simulated from its schematic. Once the settling bench simulated the
    extracted core, the patched schematic no longer reached it, and the first clean-clone
-   run reported the fault as not caught. The fault now belongs to the drawn core's
-   configuration, where LVS finds the schematic short of the nine tail units that the
-   layout holds.
+   run reported the fault as not caught. It was first moved to the drawn core's
+   configuration, where only LVS found the schematic short of the nine tail units that the
+   layout holds, while its header still named the settling row.
+
+   The fault ``ota_tail_seven_units`` replaces it. It draws seven tail units in both views
+   (``MT[6:0]`` in ``xschem/jelcol_ota.sch`` and ``tail_units`` 7 in
+   ``layout/jelcol_core.tcl``), so DRC and LVS pass on the faulty core (checked once with
+   ``--only drc,lvs`` on a patched copy), and its build remakes the layout and the netlists.
+   ``signoff run signoff/jelcol_core.toml --only faults -j 2`` reported it caught by
+   core_settling_g4 at slow, with 209.2 ns at -40 C and 281.1 ns at 105 C on the extracted
+   core, against 139.4 and 180.8 ns without the fault.
 
 Crossings
 ---------
