@@ -34,13 +34,19 @@ xbias_probe ibias_probe vbn_probe vbnc_probe vbp_probe vbpc_probe vae_probe vdda
 xload_probe line_probe vbn_probe vbnc_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
 vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 37.8u 0.1)
 
+* ngspice cannot reach a device parameter inside an arrayed instance such as XMC[0], so a copy
+* of one cascode unit sits at that unit's terminal voltages and gives its vds and vdsat. Its
+* size must follow the cascode in jelcol_load, which a test checks.
+esense_source sense_source 0 xload_probe.sink[0] 0 1
+xsense line_probe vbnc_probe sense_source 0 sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}
 + {t0+1.5*trow} {vddl} {t0+1.5*trow+2n} 0
 + {t0+4.5*trow} 0 {t0+4.5*trow+2n} {vddl})
 
 .control
-save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src) v(line_probe) i(vline_probe)
+save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src) v(line_probe) @n.xsense.nsg13_hv_nmos[vds] @n.xsense.nsg13_hv_nmos[vdss]
 tran 1n 37.8u 0 10n
 wrdata column_waves.txt v(col) v(out) v(valid)
 
@@ -64,16 +70,18 @@ if rows_ok > 0
   end
 end
 
-* load margin below a full 1.0 V swing from the full-scale gain-1 row's reset level
+* load cascode margin at the bottom of a full 1.0 V swing from the full-scale gain-1 row's
+* reset level
 * The row's own light gives about 0.95 V, so its signal sample would flatter the margin.
 let margin_row = 2
 let full_swing = 1.0
-let t_hold_from = 4.2u
-let t_hold_to = 5.2u
-set probe = vline_probe
+let t_sweep_from = 5.2u
 set probe_line = line_probe
+set cascode_vds = @n.xsense.nsg13_hv_nmos[vds]
+set cascode_vdsat = @n.xsense.nsg13_hv_nmos[vdss]
 source $ROOT/benches/load_margin.ctl
 if margin_ok > 0
+  echo "load_edge_v = $&load_edge_v"
   echo "load_margin_mv = $&load_margin_mv"
 else
   echo "column: no load margin"

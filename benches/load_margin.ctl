@@ -1,50 +1,47 @@
-* margin of the column load below the full swing of one row
+* margin of the column load's cascode below the full swing of one row
 .control
-* needs rows_ok, col_rst, margin_row, full_swing, t_hold_from, t_hold_to, the replica's
-* line source in probe and its line node in probe_line; gives load_edge_v, load_margin_mv
-* and margin_ok
+* needs rows_ok, col_rst, margin_row, full_swing, t_sweep_from, the replica's line node in
+* probe_line and its cascode's vds and vdsat vectors in cascode_vds and cascode_vdsat; gives
+* load_edge_v, load_margin_mv and margin_ok
 
 let margin_ok = 0
 let load_margin_mv = 0
-let load_edge_v = 0
+let load_edge_v = -1
 
-* sink current while the line is held
+* cascode headroom over the replica's sweep
+let headroom = $cascode_vds - $cascode_vdsat
 let t_end = time[length(time) - 1]
-let hold_ok = 0
-let i_hold = 1e9
-let v_hold_min = -1
-let v_hold_max = -1
-if t_hold_to > t_hold_from & t_hold_from ge time[0] & t_hold_to < t_end
-  meas tran i_hold avg i($probe) from=$&t_hold_from to=$&t_hold_to
-  meas tran v_hold_min min v($probe_line) from=$&t_hold_from to=$&t_hold_to
-  meas tran v_hold_max max v($probe_line) from=$&t_hold_from to=$&t_hold_to
+let top_headroom = -1
+if t_sweep_from ge time[0] & t_sweep_from < t_end
+  meas tran top_headroom find headroom at=$&t_sweep_from
+end
+if top_headroom le 0
+  echo "load margin: the replica's cascode was not saturated at the top of its sweep"
 end
 
-* A source delivers the sink's current out of its positive node, which ngspice counts as
-* negative.
-if i_hold < 0 & v_hold_min > 0 & v_hold_max - v_hold_min < 1m
-  let hold_ok = 1
-else
-  echo "load margin: the replica's line was not held steady with current flowing"
-end
-
-* line level where the sink current has fallen 1 % below its held value
+* line level where the cascode leaves saturation
 let t_edge = -1
-if hold_ok > 0
-  let sink = -i($probe)
-  let sink_edge = -0.99*i_hold
-  meas tran t_edge when sink=$&sink_edge fall=1 from=$&t_hold_to
-  if t_edge > t_hold_to
+if top_headroom > 0
+  meas tran t_edge when headroom=0 fall=1 from=$&t_sweep_from
+  if t_edge > t_sweep_from
     meas tran load_edge_v find v($probe_line) at=$&t_edge
   else
-    echo "load margin: the sink current never fell 1 % below its held value"
+    echo "load margin: the replica's cascode never left saturation"
   end
 end
 
-* bottom of the full swing from the row's reset level
-if rows_ok > 0 & t_edge > t_hold_to
+* headroom with the line at the bottom of the full swing from the row's reset level
+let t_bottom = -1
+if rows_ok > 0 & t_edge > t_sweep_from
   let bottom = col_rst[margin_row] - full_swing
-  let load_margin_mv = 1000*(bottom - load_edge_v)
-  let margin_ok = 1
+  meas tran t_bottom when v($probe_line)=$&bottom fall=1 from=$&t_sweep_from
+  if t_bottom > t_sweep_from
+    let bottom_headroom = -1
+    meas tran bottom_headroom find headroom at=$&t_bottom
+    let load_margin_mv = 1000*bottom_headroom
+    let margin_ok = 1
+  else
+    echo "load margin: the replica's sweep did not reach the bottom of the swing"
+  end
 end
 .endc
