@@ -6,6 +6,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +17,12 @@ POINTS = 5
 SHARE_STEP = 0.25
 OUT_STEP = 0.25
 NGSPICE_MINUTES = 20
+WORKERS = 3
 REPEATS = 64
+
+BLOCKS = [("share", "jelcol island rise"), ("caps", "jelcol core capacitances"), ("open_loop", "jelcol OTA gain"),
+          ("steps", "jelcol core steps"), ("aperture", "jelcol clamp aperture"), ("precharge", "jelcol B precharge")]
+RUN_ORDER = ["chain", "noise", "steps", "share", "open_loop", "aperture", "precharge", "caps"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
@@ -103,23 +110,63 @@ def parse_figures(text):
     return figures
 
 
-def run_ngspice(deck_text, name, work):
+def write_deck(deck_text, name, work):
     deck = work / f"{name}.sp"
-    log = work / f"{name}.log"
     deck.write_text(link_cosim(deck_text, work))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                                timeout=NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes")
-    output = result.stdout + result.stderr
+    return deck
+
+
+def ngspice_figures(name, log, returncode, stdout, stderr):
+    output = stdout + stderr
     log.write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {returncode}, see {log}")
     for line in output.splitlines():
         if ERROR.search(line) and "no compatibility mode" not in line.lower():
             raise BenchError(f"{name}: {line.strip()} (see {log})")
-    return parse_figures(result.stdout)
+    return parse_figures(stdout)
+
+
+class Runs:
+    """ngspice runs side by side in a pool of threads, each run with its own deck, log and output files.
+
+    The decks are written by the caller's thread, so no two runs make the d_cosim links at once.
+    """
+
+    def __init__(self, work, workers=WORKERS):
+        self.work = work
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.lock = threading.Lock()
+        self.processes = []
+        self.stopped = False
+
+    def submit(self, deck_text, name):
+        deck = write_deck(deck_text, name, self.work)
+        return self.pool.submit(self.run, deck, name)
+
+    def run(self, deck, name):
+        with self.lock:
+            if self.stopped:
+                raise BenchError(f"{name}: not run, the bench stopped")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.work, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True)
+            self.processes.append(process)
+        try:
+            stdout, stderr = process.communicate(timeout=NGSPICE_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.communicate()
+            raise BenchError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes")
+        return ngspice_figures(name, self.work / f"{name}.log", process.returncode, stdout, stderr)
+
+    def stop(self):
+        """Runs still going are killed and queued ones dropped, so a failed bench ends at once."""
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                if process.poll() is None:
+                    process.kill()
+        self.pool.shutdown(wait=True, cancel_futures=True)
 
 
 def one(figures, name, run):
@@ -429,34 +476,45 @@ def main():
     schematic_names = "xarray_f" not in netlist_text
     drop = {"jelcol_core.spice", "sg13g2_stdcell.spice"}
 
-    def block(name, title):
-        body = strip_title_and_end(flatten(ROOT / "model" / "blocks" / f"{name}.sp", drop))
-        return run_ngspice(compose(title, body, header, netlist, schematic_names), name, work)
+    def deck(path, title):
+        return compose(title, strip_title_and_end(flatten(path, drop)), header, netlist, schematic_names)
 
-    # blocks at this corner
-    share = share_table(block("share", "jelcol island rise"))
-    caps = block("caps", "jelcol core capacitances")
-    inverse = inverse_gain_table(block("open_loop", "jelcol OTA gain"))
-    block("steps", "jelcol core steps")
-    parameters = steps_parameters(work)
-    parameters.update(aperture_parameters(block("aperture", "jelcol clamp aperture"), share))
-    parameters.update(precharge_parameters(block("precharge", "jelcol B precharge")))
-    noise = run_ngspice(compose("jelcol read noise", strip_title_and_end(flatten(ROOT / "benches" / "noise.sp", drop)),
-                                header, netlist, schematic_names), "noise", work)
-    parameters["noise_in_rms"] = one(noise, "read_noise_g4_uv", "noise") * 1e-6
+    # decks at this corner
+    decks = {name: deck(ROOT / "model" / "blocks" / f"{name}.sp", title) for name, title in BLOCKS}
+    decks["noise"] = deck(ROOT / "benches" / "noise.sp", "jelcol read noise")
+    decks["chain"] = deck(ROOT / "benches" / "gain.sp", "jelcol chain gain")
 
-    parameters.update(capacitances(caps))
-    parameters["share_step"] = SHARE_STEP
-    parameters["out_step"] = OUT_STEP
-    for n in range(POINTS):
-        parameters[f"share_{n}"] = share[n]
-        parameters[f"inverse_gain_{n}"] = inverse[n]
-    parameters_path = work / "model_parameters.txt"
-    write_parameters(parameters_path, parameters)
+    # runs, the longest first
+    # The figures are read below in the order in which the runs once went one after another,
+    # so a bench with more than one failure stops on the same one as before.
+    runs = Runs(work)
+    try:
+        running = {name: runs.submit(decks[name], name) for name in sorted(decks, key=RUN_ORDER.index)}
 
-    # the chain of transistors
-    chain = run_ngspice(compose("jelcol chain gain", strip_title_and_end(flatten(ROOT / "benches" / "gain.sp", drop)),
-                                header, netlist, schematic_names), "chain", work)
+        share = share_table(running["share"].result())
+        caps = running["caps"].result()
+        inverse = inverse_gain_table(running["open_loop"].result())
+        running["steps"].result()
+        parameters = steps_parameters(work)
+        parameters.update(aperture_parameters(running["aperture"].result(), share))
+        parameters.update(precharge_parameters(running["precharge"].result()))
+        noise = running["noise"].result()
+        parameters["noise_in_rms"] = one(noise, "read_noise_g4_uv", "noise") * 1e-6
+
+        parameters.update(capacitances(caps))
+        parameters["share_step"] = SHARE_STEP
+        parameters["out_step"] = OUT_STEP
+        for n in range(POINTS):
+            parameters[f"share_{n}"] = share[n]
+            parameters[f"inverse_gain_{n}"] = inverse[n]
+        parameters_path = work / "model_parameters.txt"
+        write_parameters(parameters_path, parameters)
+
+        # the chain of transistors
+        chain = running["chain"].result()
+    finally:
+        runs.stop()
+
     rows = chain_rows(chain)
     chain_g1 = two_level_gain(rows, 1)
     chain_g4 = two_level_gain(rows, 4)

@@ -1,6 +1,11 @@
+import json
 import math
+import os
+import re
 import statistics
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -303,3 +308,172 @@ def test_capacitances_of_the_array_or_fail():
     del figures["c_tot_g1_ff"]
     with pytest.raises(bench.BenchError, match="c_tot_g1_ff"):
         bench.capacitances(figures)
+
+
+# block runs side by side, with a stand-in for ngspice
+
+STANDIN = """#!{python}
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+config = json.loads(Path(os.environ["MODEL_STANDIN"]).read_text())
+deck = Path(sys.argv[-1])
+block = config["titles"][deck.read_text().splitlines()[0][2:]]
+with open(config["events"], "a") as events:
+    events.write(f"start {{deck.stem}}\\n")
+time.sleep(config["delays"].get(block, 0.0))
+if block == config["fail"]:
+    sys.exit(1)
+if block == "steps":
+    Path("steps.dat").write_text(Path(config["steps"]).read_text())
+print(config["outputs"][block])
+with open(config["events"], "a") as events:
+    events.write(f"end {{deck.stem}}\\n")
+"""
+
+BLOCK_TITLES = {"jelcol island rise": "share", "jelcol core capacitances": "caps", "jelcol OTA gain": "open_loop",
+                "jelcol core steps": "steps", "jelcol clamp aperture": "aperture", "jelcol B precharge": "precharge",
+                "jelcol read noise": "noise", "jelcol chain gain": "chain"}
+SHARE = [0.0, 0.197256, 0.394339, 0.591141, 0.787913]
+STANDIN_FIGURES = {
+    "share": {f"share_{n}": value for n, value in enumerate(SHARE)},
+    "caps": {"c_island_g1_ff": 213.3, "c_f_g1_ff": 168.2, "c_tot_g1_ff": 462.9,
+             "c_island_g4_ff": 216.6, "c_f_g4_ff": 42.3, "c_tot_g4_ff": 355.6},
+    "open_loop": {f"inverse_gain_{n}": 0.001 * (n + 1) for n in range(5)},
+    "aperture": {"clamp_delay_ns": 1.7, "ramp_v_per_ns": 0.00050083, "island_still": 1.392654,
+                 "island_ramp": 1.393589, "col_still": 1.15, "col_at_logic": 1.149416},
+    "precharge": {"island_still": 0.9999729, "island_step": 0.9979887, "island_ramp": 0.9988412,
+                  "col_slope_v_per_ns": -0.0008, "col_at_open": 1.349176, "col_still": 1.15},
+    "noise": {"temp_c": 27.0, "read_noise_g4_uv": 420.0},
+    "steps": {},
+}
+# The chain is submitted first and ends last, and steps ends before noise, so the runs finish
+# in another order than the one they are read in.
+STANDIN_DELAYS = {"chain": 1.0, "noise": 0.4, "steps": 0.2}
+
+
+def steps_waveform(path, slew=0.01, tau=20.0, step=0.5):
+    # offsets of 3 mV at gain 1 and -2 mV at gain 4, then a step at row 3's clamp edge (13.6 us)
+    lines = [" time v(out) v(clamp) v(vamp)"]
+    for n in range(1360):
+        lines.append(f" {n * 10e-9:.10e} {1.103 if n < 720 else 1.098:.10e} 0 1.1")
+    times, values = slew_then_exponential(slew, tau, step, start=0.0, end=800e-9)
+    for instant, value in zip(times, values):
+        lines.append(f" {13.6e-6 + instant:.10e} {0.098 + value:.10e} 0 1.1")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def standin_outputs():
+    outputs = {block: "\n".join(f"{name} = {value!r}" for name, value in figures.items())
+               for block, figures in STANDIN_FIGURES.items()}
+    outputs["chain"] = (CASES / "model_chain.log").read_text()
+    return outputs
+
+
+@pytest.fixture
+def standin(tmp_path, monkeypatch):
+    """Bench environment with ngspice replaced; returns the work folder, the config and its events."""
+    subprocess.run(["make", "rtl"], cwd=ROOT, check=True, capture_output=True, text=True, timeout=300)
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    ngspice = tools / "ngspice"
+    ngspice.write_text(STANDIN.format(python=sys.executable))
+    ngspice.chmod(0o755)
+    steps_waveform(tmp_path / "steps_case.dat")
+
+    config = {"titles": BLOCK_TITLES, "delays": STANDIN_DELAYS, "fail": None, "outputs": standin_outputs(),
+              "steps": str(tmp_path / "steps_case.dat"), "events": str(tmp_path / "events.txt")}
+    config_path = tmp_path / "standin.json"
+    config_path.write_text(json.dumps(config))
+
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt jelcol_core a b\nr1 a b 1k\n.ends\n")
+    work = tmp_path / "work"
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("MODEL_STANDIN", str(config_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(work))
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+
+    def configure(**changes):
+        config.update(changes)
+        config_path.write_text(json.dumps(config))
+
+    return work, configure, tmp_path / "events.txt"
+
+
+def read_events(path):
+    return [line.split() for line in path.read_text().splitlines()]
+
+
+def test_block_runs_land_under_their_names(standin, capsys):
+    work, _, events = standin
+    bench.main()
+
+    parameters = {name: float(value) for name, value in
+                  (line.split(" = ") for line in (work / "model_parameters.txt").read_text().splitlines())}
+    for n in range(5):
+        assert parameters[f"share_{n}"] == pytest.approx(SHARE[n])
+        assert parameters[f"inverse_gain_{n}"] == pytest.approx(0.001 * (n + 1))
+    assert parameters["c_f_g1_ff"] == pytest.approx(168.2)
+    assert parameters["c_f_g4_ff"] == pytest.approx(42.3)
+    assert parameters["c_tot_g4_ff"] == pytest.approx(355.6)
+    assert parameters["offset_g1"] == pytest.approx(0.003, abs=1e-9)
+    assert parameters["offset_g4"] == pytest.approx(-0.002, abs=1e-9)
+    assert parameters["slew_v_per_ns"] == pytest.approx(0.01, rel=0.02)
+    assert parameters["tau_ns"] == pytest.approx(20.0, rel=0.02)
+    assert parameters["clamp_delay_ns"] == pytest.approx(1.7)
+    assert parameters["hold_delay_ns"] == pytest.approx(-1.204, abs=0.01)
+    assert parameters["precharge_coupling"] == pytest.approx(0.0039684, rel=1e-3)
+    assert parameters["noise_in_rms"] == pytest.approx(420e-6)
+    printed = bench.parse_figures(capsys.readouterr().out)
+    assert printed["chain_gain_g1"] == [pytest.approx(1.0)]
+    assert printed["chain_gain_g4"] == [pytest.approx(4.0)]
+
+    # three at once, chain submitted first and ended last
+    order = read_events(events)
+    running, peak = 0, 0
+    for kind, _ in order:
+        running += 1 if kind == "start" else -1
+        peak = max(peak, running)
+    assert peak == bench.WORKERS == 3
+    starts = [name for kind, name in order if kind == "start"]
+    ends = [name for kind, name in order if kind == "end"]
+    assert starts[0] == "chain" and ends[-1] == "chain"
+    assert ends.index("steps") < ends.index("share") and ends.index("share") < ends.index("noise")
+    assert sorted(ends) == sorted(BLOCK_TITLES.values())
+
+
+@pytest.mark.parametrize("block", ["chain", "noise", "steps", "share", "caps", "open_loop", "aperture", "precharge"])
+def test_a_failed_block_fails_the_bench(standin, block):
+    work, configure, _ = standin
+    configure(fail=block)
+    with pytest.raises(bench.BenchError, match=re.escape(f"{block}: ngspice exited with 1, see {work / block}.log")):
+        bench.main()
+
+
+def test_first_failure_stops_the_other_runs(standin):
+    _, configure, events = standin
+    configure(fail="share", delays=dict(STANDIN_DELAYS, chain=5.0))
+    start = time.monotonic()
+    with pytest.raises(bench.BenchError, match="^share: ngspice exited with 1"):
+        bench.main()
+    assert time.monotonic() - start < 4.0
+    assert ["end", "chain"] not in read_events(events)
+
+
+def test_error_line_and_missing_figure_fail_the_bench(standin):
+    _, configure, _ = standin
+    outputs = standin_outputs()
+    configure(outputs=dict(outputs, noise="Error: no such vector onoise_total"))
+    with pytest.raises(bench.BenchError, match="^noise: Error: no such vector onoise_total"):
+        bench.main()
+    configure(outputs=dict(outputs, caps=outputs["caps"].replace("c_f_g4_ff", "c_f_g2_ff")))
+    with pytest.raises(bench.BenchError, match="caps printed no c_f_g4_ff"):
+        bench.main()
