@@ -261,6 +261,7 @@ test or run that covers it now.
        each corner, and the flow figures read them, but no row judged them.
      - moderate
      - The ``flow`` bench prints electrical_violations, the larger count of slow and fast,
-       and the row flow_electrical_violations holds it to 0. The stability part of L10 is
-       not in this row.
+       and the row flow_electrical_violations holds it to 0. The stability part of L10
+       (phase margin on the extracted core, with a proper operating point) is still open
+       and listed in signoff/pending.
      - ``flow`` bench, row flow_electrical_violations, tests/test_flow_bench.py.

@@ -7,6 +7,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+# first row's SEL edge in column_harness.inc (t0 + lat) and the row period, us
+FIRST_ROW = 1.325
+ROW_PERIOD = 4.05
 ROWS = ["flush", "dark g4", "full g1", "sat g1", "eclipse g1", "eclipse g4", "sat g4", "dark g4", "mid g4"]
 
 
@@ -41,7 +44,7 @@ def main():
     axis.plot(time, col, lw=0.8, label="COL")
     axis.plot(time, out, lw=0.8, label="OUT")
     for index, name in enumerate(ROWS):
-        start = 2.125 + index * 4.05
+        start = FIRST_ROW + index * ROW_PERIOD
         axis.axvline(start, color="0.85", lw=0.6)
         axis.text(start + 0.1, 3.45, name, fontsize=7)
     axis.set_xlabel("time (us)")
