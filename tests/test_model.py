@@ -352,7 +352,7 @@ STANDIN_FIGURES = {
 }
 # The chain is submitted first and ends last, and steps ends before noise, so the runs finish
 # in another order than the one they are read in.
-STANDIN_DELAYS = {"chain": 1.0, "noise": 0.4, "steps": 0.2}
+STANDIN_DELAYS = {"chain": 1.5, "noise": 0.8, "steps": 0.3}
 
 
 def steps_waveform(path, slew=0.01, tau=20.0, step=0.5):
@@ -412,8 +412,16 @@ def read_events(path):
     return [line.split() for line in path.read_text().splitlines()]
 
 
-def test_block_runs_land_under_their_names(standin, capsys):
+def test_block_runs_land_under_their_names(standin, capsys, monkeypatch):
     work, _, events = standin
+    submitted = []
+    submit = bench.Runs.submit
+
+    def record(runs, deck_text, name):
+        submitted.append(name)
+        return submit(runs, deck_text, name)
+
+    monkeypatch.setattr(bench.Runs, "submit", record)
     bench.main()
 
     parameters = {name: float(value) for name, value in
@@ -443,9 +451,9 @@ def test_block_runs_land_under_their_names(standin, capsys):
         running += 1 if kind == "start" else -1
         peak = max(peak, running)
     assert peak == bench.WORKERS == 3
-    starts = [name for kind, name in order if kind == "start"]
+    # The stand-ins log their own start, so two started together may log in either order.
     ends = [name for kind, name in order if kind == "end"]
-    assert starts[0] == "chain" and ends[-1] == "chain"
+    assert submitted[0] == "chain" and ends[-1] == "chain"
     assert ends.index("steps") < ends.index("share") and ends.index("share") < ends.index("noise")
     assert sorted(ends) == sorted(BLOCK_TITLES.values())
 
