@@ -191,6 +191,15 @@ CI time over its aim
    readout cycle at every corner; a cut beyond 10 % would need a cheaper device model or
    fewer devices in the fpn deck, and both would change what it measures.
 
+   The model bench ran its eight ngspice decks one after another, about 5 min a corner,
+   and its planted fault runs it twice more at each corner. It now runs them three at a
+   time, the chain deck (the longest) first, and reads their figures in the old order, so
+   a bench with two failed decks still stops on the same one. ``signoff sim -j 1
+   signoff/jelcol.toml model --corner typical`` took 248.4 s before and 127.5 s after, with
+   the same figures (model gain error 0.0554 % at gain 1 and 0.0206 % at gain 4) and an
+   identical ``model_parameters.txt``. Both runs shared the machine with three other
+   ngspice runs.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1
