@@ -161,7 +161,7 @@ CI time over its aim
    after the model bench, its planted fault and the flow joined it. The spec check holds
    206 CPU-minutes, of which the fpn bench's 120 runs (40 samples at three corners, about
    62 s each with the extracted core) take 124, and the faults add 6.4 min, mostly the
-   model bench run twice at each corner. Nothing has been tried to shorten it yet. Running
+   model bench run twice at each corner. Nothing had been tried to shorten it then. Running
    the model bench's blocks side by side would save about 3 min of the faults' wall time,
    which alone does not reach 30 minutes. The run of 0a416cc, with the lock compared,
    took 38 min 15 s (spec 31 min, faults 5.8 min).
