@@ -161,7 +161,7 @@ CI time over its aim
    after the model bench, its planted fault and the flow joined it. The spec check holds
    206 CPU-minutes, of which the fpn bench's 120 runs (40 samples at three corners, about
    62 s each with the extracted core) take 124, and the faults add 6.4 min, mostly the
-   model bench run twice at each corner. Nothing has been tried to shorten it yet. Running
+   model bench run twice at each corner. Nothing had been tried to shorten it then. Running
    the model bench's blocks side by side would save about 3 min of the faults' wall time,
    which alone does not reach 30 minutes. The run of 0a416cc, with the lock compared,
    took 38 min 15 s (spec 31 min, faults 5.8 min).
@@ -190,6 +190,15 @@ CI time over its aim
    before. The fpn bench still measures 40 samples with the same seeds and one whole
    readout cycle at every corner; a cut beyond 10 % would need a cheaper device model or
    fewer devices in the fpn deck, and both would change what it measures.
+
+   The model bench ran its eight ngspice decks one after another, about 5 min a corner,
+   and its planted fault runs it twice more at each corner. It now runs them three at a
+   time, the chain deck (the longest) first, and reads their figures in the old order, so
+   a bench with two failed decks still stops on the same one. ``signoff sim -j 1
+   signoff/jelcol.toml model --corner typical`` took 248.4 s before and 127.5 s after, with
+   the same figures (model gain error 0.0554 % at gain 1 and 0.0206 % at gain 4) and an
+   identical ``model_parameters.txt``. Both runs shared the machine with three other
+   ngspice runs.
 
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
