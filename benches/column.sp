@@ -30,15 +30,15 @@ vlight light 0 PWL(0 0
 vdda_probe_src vdda_probe_s 0 PWL(0 0 {t_ramp} {vdd})
 rdda_probe vdda_probe_s vdda_probe 0.5
 ibias_probe vdda_probe ibias_probe PWL(0 0 {t_ramp} {ibias})
-xbias_probe ibias_probe vbn_probe vbnc_probe vbp_probe vbpc_probe vae_probe vdda_probe 0 jelcol_bias
-xload_probe line_probe vbn_probe vbnc_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
+xbias_probe ibias_probe vbn_probe vbnc_probe vbncl_probe vbp_probe vbpc_probe vae_probe vdda_probe 0 jelcol_bias
+xload_probe line_probe vbn_probe vbncl_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
 vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 37.8u 0.1)
 
 * ngspice cannot reach a device parameter inside an arrayed instance such as XMC[0], so a copy
 * of one cascode unit sits at that unit's terminal voltages and gives its vds and vdsat. Its
 * size must follow the cascode in jelcol_load, which a test checks.
 esense_source sense_source 0 xload_probe.sink[0] 0 1
-xsense line_probe vbnc_probe sense_source 0 sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+xsense line_probe vbncl_probe sense_source 0 sg13_hv_nmos w=4u l=0.5u ng=1 m=1
 
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}

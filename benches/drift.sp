@@ -31,9 +31,9 @@ xwrstb rstb 0 jelcol_wire c=100f
 xwae ae 0 jelcol_wire c=50f
 xwaeb aeb 0 jelcol_wire c=50f
 
-xbias ibias vbn vbnc vbp vbpc vae vdda 0 jelcol_bias
+xbias ibias vbn vbnc vbncl vbp vbpc vae vdda 0 jelcol_bias
 xpixel pd col rstb sel vrst vdda 0 jelcol_pixel
-xload col vbn vbnc vae ae aeb vdda 0 jelcol_load
+xload col vbn vbncl vae ae aeb vdda 0 jelcol_load
 
 * dark photodiode, column line and the sampling capacitor clamped to VM
 cpd pd 0 {cpd}

@@ -52,7 +52,7 @@ xwazfb azfb vssa jelcol_wire c=20f
 xwampf ampf vssa jelcol_wire c=20f
 xwampfb ampfb vssa jelcol_wire c=20f
 
-xbias ibias vbn vbnc vbp vbpc vae vdda vssa jelcol_bias
+xbias ibias vbn vbnc vbncl vbp vbpc vae vdda vssa jelcol_bias
 xcore col out vm vamp clamp clampb xfer xferb az azf azfb ampf ampfb g4 g4b
 + vbp vbpc vbn vbnc vdda vssa jelcol_core
 cbus out 0 1p

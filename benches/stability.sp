@@ -40,7 +40,7 @@ rampfb ampfb_s ampfb 1k
 rg4 g4_s g4 1k
 rg4b g4b_s g4b 1k
 
-xbias ibias vbn vbnc vbp vbpc vae vdda vssa jelcol_bias
+xbias ibias vbn vbnc vbncl vbp vbpc vae vdda vssa jelcol_bias
 xsampler col b vm clamp clampb xfer xferb vdda vssa jelcol_sampler
 xarray b x_net out vamp az azf azfb ampf ampfb g4 g4b vdda vssa jelcol_array
 xota x_ota vamp out vbp vbpc vbn vbnc vdda vssa jelcol_ota

@@ -3,14 +3,14 @@
 
 * pixel and column load
 xpixel PD COL rst_b sel_h VRST VDDA VSSA jelcol_pixel
-xload COL vbn vbnc vae ae_h ae_b VDDA VSSA jelcol_load
+xload COL vbn vbncl vae ae_h ae_b VDDA VSSA jelcol_load
 
 * sampler, OTA and capacitor array
 xcore COL OUT VM VAMP clamp_h clamp_b xfer_h xfer_b az_h azf_h azf_b ampf_h ampf_b g4_h g4_b
 + vbp vbpc vbn vbnc VDDA VSSA jelcol_core
 
 * bias from the reference current
-xbias IBIAS vbn vbnc vbp vbpc vae VDDA VSSA jelcol_bias
+xbias IBIAS vbn vbnc vbncl vbp vbpc vae VDDA VSSA jelcol_bias
 
 * phase level shifters, VDDL to VDDA
 xls_sel SEL sel_h sel_b VDDL VDDA VSSA jelcol_ls
@@ -42,6 +42,7 @@ xw_g4_b g4_b VSSA jelcol_wire c=15f
 * bias lines run the length of the column
 xw_vbn vbn VSSA jelcol_wire c=20f
 xw_vbnc vbnc VSSA jelcol_wire c=20f
+xw_vbncl vbncl VSSA jelcol_wire c=20f
 xw_vbp vbp VSSA jelcol_wire c=20f
 xw_vbpc vbpc VSSA jelcol_wire c=20f
 xw_vae vae VSSA jelcol_wire c=20f

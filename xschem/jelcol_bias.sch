@@ -18,6 +18,9 @@ T {sink unit} 840 150 0 0 0.2 0.2 {}
 T {5 uA} 1030 -330 0 0 0.2 0.2 {}
 T {follower replica, 10 uA density} 1050 -30 0 0 0.2 0.2 {}
 T {1.3 V level near zero TC} 1050 140 0 0 0.2 0.2 {}
+T {2.5 uA} 1230 -330 0 0 0.2 0.2 {}
+T {weak diode, load cascode gate} 1230 150 0 0 0.2 0.2 {}
+T {0.1 V sink margin, keeps the hot cascode in saturation} 1230 165 0 0 0.2 0.2 {}
 N -140 -360 1100 -360 {lab=VDDA}
 N -140 220 1100 220 {lab=VSSA}
 N -140 30 360 30 {lab=IBIAS}
@@ -94,6 +97,20 @@ N 1020 50 1000 50 {lab=LV}
 N 960 100 960 160 {lab=VSSA}
 N 960 160 1000 160 {lab=VSSA}
 N 1000 20 960 20 {lab=LV}
+N 1100 -360 1220 -360 {lab=VDDA}
+N 1100 220 1220 220 {lab=VSSA}
+N 1200 -360 1200 -290 {lab=VDDA}
+N 1200 -260 1220 -260 {lab=VDDA}
+N 1220 -260 1220 -360 {lab=VDDA}
+N 960 -170 1160 -170 {lab=VBP}
+N 1160 -260 1160 -170 {lab=VBP}
+N 1200 -230 1200 70 {lab=VBNCL}
+N 1160 100 1160 40 {lab=VBNCL}
+N 1160 40 1200 40 {lab=VBNCL}
+N 1200 -60 1300 -60 {lab=VBNCL}
+N 1200 130 1200 220 {lab=VSSA}
+N 1200 100 1220 100 {lab=VSSA}
+N 1220 100 1220 220 {lab=VSSA}
 C {iopin.sym} -140 -360 2 0 {name=p1 lab=VDDA}
 C {iopin.sym} -140 220 2 0 {name=p2 lab=VSSA}
 C {ipin.sym} -140 30 0 0 {name=p3 lab=IBIAS}
@@ -102,6 +119,7 @@ C {opin.sym} 460 -120 0 0 {name=p5 lab=VBP}
 C {opin.sym} 560 0 2 0 {name=p6 lab=VBNC}
 C {opin.sym} 860 -140 0 0 {name=p7 lab=VBN}
 C {opin.sym} 1100 -150 0 0 {name=p8 lab=VAE}
+C {opin.sym} 1300 -60 0 0 {name=p9 lab=VBNCL}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 100 0 0 {name=MR1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 -260 0 0 {name=MP2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 100 0 0 {name=MR3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -115,6 +133,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 780 100 0 0 {name=MN2 l=2u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -260 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -60 0 0 {name=MN4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 100 0 0 {name=MP6 l=1.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -260 0 0 {name=MP7 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 100 0 0 {name=MN5 l=4.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {jelcol_wire.sym} 750 10 1 0 {name=xw1 c=2f}
 C {lab_pin.sym} 720 10 1 0 {name=l1 sig_type=std_logic lab=VSSA}
 C {jelcol_wire.sym} 930 20 1 0 {name=xw2 c=2f}

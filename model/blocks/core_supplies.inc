@@ -7,7 +7,7 @@ rvm vm_src vm 100
 vvamp vamp_src 0 1.1
 rvamp vamp_src vamp 100
 ibias_src vdda ibias 5u
-xbias ibias vbn vbnc vbp vbpc vae vdda vssa jelcol_bias
+xbias ibias vbn vbnc vbncl vbp vbpc vae vdda vssa jelcol_bias
 xw_vbn vbn vssa jelcol_wire c=20f
 xw_vbnc vbnc vssa jelcol_wire c=20f
 xw_vbp vbp vssa jelcol_wire c=20f
