@@ -2,7 +2,7 @@ jelcol read noise at gain 4, estimate from .noise of each on-phase and kT/C of e
 .include $ROOT/spice/jelcol_core.spice
 .include $ROOT/spice/jelcol_column.spice
 
-.param ibias=5u cpd=10f
+.param ibias=5u cpd=10f vrst_drop=0.36
 
 * supplies and references
 vdda_src vdda_s 0 {vdd}
@@ -13,7 +13,7 @@ vvm_src vm_s 0 dc 1.0 ac 0
 rvm vm_s vm 100
 vvamp_src vamp_s 0 1.1
 rvamp vamp_s vamp 100
-vreset_drain vdrain_s 0 {vdd-0.35}
+vreset_drain vdrain_s 0 {vdd-vrst_drop}
 rreset_drain vdrain_s vrst 100
 ibias_src vdda ibias {ibias}
 

@@ -2,6 +2,7 @@
 
 .param iref=5u
 .param cpd=10f
+.param vrst_drop=0.36
 .param iph_ramp=4n
 .param iph_eclipse=1u
 
@@ -10,7 +11,7 @@ Vdda vdda 0 {vdd}
 Vssa vssa 0 0
 Vdda_load vdda_load 0 {vdd}
 Vssa_load vssa_load 0 0
-Vreset_drain vrst 0 {vdd-0.35}
+Vreset_drain vrst 0 {vdd-vrst_drop}
 
 * bias from diode-connected copies of the load's unit devices
 Ibn vdda vbn {iref}
