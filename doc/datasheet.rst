@@ -79,7 +79,7 @@ Pins
      - amplifier reference, 1.1 V, and the output's dark level
    * - VRST
      - in
-     - reset drain of the pixel, VDDA - 0.35 V
+     - reset drain of the pixel, VDDA - 0.36 V
    * - IBIAS
      - in
      - bias reference, 5 uA into the block
@@ -122,8 +122,10 @@ Supplies and references
      - 1.0 V, 1.1 V
      - from a source impedance of 100 ohm in every bench
    * - VRST
-     - VDDA - 0.35 V
-     - 100 ohm source impedance in the benches; it carries the pixel's reset current only
+     - VDDA - 0.36 V, within 20 mV
+     - A reference from the sensor, referred to VDDA. The window holds its tolerance and
+       its ripple against VDDA at any frequency, since the photodiode keeps the drop of the
+       instant RST opens. 100 ohm source impedance in the benches.
    * - IBIAS
      - 5 uA
      - mirrored to every bias line and to the anti-eclipse level VAE
@@ -292,10 +294,95 @@ The routed sequencer above is from before its reset synchroniser. With the synch
 slack, no route violations and no slew, capacitance or fanout violations (the project's row
 flow_electrical_violations, at most 0), at the slow and fast logic corners.
 
-The dark drift row stays open: six recorded attempts show that the reset drain's junction
-and the reset PMOS's channel leakage balance on the photodiode only within about 10 mV, so
-at 105 C the dark level moves by 2.7 mV over 1 ms of exposure. The FPN rows are met at the
-3.4 us exposure of the fpn bench, and the drift is common to all columns.
+Since that run the column load's cascode got a gate line of its own, which adds 2.6 uA
+(206.1 uA at typical in the ``column`` bench on the sources of commit 82bc14c), and the
+dark drift row runs at both temperature ends across the VRST window, below.
+
+Dark drift and the VRST window
+------------------------------
+
+The dark level on the column line moves with exposure when hot, because two leakages of the
+reset PMOS meet on the photodiode. Its drain junction lifts it and its channel pulls it
+towards VRST. The table gives the change from the next row (3.4 us after reset) to 1 ms,
+signed, from the ``drift`` bench (pixel, load and bias from their schematics) with
+``signoff sim`` one corner at a time on the sources of commit 82bc14c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Corner
+     - Temperature
+     - VRST drop 0.34 V
+     - 0.36 V
+     - 0.38 V
+   * - typical (tt, 3.3 V)
+     - -40 C
+     - -0.001 mV
+     - +0.003 mV
+     - 0.000 mV
+   * - typical (tt, 3.3 V)
+     - 105 C
+     - +1.332 mV
+     - +3.214 mV
+     - +4.247 mV
+   * - slow (ss, 3.0 V)
+     - -40 C
+     - -0.003 mV
+     - -0.001 mV
+     - -0.002 mV
+   * - slow (ss, 3.0 V)
+     - 105 C
+     - +3.682 mV
+     - +4.497 mV
+     - +5.176 mV
+   * - fast (ff, 3.6 V)
+     - -40 C
+     - +0.009 mV
+     - +0.008 mV
+     - +0.003 mV
+   * - fast (ff, 3.6 V)
+     - 105 C
+     - -4.870 mV
+     - -0.806 mV
+     - +2.302 mV
+
+The row's limit is 1 mV, so it is open at 105 C. Nine recorded attempts on the reset edge,
+the reset PMOS and the drop reached 2.96 mV at best. The bench's photodiode has no dark
+current of its own. A hand estimate from the Area-efficient CDS scheme's table of sensor
+characteristics (0.48 fA per pixel at 25 C) puts a real photodiode's own dark signal on
+10 fF at 4.8 to 12 mV in 1 ms at 105 C, pulling the other way, so at long exposures the
+sensor's own dark current rules. The FPN rows are met at the 3.4 us exposure of the fpn
+bench. At long exposures the drift adds to each pixel's dark level, and its spread over
+pixels, which follows the reset PMOS's threshold mismatch, was not simulated.
+
+At the low end of the window the reset level is lowest, which leaves the least room for the
+column load below a full swing. The ``column`` bench on the same commit gives, at drops of
+0.34 and 0.38 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Load cascode margin (at least 50 mV)
+     - Readout error (at most 3 %)
+   * - slow (ss, 3.0 V, -40 C)
+     - 217.2 / 181.3 mV
+     - 2.423 / 2.426 %
+   * - typical (tt, 3.3 V, 27 C)
+     - 502.7 / 466.6 mV
+     - 1.955 / 1.957 %
+   * - fast (ff, 3.6 V, 105 C)
+     - 785.4 / 749.2 mV
+     - 1.659 / 1.660 %
+   * - ss, 3.0 V, 105 C (outside the row's corners)
+     - 95.5 / 59.8 mV
+     - 2.528 / 2.563 %
+
+The margin is the load cascode's vds - vdsat on a replica load whose line is swept down,
+read with the line at the bottom of a full 1.0 V gain-1 swing from the full-scale row's
+reset level. The core is extracted and the other blocks are schematics.
 
 Curves
 ------
@@ -467,23 +554,26 @@ column's own, which the ``linearity`` bench measures on transistors (0.042 % at 
 Operating notes
 ---------------
 
-Pixel supply. The pixel resets its photodiode to VRST, 0.35 V below VDDA, while the reset
-PMOS's n-well stays on VDDA. With the drain on VDDA the switch-off kick lifted the photodiode
-above the well and the drain junction bled it for milliseconds. Every bench feeds VRST
-through 100 ohm, and the figures hold for a source of that impedance or lower.
+Pixel supply. The pixel resets its photodiode to VRST, 0.36 V below VDDA within 20 mV,
+while the reset PMOS's n-well stays on VDDA. With the drain on VDDA the switch-off kick
+lifted the photodiode above the well and the drain junction bled it for milliseconds. Every
+bench feeds VRST through 100 ohm, and the figures hold for a source of that impedance or
+lower. VRST itself sets the reset level, so a change of VRST between two resets of the same
+pixel reads as signal. No bench has run VRST with noise or ripple against ground.
 
 Bias. IBIAS is 5 uA into the block. The OTA takes 80 uA in its tail and the column load
-about 10 uA, both mirrored from IBIAS, so the column current scales with it.
+about 10 uA, both mirrored from IBIAS, so the column current scales with it. The load's
+cascode has a gate line of its own, VBNCL, set lower than the OTA's VBNC.
 
 Photodiode. Every figure assumes a 10 fF photodiode, modelled as a capacitance and a
 photocurrent that fades over the last 50 mV above ground. The full-scale light of the benches
 (5.4 nA over a row) gives a 1.0 V column swing.
 
 FPN. The FPN rows read a dark row 3.4 us after the photodiode reset, so their exposure is
-3.4 us. The dark level on the column line drifts with exposure when hot (2.7 mV between
-3.4 us and 1 ms at the fast corner, against the project's own 1 mV row), so at long exposures
-the dark level moves by that much, equally in every column, before the double sampling takes
-it out.
+3.4 us. The dark level on the column line drifts with exposure when hot (-4.9 to +5.2 mV
+between 3.4 us and 1 ms at 105 C, against the project's own 1 mV row), so at long exposures
+the dark level moves by that much. The double sampling does not remove it, because it
+builds up before the signal is read.
 
 Saturating light and eclipse. A pixel under light beyond full scale, and one under 1000 times
 the saturating light (the eclipse case), reads full scale at both gains, because the

@@ -299,8 +299,109 @@ Storage capacitor only slowed the hot dark drift
    times the capacitance would, but the pixel stays three devices and the photodiode
    capacitance is the bench's. The pixel keeps the 0.5u/1u reset PMOS with VRST at
    VDDA - 0.35 V, and the dark_drift row stays unmet at fast with the best figure of these
-   runs. Typical and slow drift by under 0.01 mV. The ``fpn`` bench at fast then gave
+   runs. Typical and slow drift by under 0.01 mV at their own temperatures. The ``fpn`` bench at fast then gave
    0.38 mV over 9 samples with a dark row of 13.8 to 14.9 mV.
+
+Dark drift at 105 C at every corner
+   The dark_drift row first ran only at each corner's own temperature, so typical and slow
+   were never run hot, and their 0.003 mV was refused as a figure without a unit prefix.
+   The row now runs at -40 and 105 C at every corner and at VRST drops of 0.34, 0.36 and
+   0.38 V, and the bench declares its figure as printed. signoff writes the drop after the
+   deck's own ``.param`` line and ngspice keeps the last definition, which the reset level
+   confirms (33 mV lower at 0.38 V than at 0.34 V at fast and 105 C). At -40 C no corner
+   drifts by more than 0.01 mV. At 105 C the drift runs from -4.87 mV (fast, 0.34 V) to
+   +5.18 mV (slow, 0.38 V), listed in the datasheet.
+
+   A scratch deck of the reset PMOS alone at 105 C, with PD held by a source, splits the
+   two leakages. The drain junction feeds 28 fA into PD at 0.05 V below VDDA and 110 to
+   130 fA at 0.3 V, nearly the same at every corner. The channel drains 9 fA (ss), 22 fA
+   (tt) and 55 fA (ff) at 0.15 V below VDDA and grows about tenfold for every 75 mV that PD
+   climbs. They balance at 0.095 V (ss), 0.115 V (tt) and 0.135 V (ff) below VDDA, so PD
+   should sit lowest at ff. The switch-off kick does the opposite, 116 mV at ss and 152 mV
+   at ff. Three more attempts, ``drift`` bench at every corner at 105 C and both ends of a
+   20 mV window (at -40 C every one stayed within 0.02 mV):
+
+   7. RSTB rising in 20 ns instead of 2 ns (``--at rstb_rise=20n``), drop 0.34 to 0.38 V.
+      The kick falls to 40 to 49 mV and the drift to +6.05 to +7.86 mV at every corner.
+      Process now moves it by 1.8 mV instead of 10 mV, but PD sits lower and the junction
+      wins everywhere.
+   8. The same edge, reset PMOS 0.3u/1u, drop 0.24 to 0.28 V: +1.69 and +2.88 mV (slow),
+      +0.40 and +2.59 mV (typical), -3.04 and +1.73 mV (fast).
+   9. RSTB rising in 200 ns, reset PMOS 0.3u/1u, drop 0.22 to 0.26 V: +1.85 and +2.96 mV,
+      +0.93 and +2.83 mV, -1.94 and +2.30 mV. This is the best of the nine, 2.96 mV at slow
+      and 0.26 V.
+
+   These ran with ``signoff sim`` on the load's shared cascode bias, before it got its own
+   line, with the reset PMOS changed in the pixel schematic for 8 and 9 during those runs
+   only. With the kick gone the drain junction alone lifts the dark level by 3 to 7 mV in
+   1 ms, and bringing PD nearer VDDA to cut it lets in the channel, whose leakage changes
+   sixfold from ss to ff. 1 mV in 1 ms needs less than 16 fA net on PD, which three devices
+   do not give at 105 C. Attempt 9 is not taken over: it still misses by three times, it
+   needs a 200 ns reset edge that the column's level shifter does not make (in an array the
+   row driver would have to), and it moves the window. The pixel keeps the 0.5u/1u reset
+   PMOS, the 2 ns edge and VRST at VDDA - 0.36 V, and dark_drift stays pending.
+
+Dark current of a real photodiode
+   The bench's photodiode has no dark current, so the dark_drift row bounds what the reset
+   PMOS adds. As an estimate of what a real photodiode adds, the Area-efficient CDS
+   scheme's table of sensor characteristics gives 0.48 fA per pixel at 25 C for an n-well
+   photodiode of 4.25 um2. Taken as generation current it grows about 100 to 250 times by
+   105 C, and as diffusion current about 20000 times. On the bench's 10 fF, dV = I t / C
+   over 1 ms gives 0.05 mV at 25 C, 4.8 to 12 mV at 105 C for generation and about 1 V for
+   diffusion, which would use up most of the swing. This current pulls PD down, against
+   the reset drain's junction. So a real photodiode's own dark signal at 105 C is likely as
+   large as the -4.9 to +5.2 mV of the reset device or larger. This is a hand estimate from
+   one published figure, not a simulation.
+
+VRST window
+   VRST is a reference that the sensor supplies, VDDA - 0.36 V within 20 mV either way.
+   The window holds its tolerance and its ripple against VDDA at any frequency, because PD
+   keeps the drop of the instant the reset ends. The centre keeps the hot drift of both
+   ends nearly equal in size, since a smaller drop lets the channel win at fast and a larger
+   one the junction at slow. At the low end (0.38 V) the column's reset read at slow is
+   1.59 V, well above the anti-eclipse floor at 1.33 V, and the load keeps its margin
+   (next entry).
+
+Load cascode out of saturation when hot
+   The column bench first took the load's margin where the replica's sink current had
+   fallen 1 % below its value at 1.5 V. That gave 236 mV at slow and 0.38 V and says little
+   about the cascode, which leaves saturation well before the current moves. The margin is
+   now the cascode's vds - vdsat on the replica with the line at the bottom of the full
+   swing. ngspice cannot reach a device parameter inside the arrayed XMC[0], so a copy of
+   one cascode unit follows that unit's terminal voltages, and a test keeps its size equal
+   to the schematic's. The cascode's edge came out at 0.513 V at slow, as in the review,
+   but the column's reset read there is 1.59 V rather than the 1.50 V assumed, so the row
+   gave 79.8 mV at slow and 0.38 V.
+
+   Runs at 3.0 V and 105 C, inside the specified range though not a corner of the rows,
+   showed the edge rising to 0.643 V, because vdsat of the sink and of the cascode each
+   grow by about 56 mV from -40 to 105 C. At 0.38 V the margin was -62.5 mV at ss, +4.0 mV
+   at tt and 72.9 mV at ff. The cascode's size hardly helps, since the edge sits near VBNC
+   less the cascode's threshold. In a scratch deck at ss, 3.0 V and 105 C a 1u/0.5u or a
+   4u/2u cascode lowered it only to 0.595 and 0.632 V. VBNC itself cannot come down
+   without taking margin from the OTA's sinks, which hang on it too. The load's cascode now
+   has its own gate line VBNCL from a 1u/4.5u weak diode at 2.5 uA in jelcol_bias. In the
+   scratch deck its sink keeps 0.10 to 0.13 V of margin (0.21 to 0.24 V before) and the
+   cascode's edge is 0.41 V at ss and -40 C and 0.52 V at ss and 105 C. The column draws
+   2.6 uA more, 206.1 uA at typical. ``column`` bench on the sources of commit 82bc14c,
+   load_margin at drops of 0.34 and 0.38 V (extracted core, other blocks from their
+   schematics):
+
+   ===========================  ==========  ==========
+   Corner                       0.34 V      0.38 V
+   ===========================  ==========  ==========
+   slow (ss, 3.0 V, -40 C)      217.2 mV    181.3 mV
+   typical (tt, 3.3 V, 27 C)    502.7 mV    466.6 mV
+   fast (ff, 3.6 V, 105 C)      785.4 mV    749.2 mV
+   ss, 3.0 V, 105 C             95.5 mV     59.8 mV
+   tt, 3.0 V, 105 C             not run     125.9 mV
+   ff, 3.0 V, 105 C             not run     192.0 mV
+   ===========================  ==========  ==========
+
+   The readout error in the same runs was 2.423 and 2.426 % (slow), 1.955 and 1.957 %
+   (typical) and 1.659 and 1.660 % (fast), and 2.563 % at ss, 3.0 V and 105 C. The
+   ``noise`` bench at fast gave 440.8 uV at 105 C, against 441.2 uV before. The gain,
+   linearity and fpn benches were not run again.
 
 Row select compressed the reset level
    With a 1.5u follower and a 1.5u select, the follower gain at the reset level was 0.59

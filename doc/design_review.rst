@@ -10,8 +10,8 @@ reviewer who was given only the specification and the changed plan, and worked i
 by hand and in small decks of its own (P1 to P6). The work on the model, the sequencer's
 flow and the noise bench on the extracted core found the cases M1 to M7 by runs, which are
 named in each row. The review of the drawn core, the model and the flow gave the cases
-marked L. The table keeps each fault that was shown with a failing case, its fix, and the
-test or run that covers it now.
+marked L, and the review of the plan for the modes the case Q4. The table keeps each
+fault that was shown with a failing case, its fix, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +245,28 @@ test or run that covers it now.
      - The model rows compare the model with the whole column, so such a slip shows as a
        gain error of the model.
      - planted fault transfer_on_clamp_phase on row model_gain_g4.
+   * - L1
+     - The dark_drift row ran only at each corner's own temperature. Copies of the drift
+       bench drifted +2.44 mV at tt, 3.3 V, 105 C and +4.12 mV at ss, 3.0 V, 105 C against
+       -2.74 mV at fast, so pending understated the worst case and missed the change of
+       sign. Typical and slow printed 0.003 mV, which signoff refused as a figure.
+     - serious
+     - The row at -40 and 105 C at every corner and at three VRST drops, the bench's
+       figure declared as printed, and pending giving the worst figure of each sign
+       (-4.87 mV at fast, +5.18 mV at slow, both 105 C). Attempts 7 to 9 from the
+       leakage balance (reset edge, reset PMOS width, drop) reached 2.96 mV at best and
+       were not taken over.
+     - ``drift`` bench at -40 and 105 C at every corner, row dark_drift (pending).
+   * - L2
+     - VRST was an ideal bench source tied to VDDA with no window, tolerance or ripple,
+       while the hot dark level moved -19.9, -2.7 and +4.0 mV for drops of 0.30, 0.35 and
+       0.40 V at ff, 105 C.
+     - serious
+     - VRST is a reference from the sensor, VDDA - 0.36 V within 20 mV either way,
+       covering its tolerance and its ripple against VDDA, and stated in the datasheet.
+       Every bench takes the drop as the parameter vrst_drop.
+     - ``drift`` bench at drops of 0.34, 0.36 and 0.38 V, ``column`` bench at 0.34 and
+       0.38 V, rows dark_drift, load_margin and function_vrst_window.
    * - L8
      - The planted fault ota_tail_short, seven tail units in the OTA schematic alone, no
        longer reached a simulation once every bench simulated the extracted core. LVS
@@ -256,6 +278,18 @@ test or run that covers it now.
        row that catches it.
      - planted fault ota_tail_seven_units on row core_settling_g4 (281.1 ns at slow,
        105 C, extracted core).
+   * - L9
+     - The load cascode leaves saturation with the column line near 0.51 V at ss, 3.0 V,
+       -40 C, against a full 1.0 V gain-1 swing from a reset level of about 1.50 V. The
+       column's reset read there is 1.59 V, which leaves 80 mV, but at 3.0 V and 105 C
+       the edge rises to 0.64 V, 62 mV past the bottom of the swing at ss.
+     - moderate
+     - The load's cascode has its own gate line VBNCL from a 1u/4.5u weak diode, so its
+       sink keeps 0.10 V of margin and its edge sits at 0.41 V (ss, -40 C) and 0.52 V
+       (ss, 105 C). The margin is measured as the cascode's vds - vdsat on a replica load
+       swept below the line.
+     - ``column`` bench, row load_margin (181.3 mV at slow and 0.38 V), and runs at 3.0 V
+       and 105 C at ss, tt and ff (59.8 mV at ss).
    * - L10
      - The flow's timing script printed the slew, capacitance and fanout violations of
        each corner, and the flow figures read them, but no row judged them.
@@ -265,3 +299,13 @@ test or run that covers it now.
        (phase margin on the extracted core, with a proper operating point) is still open
        and listed in signoff/pending.
      - ``flow`` bench, row flow_electrical_violations, tests/test_flow_bench.py.
+   * - Q4
+     - At the low end of the VRST window at ss, 3.0 V, -40 C, 50 mV more drop and a full
+       1.0 V swing were expected to put the column line about 60 mV under the load
+       cascode's edge.
+     - moderate
+     - Window and load bias chosen together: the drop is 0.34 to 0.38 V, and the load
+       cascode's own gate line keeps at least 50 mV at 0.38 V at every corner and at
+       3.0 V and 105 C.
+     - ``column`` bench at drops of 0.34 and 0.38 V, rows load_margin and
+       function_vrst_window.
