@@ -111,7 +111,7 @@ Supplies and references
      - Note
    * - VDDA
      - 3.0 to 3.6 V
-     - column current 203.5 uA at 3.3 V, typical (limit 220 uA)
+     - column current 206.1 uA at 3.3 V, typical (limit 220 uA), CI run of bb06f64
    * - VDDL
      - 1.08 to 1.32 V
      - independent of VDDA; the level shifters were run at VDDA 3.6 V against VDDL 1.08 V
@@ -180,11 +180,11 @@ Results
 -------
 
 The table holds every row of the specification and the project's own rows, from ``.ci/run``
-on a fresh clone of commit 0a416cc (2026-12-24, exit status 0 in 38 min 15 s on 8 cores,
+on a fresh clone of commit bb06f64 (2026-12-25, exit status 0 in 35 min 12 s on 8 cores,
 ``signoff/jelcol.toml`` SIGNOFF OPEN with dark_drift the one open row,
-``signoff/jelcol_core.toml`` SIGNOFF PASS). The
-worst value is over the three corners and, where a row asks for it, both ends of VDDA or of
-temperature. "Extracted core" is the whole column with the drawn core from its extracted
+``signoff/jelcol_core.toml`` SIGNOFF PASS, 227 tests passed). The worst value is over the
+three corners and, where a row asks for it, both ends of VDDA, of temperature or of the VRST
+window. "Extracted core" is the whole column with the drawn core from its extracted
 layout and the other blocks from their schematics, which signoff prints as "on the schematic".
 Read noise is an estimate from .noise of each on-phase plus kT/C of each sampled node,
 because ngspice has no periodic noise analysis.
@@ -200,22 +200,27 @@ because ngspice has no periodic noise analysis.
      - Source
    * - Readout error, typical
      - at most 3 %
-     - 1.955 %
+     - 1.957 %
      - typical
      - extracted core
    * - Readout error, every corner and both ends of VDDA
      - at most 3 %
-     - 2.423 %
+     - 2.425 %
      - slow, 3.0 V
+     - extracted core
+   * - Readout error, every corner and both ends of the VRST window
+     - at most 3 %
+     - 2.426 %
+     - slow, 0.38 V drop
      - extracted core
    * - Column FPN, dark, gain 4, 40 samples, 3.4 us exposure
      - at most 2 mV (stretch 1)
-     - 0.937 mV
+     - 0.919 mV
      - fast
      - extracted core
    * - Read noise at gain 4, input-referred
      - at most 500 uV (stretch 350)
-     - 441.2 uV
+     - 440.8 uV
      - fast, 105 C
      - extracted core, estimate
    * - Gain at gain 1
@@ -225,17 +230,17 @@ because ngspice has no periodic noise analysis.
      - extracted core
    * - Gain at gain 4
      - 3.88 to 4.12
-     - 3.9648 to 4.0466
+     - 3.9649 to 4.0466
      - fast, slow
      - extracted core
    * - Deviation from the best-fit line, gain 1, 0.1 to 1.0 V
      - at most 1 %
-     - 0.042 %
-     - fast
+     - 0.019 %
+     - slow
      - extracted core
    * - Settling to 0.1 % at gain 4 into 1 pF
      - at most 200 ns
-     - 178.2 ns
+     - 178.1 ns
      - slow, 105 C
      - extracted core
    * - Settling, drawn core alone
@@ -250,12 +255,23 @@ because ngspice has no periodic noise analysis.
      - schematic
    * - Column supply current at 3.3 V
      - at most 220 uA
-     - 203.5 uA
+     - 206.1 uA
      - typical
+     - extracted core
+   * - Load cascode headroom at the bottom of a 1.0 V gain-1 swing, both ends of the VRST
+       window (project's own row)
+     - at least 50 mV
+     - 181.3 mV
+     - slow, 0.38 V drop
+     - extracted core
+   * - The same at 3.0 V and 105 C (project's own row)
+     - at least 50 mV
+     - 59.8 mV
+     - slow, 105 C, 0.38 V drop
      - extracted core
    * - Model gain against the column, gain 1 / gain 4
      - at most 0.5 %
-     - 0.055 / 0.033 %
+     - 0.056 / 0.033 %
      - typical / fast
      - model and extracted core
    * - Sequencer testbench failures, unknown outputs after reset
@@ -265,13 +281,19 @@ because ngspice has no periodic noise analysis.
      - Icarus RTL
    * - Routed sequencer: setup slack, hold slack, route violations
      - at least 0 ns, 0 ns; 0
-     - 38.94 ns, 0.171 ns, 0
+     - 38.96 ns, 0.156 ns, 0
      - slow and fast logic corners, 5 % derate
      - OpenROAD flow, OpenSTA
-   * - Dark level drift, next row to 1 ms (project's own row)
+   * - Routed sequencer: slew, capacitance and fanout violations (project's own row)
+     - 0
+     - 0
+     - slow and fast logic corners
+     - OpenROAD flow, OpenSTA
+   * - Dark level drift, next row to 1 ms, -40 and 105 C, VRST drops 0.34 to 0.38 V
+       (project's own row)
      - at most 1 mV
-     - 2.736 mV, missed
-     - fast
+     - +5.176 and -4.870 mV, missed
+     - slow 105 C 0.38 V, fast 105 C 0.34 V
      - schematic pixel, load and bias
    * - DRC and LVS of the drawn core
      - 0, match
@@ -280,7 +302,7 @@ because ngspice has no periodic noise analysis.
      - layout
    * - Photodiode reset noise (reported)
      - none
-     - 421.6 to 558.4 uV
+     - 417.6 to 558.6 uV
      - every corner
      - schematic pixel, estimate
    * - Area of the drawn core
@@ -289,23 +311,14 @@ because ngspice has no periodic noise analysis.
      -
      - layout
 
-The routed sequencer above is from before its reset synchroniser. With the synchroniser,
-``signoff sim signoff/jelcol.toml flow`` gave 38.96 ns of setup slack, 0.156 ns of hold
-slack, no route violations and no slew, capacitance or fanout violations (the project's row
-flow_electrical_violations, at most 0), at the slow and fast logic corners.
-
-Since that run the column load's cascode got a gate line of its own, which adds 2.6 uA
-(206.1 uA at typical in the ``column`` bench on the sources of commit 82bc14c), and the
-dark drift row runs at both temperature ends across the VRST window, below.
-
 Dark drift and the VRST window
 ------------------------------
 
 The dark level on the column line moves with exposure when hot, because two leakages of the
 reset PMOS meet on the photodiode. Its drain junction lifts it and its channel pulls it
 towards VRST. The table gives the change from the next row (3.4 us after reset) to 1 ms,
-signed, from the ``drift`` bench (pixel, load and bias from their schematics) with
-``signoff sim`` one corner at a time on the sources of commit 82bc14c.
+signed, from the ``drift`` bench (pixel, load and bias from their schematics) in the CI run
+of bb06f64.
 
 .. list-table::
    :header-rows: 1
@@ -357,8 +370,9 @@ bench. At long exposures the drift adds to each pixel's dark level, and its spre
 pixels, which follows the reset PMOS's threshold mismatch, was not simulated.
 
 At the low end of the window the reset level is lowest, which leaves the least room for the
-column load below a full swing. The ``column`` bench on the same commit gives, at drops of
-0.34 and 0.38 V:
+column load below a full swing. The ``column`` bench gives, at drops of 0.34 and 0.38 V
+(CI run of bb06f64, except the last line at 0.34 V, which is a ``signoff sim`` run on the
+sources of commit 82bc14c):
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +390,7 @@ column load below a full swing. The ``column`` bench on the same commit gives, a
    * - fast (ff, 3.6 V, 105 C)
      - 785.4 / 749.2 mV
      - 1.659 / 1.660 %
-   * - ss, 3.0 V, 105 C (outside the row's corners)
+   * - ss, 3.0 V, 105 C (row load_margin_hot at 0.38 V)
      - 95.5 / 59.8 mV
      - 2.528 / 2.563 %
 
@@ -405,8 +419,8 @@ Curves
 .. image:: jelcol_seq_layout.png
    :alt: Routed sequencer
 
-The routed sequencer (6_final.gds of ``make flow``, 174 cells, 125.9 um square, 33 %
-utilisation), rendered in ``make datasheet``.
+The routed sequencer with its reset synchroniser (6_final.gds of ``make flow``, 180 cells,
+127.8 um square, 33 % utilisation), rendered in ``make datasheet`` in the same clone.
 
 Model
 -----
@@ -489,7 +503,7 @@ bench, never from the column run that the model is compared with.
      - 312
      - 441
 
-The parameters are those of the model bench in the same CI run (commit 0a416cc). The model
+The parameters are those of the model bench in the same CI run (commit bb06f64). The model
 bench runs these blocks, then the whole column at the gain bench's rows, and then the model
 at the same column swings, each row 64 times so that the read noise averages out.
 
@@ -503,20 +517,20 @@ at the same column swings, each row 64 times so that the read noise averages out
      - Column, gain 4
      - Model, gain 4
    * - typical
-     - 0.99426
-     - 0.99372 (0.055 %)
-     - 4.00976
+     - 0.99427
+     - 0.99372 (0.056 %)
+     - 4.00977
      - 4.01058 (0.020 %)
    * - slow
      - 0.99858
      - 0.99813 (0.045 %)
-     - 4.04662
-     - 4.04699 (0.009 %)
+     - 4.04661
+     - 4.04700 (0.010 %)
    * - fast
      - 0.98813
      - 0.98832 (0.019 %)
-     - 3.96484
-     - 3.96615 (0.033 %)
+     - 3.96485
+     - 3.96616 (0.033 %)
 
 The model's first cut stood 0.3 to 0.44 % above the column, because the column's light still
 moves the line while the clamp opens and while B floats. Both effects now have block runs of
@@ -524,8 +538,8 @@ their own (doc/design_notes.rst, Model).
 
 ``make model`` runs the records too long for CI on the model at typical, with the
 parameters of its own model bench run and the FPN spread of its own 40-sample fpn run. The
-figures below come from ``make datasheet`` on the sources of commit 703081f (model, typical),
-run again on a clean clone of d08c71c with the same figures and plots.
+figures below come from ``make datasheet`` in the clean clone of commit bb06f64 after its
+CI run (model, typical). Its own fpn run at typical gave the same 0.714 mV as the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -538,18 +552,18 @@ run again on a clean clone of d08c71c with the same figures and plots.
    * - 64-level linearity at gain 4, 25 to 250 mV, each level the mean of 16 reads
      - 0.084 % of full scale, gain 4.00966
    * - FPN spread of the transistor columns (fpn bench, 40 samples, typical)
-     - 0.735 mV
+     - 0.714 mV
    * - Column offsets drawn for the 256 columns (seeded)
-     - 0.715 mV rms
+     - 0.695 mV rms
    * - 256-column dark image, 32 rows, gain 4: rms of the column means
-     - 0.758 mV
+     - 0.740 mV
    * - Temporal noise at the output, gain 4, within a column
      - 1.48 mV rms
 
 The image's column FPN is the drawn spread with a thirty-second of the temporal noise power
 on top. No record failed. The linearity of the model comes from the island table and the
 OTA's gain over the output range, sampled at five points each, so it is smoother than the
-column's own, which the ``linearity`` bench measures on transistors (0.042 % at fast).
+column's own, which the ``linearity`` bench measures on transistors (0.019 % at slow).
 
 Operating notes
 ---------------

@@ -191,6 +191,14 @@ CI time over its aim
    readout cycle at every corner; a cut beyond 10 % would need a cheaper device model or
    fewer devices in the fpn deck, and both would change what it measures.
 
+   The shorter power-up did move one figure. inl_g1 at fast was 0.042 % in the CI run of
+   0a416cc and 0.014 % in that of bb06f64. The ``linearity`` bench at fast on the sources
+   of c3a926f (before the change) gave 0.0417 %, and on those of 4865f65 (after it, before
+   the load's own cascode bias) 0.0143 %. Every level's swing is the same to 0.01 mV in
+   both runs except the fifth, 0.77032 V before and 0.77094 V after, and that 0.6 mV alone
+   moves the fitted deviation. Its cause in that one level was not found. Both figures are
+   far inside the 1 % limit.
+
    The model bench ran its eight ngspice decks one after another, about 5 min a corner,
    and its planted fault runs it twice more at each corner. It now runs them three at a
    time, the chain deck (the longest) first, and reads their figures in the old order, so
@@ -199,6 +207,19 @@ CI time over its aim
    the same figures (model gain error 0.0554 % at gain 1 and 0.0206 % at gain 4) and an
    identical ``model_parameters.txt``. Both runs shared the machine with three other
    ngspice runs.
+
+   The clean-clone CI run of bb06f64, with the drift bench at both temperature ends and
+   three VRST drops (18 short runs) and the column bench at both ends of the window and
+   hot (seven more runs, 14 in all), took 35 min 12 s: the spec check 28.9 min, its faults
+   3.5 min (5.8 min before), then the core's configuration and 68 s of tests. The start
+   times of the run folders show that the spec check starts its runs in the order of the
+   locked rows, whatever the order of the benches in the configuration. The fpn runs and
+   the locked rows' seven column runs fill the first 15 min, and the window's seven column
+   runs start last, at 23.1 to 23.6 min, and end with the spec check. The eight cores are
+   busy for nearly all of it, so CI reaches 30 minutes only with about 40 fewer CPU-minutes
+   in the spec check. That means fewer column or fpn runs or a cheaper device model, and
+   each changes what a row measures, so CI stays over its aim and is listed in
+   signoff/pending.
 
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``

@@ -288,8 +288,9 @@ fault that was shown with a failing case, its fix, and the test or run that cove
        sink keeps 0.10 V of margin and its edge sits at 0.41 V (ss, -40 C) and 0.52 V
        (ss, 105 C). The margin is measured as the cascode's vds - vdsat on a replica load
        swept below the line.
-     - ``column`` bench, row load_margin (181.3 mV at slow and 0.38 V), and runs at 3.0 V
-       and 105 C at ss, tt and ff (59.8 mV at ss).
+     - ``column`` bench, rows load_margin (181.3 mV at slow and 0.38 V) and
+       load_margin_hot (59.8 mV at ss, 3.0 V, 105 C and 0.38 V), CI run of bb06f64. Runs
+       at 3.0 V and 105 C at tt and ff gave 125.9 and 192.0 mV.
    * - L10
      - The flow's timing script printed the slew, capacitance and fanout violations of
        each corner, and the flow figures read them, but no row judged them.
@@ -307,5 +308,15 @@ fault that was shown with a failing case, its fix, and the test or run that cove
      - Window and load bias chosen together: the drop is 0.34 to 0.38 V, and the load
        cascode's own gate line keeps at least 50 mV at 0.38 V at every corner and at
        3.0 V and 105 C.
-     - ``column`` bench at drops of 0.34 and 0.38 V, rows load_margin and
-       function_vrst_window.
+     - ``column`` bench at drops of 0.34 and 0.38 V, rows load_margin, load_margin_hot
+       and function_vrst_window.
+
+The review of the drawn core also named minor items. Those outside the layout are fixed
+where they stood. The column harness's comment now gives tick 70 for the light, as the
+decks use. Row R5 no longer calls the crossings pending. The README's picture of the column
+bench names the run that drew it. The long model records of the datasheet come from
+``make datasheet`` on the sources of the same commit as the results table. The sequencer's
+reset synchroniser is row M3. The minor items in the layout (no dummy fingers and an
+unequal well edge on the input pair, unequal centroids of the NMOS cascode blocks,
+single-cut vias on X and on the 80 uA tail, rows placed at absolute coordinates) are still
+open and listed in signoff/pending with the redrawn core.

@@ -26,73 +26,108 @@ from the column line to the output.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit 0a416cc with `../shared` beside it and an
-empty HOME, 2026-12-24, exit status 0 in 38 min 15 s on 8 cores (over the 30-minute aim, see
-below), `signoff/jelcol.toml` SIGNOFF OPEN with dark_drift the one open row and the lock
-compared, `signoff/jelcol_core.toml` SIGNOFF PASS, 194 tests passed, from that run's
-`spec/table.md`. "Extracted
-core" means the whole column with the drawn core (sampler, OTA and array) from its extracted
-layout and every other block from its schematic; signoff prints such rows as "on the
-schematic" because the other blocks are. Read noise is an estimate from .noise of each
-on-phase plus kT/C of each sampled node. The datasheet, `doc/datasheet.rst`, has the same
-table with the model's parameters and the long model records.
+Figures from `.ci/run` on a fresh clone of commit bb06f64 with `../shared` beside it and an
+empty HOME, 2026-12-25, exit status 0 in 35 min 12 s on 8 cores (over the 30-minute aim, see
+below), from that run's `spec/table.md` and `values.csv`. `signoff/jelcol.toml` gave SIGNOFF
+OPEN with dark_drift the one open row and the lock compared, `signoff/jelcol_core.toml`
+SIGNOFF PASS, and 227 tests passed. The column "Before" holds the same run of commit 0a416cc.
+"Extracted core" means the whole column with the drawn core (sampler, OTA and array) from
+its extracted layout and every other block from its schematic. signoff prints such rows as
+"on the schematic" because the other blocks are. Read noise is an estimate from .noise of
+each on-phase plus kT/C of each sampled node. The datasheet, `doc/datasheet.rst`, has the
+same table with the model's parameters and the long model records.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_typical, readout error | at most 3 % | 1.955 % | typical | extracted core | met |
-| function_corners, readout error | at most 3 % | 2.423 % | slow, 3.0 V | extracted core | met |
-| fpn_dark_g4, 40 samples, 3.4 us exposure | at most 2 mV | 0.937 mV | fast | extracted core | met |
-| read_noise_g4 | at most 500 uV | 441.2 uV | fast, 105 C | extracted core | met |
-| gain_g1 | 0.97 to 1.03 | 0.9881 to 0.9986 | fast, slow | extracted core | met |
-| gain_g4 | 3.88 to 4.12 | 3.9648 to 4.0466 | fast, slow | extracted core | met |
-| inl_g1, 0.1 to 1.0 V | at most 1 % | 0.042 % | fast | extracted core | met |
-| settling_g4, 0.1 % into 1 pF | at most 200 ns | 178.2 ns | slow, 105 C | extracted core | met |
-| core_settling_g4, core alone | at most 200 ns | 180.8 ns | slow, 105 C | extracted layout | met |
-| phase_margin_g1 | at least 60 deg | 86.4 deg | fast, -40 C | schematic | met |
-| phase_margin_g4 | at least 60 deg | 90.4 deg | fast, -40 C | schematic | met |
-| phase_margin_reset | at least 60 deg | 70.3 deg | slow, 105 C | schematic | met |
-| supply_current at 3.3 V | at most 220 uA | 203.5 uA | typical | extracted core | met |
-| model_gain_g1, model_gain_g4 | at most 0.5 % | 0.055 %, 0.033 % | typical, fast | model against extracted core | met |
-| sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | | Icarus RTL | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 38.94 ns, 0.171 ns, 0 | slow and fast, 5 % derate | OpenROAD flow | met |
-| dark_drift, next row to 1 ms | at most 1 mV | 2.736 mV | fast | schematic | missed, pending |
-| DRC, LVS of jelcol_core | 0, match | 0, match | | layout | met |
-| faults (transfer_on_clamp_phase, clamp_one_tick_late; array_unit_on_wrong_plate, ota_tail_short) | caught | caught | | | met |
-| fpn stretch | at most 1 mV | 0.937 mV | fast | extracted core | met (stretch) |
-| read noise stretch | at most 350 uV | 441.2 uV | fast, 105 C | extracted core | missed (stretch) |
-| pd_reset_noise | no limit | 421.6 to 558.4 uV | every corner | schematic | measured |
-| core_area | no limit | 4210.8 um2 | | layout | measured |
+| Row | Limit | Before | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical, readout error | at most 3 % | 1.955 % | 1.957 % | typical | extracted core | met |
+| function_corners, readout error | at most 3 % | 2.423 % | 2.425 % | slow, 3.0 V | extracted core | met |
+| function_vrst_window, readout error at VRST drops of 0.34 and 0.38 V | at most 3 % | | 2.426 % | slow, 0.38 V | extracted core | met |
+| fpn_dark_g4, 40 samples, 3.4 us exposure | at most 2 mV | 0.937 mV | 0.919 mV | fast | extracted core | met |
+| read_noise_g4 | at most 500 uV | 441.2 uV | 440.8 uV | fast, 105 C | extracted core | met |
+| gain_g1 | 0.97 to 1.03 | 0.9881 to 0.9986 | 0.9881 to 0.9986 | fast, slow | extracted core | met |
+| gain_g4 | 3.88 to 4.12 | 3.9648 to 4.0466 | 3.9649 to 4.0466 | fast, slow | extracted core | met |
+| inl_g1, 0.1 to 1.0 V | at most 1 % | 0.042 % | 0.019 % | slow | extracted core | met |
+| settling_g4, 0.1 % into 1 pF | at most 200 ns | 178.2 ns | 178.1 ns | slow, 105 C | extracted core | met |
+| core_settling_g4, core alone | at most 200 ns | 180.8 ns | 180.8 ns | slow, 105 C | extracted layout | met |
+| phase_margin_g1 | at least 60 deg | 86.4 deg | 86.4 deg | fast, -40 C | schematic | met |
+| phase_margin_g4 | at least 60 deg | 90.4 deg | 90.4 deg | fast, -40 C | schematic | met |
+| phase_margin_reset | at least 60 deg | 70.3 deg | 70.3 deg | slow, 105 C | schematic | met |
+| supply_current at 3.3 V | at most 220 uA | 203.5 uA | 206.1 uA | typical | extracted core | met |
+| load_margin, load cascode headroom at the bottom of a 1.0 V gain-1 swing, VRST drops 0.34 and 0.38 V | at least 50 mV | | 181.3 mV | slow, 0.38 V | extracted core | met |
+| load_margin_hot, the same at 3.0 V and 105 C | at least 50 mV | | 59.8 mV | slow, 105 C, 0.38 V | extracted core | met |
+| model_gain_g1, model_gain_g4 | at most 0.5 % | 0.055 %, 0.033 % | 0.056 %, 0.033 % | typical, fast | model against extracted core | met |
+| sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | 0, 0 | | Icarus RTL | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 38.94 ns, 0.171 ns, 0 | 38.96 ns, 0.156 ns, 0 | slow and fast, 5 % derate | OpenROAD flow | met |
+| flow_electrical_violations, slew, capacitance and fanout | 0 | | 0 | slow and fast | OpenROAD flow | met |
+| dark_drift, next row to 1 ms, -40 and 105 C, VRST drops 0.34 to 0.38 V | at most 1 mV | 2.736 mV (fast, 105 C only) | +5.176 mV and -4.870 mV | slow, 105 C, 0.38 V and fast, 105 C, 0.34 V | schematic | missed, pending |
+| DRC, LVS of jelcol_core | 0, match | 0, match | 0, match | | layout | met |
+| faults | caught | caught | caught | | | met |
+| fpn stretch | at most 1 mV | 0.937 mV | 0.919 mV | fast | extracted core | met (stretch) |
+| read noise stretch | at most 350 uV | 441.2 uV | 440.8 uV | fast, 105 C | extracted core | missed (stretch) |
+| pd_reset_noise | no limit | 421.6 to 558.4 uV | 417.6 to 558.6 uV | every corner | schematic | measured |
+| core_area | no limit | 4210.8 um2 | 4210.8 um2 | | layout | measured |
 
-The run took 38 min 15 s against the 30 minutes that CI aims at. The spec check took 31 min
-and the faults 5.8 min. In the run of 703081f before it (35 min 36 s), of the 206 CPU-minutes
-of the spec check, the fpn bench's 120 runs
-(40 samples at three corners, about 62 s each with the extracted core) take 124, the column
-bench 25, the linearity bench 16, the model bench 16 and the noise bench 14. The faults run
-the model bench twice more at each corner.
+The four planted faults were caught in that run. clamp_one_tick_late failed
+sequencer_bench (77 failed checks), transfer_on_clamp_phase failed model_gain_g4 (3274.7 % at
+slow), array_unit_on_wrong_plate failed LVS of the core, and ota_tail_seven_units, seven
+tail units drawn alike in the schematic and the layout, failed core_settling_g4 with 281.1 ns
+at slow and 105 C on the extracted core.
 
-Three changes came after that run, and the table does not show them yet. The planted fault
-ota_tail_short, which only LVS caught, was replaced by ota_tail_seven_units, drawn alike in the
-schematic and the layout. `signoff run signoff/jelcol_core.toml --only faults -j 2` reported
-it caught by core_settling_g4 at slow, 105 C, with 281.1 ns on the extracted core against
-180.8 ns without it. The flow's slew, capacitance and fanout violations are now judged by
-the project's row flow_electrical_violations (at most 0). The sequencer gained a reset
-synchroniser, and `signoff sim signoff/jelcol.toml flow` on it gave 38.96 ns of setup slack,
-0.156 ns of hold slack at fast, no route violations and no electrical violations.
+The dark drift stays within 0.01 mV at -40 C at every corner and VRST drop. At 105 C it is
 
-![Column line and output of the nine rows of the column bench at typical, schematic, from an
-earlier run](doc/column_typical.png)
+| Corner | VRST drop 0.34 V | 0.36 V | 0.38 V |
+|---|---|---|---|
+| typical (tt, 3.3 V) | +1.332 mV | +3.214 mV | +4.247 mV |
+| slow (ss, 3.0 V) | +3.682 mV | +4.497 mV | +5.176 mV |
+| fast (ff, 3.6 V) | -4.870 mV | -0.806 mV | +2.302 mV |
+
+Nine recorded attempts within the three-device pixel reached 2.96 mV at best
+(doc/design_notes.rst, "Dark drift at 105 C at every corner"). A real photodiode's own dark
+current at 105 C, estimated by hand as generation current from the Area-efficient CDS
+scheme's table of sensor characteristics (25 C), would move the dark level by 4.8 to 12 mV
+in 1 ms on 10 fF, pulling the other way.
+
+VRST is a reference from the sensor, VDDA - 0.36 V within 20 mV, tolerance and ripple
+against VDDA included. The column load's cascode now has its own gate line VBNCL, which
+keeps its sink in saturation at the bottom of the swing when hot and adds 2.6 uA to the
+column current. inl_g1 fell from 0.042 % at fast to 0.014 % there (0.019 % at slow is now
+the worst) with the harness's shorter power-up, which moved the fifth level of the
+linearity bench by 0.6 mV (doc/design_notes.rst, CI time over its aim).
+
+| Review finding | State |
+|---|---|
+| L1, dark drift at one temperature | fixed: row at -40 and 105 C at every corner and three VRST drops, figures as printed, pending gives both signs; the row itself is still missed |
+| L2, VRST with no window | fixed: window stated, drift and column benches at both ends |
+| L8, planted fault that reached no simulation | fixed: ota_tail_seven_units, caught by core_settling_g4 |
+| L9, load cascode margin | fixed: load_margin and load_margin_hot rows, 59.8 mV at worst |
+| L10, flow part | fixed: flow_electrical_violations row at 0 |
+| L10, stability part | open, listed in signoff/pending |
+| Minor items outside the layout | fixed: harness comment, R5, this picture's run, long model records from the commit of this table, reset synchroniser |
+| L3 to L7 and the minor layout items | open, listed in signoff/pending |
+
+The run took 35 min 12 s against the 30 minutes that CI aims at: the spec check 28.9 min,
+its planted faults 3.5 min (5.8 min before, now that the model bench runs three decks at a
+time), then the core's configuration and the tests (68 s). The spec check starts runs in the
+order of the locked rows. The fpn bench's 120 runs, about 10 % fewer Newton iterations each
+than before with the same figures, fill the first 15 minutes beside the seven column runs of
+the locked rows. The seven column runs of the VRST window start last, at 23.1 to 23.6 min,
+and end with the spec check. doc/design_notes.rst (CI time over its aim) has the profile
+and each attempt, and the CI time stays open in signoff/pending.
+
+![Column line and output of the nine rows of the column bench at typical, extracted core,
+from the CI run of bb06f64](doc/column_typical.png)
 
 ## Blocks
 
 | Cell | View | Contents |
 |---|---|---|
 | jelcol_pixel | xschem | PMOS hard reset to VRST, source follower, row select |
-| jelcol_load | xschem | cascoded 10 uA sink and the anti-eclipse floor switched by AE |
+| jelcol_load | xschem | cascoded 10 uA sink on its own cascode bias VBNCL, and the anti-eclipse floor switched by AE |
 | jelcol_sampler | xschem | C_S (22 units and a whole trim unit), clamp and transfer transmission gates |
 | jelcol_ota | xschem | PMOS-input folded cascode, 80 uA tail and 80 uA sinks |
 | jelcol_array | xschem | C_in (5 units), C_f (1 or 4 units), reset, plate and gain switches |
 | jelcol_ls | xschem | cross-coupled level shifter from VDDL to VDDA with complementary outputs |
-| jelcol_bias | xschem | mirrors from IBIAS (5 uA) to VBN, VBNC, VBP, VBPC and VAE |
+| jelcol_bias | xschem | mirrors from IBIAS (5 uA) to VBN, VBNC, VBNCL, VBP, VBPC and VAE |
 | jelcol_core | SPICE, Magic | sampler, OTA and array, drawn by `layout/jelcol_core.tcl` |
 | jelcol_column | SPICE | pixel, load, core, bias and nine level shifters |
 | jelcol_seq | SystemVerilog | phase sequencer, synthesised to sg13g2_stdcell |
@@ -130,7 +165,7 @@ through an XSPICE bridge and a kit sg13g2_buf_1 on VDDL.
 | OUT | out | column output bus |
 | VM | in | clamp level, 1.0 V |
 | VAMP | in | amplifier reference, 1.1 V |
-| VRST | in | pixel reset drain, VDDA - 0.35 V |
+| VRST | in | pixel reset drain, VDDA - 0.36 V within 20 mV, ripple included |
 | IBIAS | in | bias current, 5 uA into the block |
 | SEL RST CLAMP XFER AE AZ AZF AMPF G4 | in | phases from the sequencer, VDDL levels |
 | VDDL | supply | 1.08 to 1.32 V |
@@ -165,14 +200,14 @@ prints `signoff/pending` and runs `make test`.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| column | whole column from zero supplies, nine rows: flush, dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4 | readout_error_pct, idd_ua |
+| column | whole column from zero supplies, nine rows: flush, dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4, and a replica of the load swept down the column range | readout_error_pct, idd_ua, load_margin_mv |
 | gain | whole column, two levels in each gain | gain_g1, gain_g4 |
 | linearity | whole column, levels beyond both ends of 0.1 to 1.0 V at gain 1, fitted inside that span | inl_g1_pct |
 | fpn | whole column, flush then dark at gain 4 (3.4 us exposure), one mismatch sample a run | dark_out_mv |
 | noise | whole column with static phases, .noise of each on-phase and kT/C of each sampled node | read_noise_g4_uv, pd_reset_noise_uv |
 | settling | core and bias, full-scale step at gain 4 into 1 pF | settle_g4_ns |
 | stability | OTA with its feedback network, loop broken at X, in amplify at gain 1 and 4 and in reset at both gains | pm_g1_deg, pm_g4_deg, pm_reset_deg |
-| drift | pixel, load and bias, dark, read one row after reset and at 1 ms | dark_drift_mv |
+| drift | pixel, load and bias, dark, read one row after reset and at 1 ms, at -40 and 105 C and three VRST drops | dark_drift_mv |
 | sequencer | Icarus: self-checking testbench and reset test | failures, unknown_outputs |
 | model | command: block runs of the extracted core at the corner, the real-number model in Icarus, and the whole column at the same swings | gain_error_g1_pct, gain_error_g4_pct |
 | flow | command: the kit's OpenROAD flow on jelcol_seq, OpenSTA at slow and fast with 5 % derate, the routed netlist through the sequencer testbench | setup_slack_ns, hold_slack_ns, route_violations, electrical_violations |
