@@ -25,12 +25,14 @@ vlight light 0 PWL(0 0
 + {tt(7,70)} 0 {tt(7,70)+1n} {0.125*i_row}
 + {tt(8,32)} {0.125*i_row} {tt(8,32)+1n} 0)
 
-* Load replica for the margin figure, with its own bias block and supply so that it draws
-* nothing from the column's. Its line is held at 1.5 V for the first row and then swept down.
+* Load replica for the margin figure, on copies of the column's own bias lines and a supply
+* of its own, so that it draws nothing from the column. Its line is held at 1.5 V for the
+* first row and then swept down.
 vdda_probe_src vdda_probe_s 0 PWL(0 0 {t_ramp} {vdd})
 rdda_probe vdda_probe_s vdda_probe 0.5
-ibias_probe vdda_probe ibias_probe PWL(0 0 {t_ramp} {ibias})
-xbias_probe ibias_probe vbn_probe vbnc_probe vbncl_probe vbp_probe vbpc_probe vae_probe vdda_probe 0 jelcol_bias
+evbn_probe vbn_probe 0 xcol.vbn 0 1
+evbncl_probe vbncl_probe 0 xcol.vbncl 0 1
+evae_probe vae_probe 0 xcol.vae 0 1
 xload_probe line_probe vbn_probe vbncl_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
 vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 37.8u 0.1)
 

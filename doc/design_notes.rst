@@ -213,7 +213,8 @@ CI time over its aim
    hot (seven more runs, 14 in all), took 35 min 12 s: the spec check 28.9 min, its faults
    3.5 min (5.8 min before), then the core's configuration and 68 s of tests. The start
    times of the run folders show that the spec check starts its runs in the order of the
-   locked rows, whatever the order of the benches in the configuration. The fpn runs and
+   locked rows, although that run listed the benches with the longest runs first. The
+   benches are back in their first order. The fpn runs and
    the locked rows' seven column runs fill the first 15 min, and the window's seven column
    runs start last, at 23.1 to 23.6 min, and end with the spec check. The eight cores are
    busy for nearly all of it, so CI reaches 30 minutes only with about 40 fewer CPU-minutes
@@ -390,7 +391,11 @@ Load cascode out of saturation when hot
    now the cascode's vds - vdsat on the replica with the line at the bottom of the full
    swing. ngspice cannot reach a device parameter inside the arrayed XMC[0], so a copy of
    one cascode unit follows that unit's terminal voltages, and a test keeps its size equal
-   to the schematic's. The cascode's edge came out at 0.513 V at slow, as in the review,
+   to the schematic's. The replica first had a bias block of its own. It now takes copies
+   of the column's own VBN, VBNCL and VAE through unity voltage sources, which drops a
+   second bias block from every column run. ``signoff sim signoff/jelcol.toml column
+   --corner slow`` gave 217.21 and 181.33 mV at drops of 0.34 and 0.38 V and 59.76 mV hot,
+   against 217.22, 181.35 and 59.78 mV with the replica's own bias. The cascode's edge came out at 0.513 V at slow, as in the review,
    but the column's reset read there is 1.59 V rather than the 1.50 V assumed, so the row
    gave 79.8 mV at slow and 0.38 V.
 
