@@ -111,7 +111,7 @@ Supplies and references
      - Note
    * - VDDA
      - 3.0 to 3.6 V
-     - column current 206.1 uA at 3.3 V, typical (limit 220 uA), CI run of bb06f64
+     - column current 206.1 uA at 3.3 V, typical (limit 220 uA), CI run of 21fc1d0
    * - VDDL
      - 1.08 to 1.32 V
      - independent of VDDA; the level shifters were run at VDDA 3.6 V against VDDL 1.08 V
@@ -180,7 +180,7 @@ Results
 -------
 
 The table holds every row of the specification and the project's own rows, from ``.ci/run``
-on a fresh clone of commit bb06f64 (2026-12-25, exit status 0 in 35 min 12 s on 8 cores,
+on a fresh clone of commit 21fc1d0 (2026-12-25, exit status 0 in 33 min 18 s on 8 cores,
 ``signoff/jelcol.toml`` SIGNOFF OPEN with dark_drift the one open row,
 ``signoff/jelcol_core.toml`` SIGNOFF PASS, 227 tests passed). The worst value is over the
 three corners and, where a row asks for it, both ends of VDDA, of temperature or of the VRST
@@ -200,7 +200,7 @@ because ngspice has no periodic noise analysis.
      - Source
    * - Readout error, typical
      - at most 3 %
-     - 1.957 %
+     - 1.956 %
      - typical
      - extracted core
    * - Readout error, every corner and both ends of VDDA
@@ -210,7 +210,7 @@ because ngspice has no periodic noise analysis.
      - extracted core
    * - Readout error, every corner and both ends of the VRST window
      - at most 3 %
-     - 2.426 %
+     - 2.427 %
      - slow, 0.38 V drop
      - extracted core
    * - Column FPN, dark, gain 4, 40 samples, 3.4 us exposure
@@ -318,7 +318,7 @@ The dark level on the column line moves with exposure when hot, because two leak
 reset PMOS meet on the photodiode. Its drain junction lifts it and its channel pulls it
 towards VRST. The table gives the change from the next row (3.4 us after reset) to 1 ms,
 signed, from the ``drift`` bench (pixel, load and bias from their schematics) in the CI run
-of bb06f64.
+of 21fc1d0.
 
 .. list-table::
    :header-rows: 1
@@ -371,8 +371,8 @@ pixels, which follows the reset PMOS's threshold mismatch, was not simulated.
 
 At the low end of the window the reset level is lowest, which leaves the least room for the
 column load below a full swing. The ``column`` bench gives, at drops of 0.34 and 0.38 V
-(CI run of bb06f64, except the last line at 0.34 V, which is a ``signoff sim`` run on the
-sources of commit 82bc14c):
+(CI run of 21fc1d0, except the last line at 0.34 V, which is a ``signoff sim`` run on the
+sources of commit 82bc14c with the replica's own bias block):
 
 .. list-table::
    :header-rows: 1
@@ -383,12 +383,12 @@ sources of commit 82bc14c):
      - Readout error (at most 3 %)
    * - slow (ss, 3.0 V, -40 C)
      - 217.2 / 181.3 mV
-     - 2.423 / 2.426 %
+     - 2.423 / 2.427 %
    * - typical (tt, 3.3 V, 27 C)
      - 502.7 / 466.6 mV
-     - 1.955 / 1.957 %
+     - 1.956 / 1.957 %
    * - fast (ff, 3.6 V, 105 C)
-     - 785.4 / 749.2 mV
+     - 786.1 / 749.3 mV
      - 1.659 / 1.660 %
    * - ss, 3.0 V, 105 C (row load_margin_hot at 0.38 V)
      - 95.5 / 59.8 mV
@@ -503,7 +503,7 @@ bench, never from the column run that the model is compared with.
      - 312
      - 441
 
-The parameters are those of the model bench in the same CI run (commit bb06f64). The model
+The parameters are those of the model bench in the same CI run (commit 21fc1d0). The model
 bench runs these blocks, then the whole column at the gain bench's rows, and then the model
 at the same column swings, each row 64 times so that the read noise averages out.
 
@@ -538,7 +538,7 @@ their own (doc/design_notes.rst, Model).
 
 ``make model`` runs the records too long for CI on the model at typical, with the
 parameters of its own model bench run and the FPN spread of its own 40-sample fpn run. The
-figures below come from ``make datasheet`` in the clean clone of commit bb06f64 after its
+figures below come from ``make datasheet`` in the clean clone of commit 21fc1d0 after its
 CI run (model, typical). Its own fpn run at typical gave the same 0.714 mV as the CI run.
 
 .. list-table::

@@ -222,6 +222,11 @@ CI time over its aim
    each changes what a row measures, so CI stays over its aim and is listed in
    signoff/pending.
 
+   With the load replica on copies of the column's bias lines, the clean-clone CI run of
+   21fc1d0 took 33 min 18 s (spec check 28.6 min, faults 2.8 min, tests 44 s). Its
+   figures equal those of bb06f64 except the load margins, which moved by at most 0.8 mV
+   (fast), and the readout errors of the column runs, by at most 0.0004 %.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1

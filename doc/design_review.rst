@@ -289,7 +289,7 @@ fault that was shown with a failing case, its fix, and the test or run that cove
        (ss, 105 C). The margin is measured as the cascode's vds - vdsat on a replica load
        swept below the line.
      - ``column`` bench, rows load_margin (181.3 mV at slow and 0.38 V) and
-       load_margin_hot (59.8 mV at ss, 3.0 V, 105 C and 0.38 V), CI run of bb06f64. Runs
+       load_margin_hot (59.8 mV at ss, 3.0 V, 105 C and 0.38 V), CI run of 21fc1d0. Runs
        at 3.0 V and 105 C at tt and ff gave 125.9 and 192.0 mV.
    * - L10
      - The flow's timing script printed the slew, capacitance and fanout violations of

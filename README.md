@@ -26,8 +26,8 @@ from the column line to the output.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit bb06f64 with `../shared` beside it and an
-empty HOME, 2026-12-25, exit status 0 in 35 min 12 s on 8 cores (over the 30-minute aim, see
+Figures from `.ci/run` on a fresh clone of commit 21fc1d0 with `../shared` beside it and an
+empty HOME, 2026-12-25, exit status 0 in 33 min 18 s on 8 cores (over the 30-minute aim, see
 below), from that run's `spec/table.md` and `values.csv`. `signoff/jelcol.toml` gave SIGNOFF
 OPEN with dark_drift the one open row and the lock compared, `signoff/jelcol_core.toml`
 SIGNOFF PASS, and 227 tests passed. The column "Before" holds the same run of commit 0a416cc.
@@ -39,9 +39,9 @@ same table with the model's parameters and the long model records.
 
 | Row | Limit | Before | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical, readout error | at most 3 % | 1.955 % | 1.957 % | typical | extracted core | met |
+| function_typical, readout error | at most 3 % | 1.955 % | 1.956 % | typical | extracted core | met |
 | function_corners, readout error | at most 3 % | 2.423 % | 2.425 % | slow, 3.0 V | extracted core | met |
-| function_vrst_window, readout error at VRST drops of 0.34 and 0.38 V | at most 3 % | | 2.426 % | slow, 0.38 V | extracted core | met |
+| function_vrst_window, readout error at VRST drops of 0.34 and 0.38 V | at most 3 % | | 2.427 % | slow, 0.38 V | extracted core | met |
 | fpn_dark_g4, 40 samples, 3.4 us exposure | at most 2 mV | 0.937 mV | 0.919 mV | fast | extracted core | met |
 | read_noise_g4 | at most 500 uV | 441.2 uV | 440.8 uV | fast, 105 C | extracted core | met |
 | gain_g1 | 0.97 to 1.03 | 0.9881 to 0.9986 | 0.9881 to 0.9986 | fast, slow | extracted core | met |
@@ -105,17 +105,17 @@ linearity bench by 0.6 mV (doc/design_notes.rst, CI time over its aim).
 | Minor items outside the layout | fixed: harness comment, R5, this picture's run, long model records from the commit of this table, reset synchroniser |
 | L3 to L7 and the minor layout items | open, listed in signoff/pending |
 
-The run took 35 min 12 s against the 30 minutes that CI aims at: the spec check 28.9 min,
-its planted faults 3.5 min (5.8 min before, now that the model bench runs three decks at a
-time), then the core's configuration and the tests (68 s). The spec check starts runs in the
+The run took 33 min 18 s against the 30 minutes that CI aims at: the spec check 28.6 min,
+its planted faults 2.8 min (5.8 min before, now that the model bench runs three decks at a
+time), then the core's configuration and the tests (44 s). The spec check starts runs in the
 order of the locked rows. The fpn bench's 120 runs, about 10 % fewer Newton iterations each
 than before with the same figures, fill the first 15 minutes beside the seven column runs of
-the locked rows. The seven column runs of the VRST window start last, at 23.1 to 23.6 min,
+the locked rows. The seven column runs of the VRST window start last, about 23 min in,
 and end with the spec check. doc/design_notes.rst (CI time over its aim) has the profile
 and each attempt, and the CI time stays open in signoff/pending.
 
 ![Column line and output of the nine rows of the column bench at typical, extracted core,
-from the CI run of bb06f64](doc/column_typical.png)
+from the CI run of 21fc1d0](doc/column_typical.png)
 
 ## Blocks
 
