@@ -79,9 +79,12 @@ model: all
 	  --label "model, typical, make model"
 
 # datasheet plots from the runs of make model, the flow and the drawn core
+SETTLING_SIM := build/signoff/jelcol.sim.settling/spec/settling
+
 datasheet: model flow
+	signoff sim $(CONFIG) settling --corner slow --at temp=105
 	python3 scripts/datasheet_plots.py --model-dir build/model --typical $(MODEL_SIM)/typical \
-	  --slow $(MODEL_SIM)/slow --fast $(MODEL_SIM)/fast --out doc
+	  --fast $(MODEL_SIM)/fast --settling $(SETTLING_SIM)/slow_temp_105.0 --out doc
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/jelcol_core.gds doc/jelcol_core_layout.png
 	flow/layout_png.sh
 

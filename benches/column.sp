@@ -1,29 +1,25 @@
-jelcol column readout from zero supplies, nine rows
+jelcol column readout from zero supplies, eight rows
 .include $ROOT/benches/column_harness.inc
 
-* rows: flush, dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4
-* The over-range rows keep their light through their own reset read. The saturated row at
-* gain 4 reads its reset level in the dark, so the dark row after it starts from a clean
-* photodiode and shows only what the clipped read left in the core.
-
-* The light runs from tick 70 of the row before, after SEL is off, so the column line holds
-* while the OTA is open between AZ off and AMPF on. That leaves 41 ticks of light before the
-* signal sample against the 59 that i_sat was set for, so i_row scales it to keep the swings.
-.param i_row={i_sat*59/41}
+* rows: dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4
+* The first row after power-up reads dark. The over-range rows keep their light through their
+* own reset read. The saturated row at gain 4 reads its reset level in the dark, so the dark
+* row after it starts from a clean photodiode and shows only what the clipped read left in
+* the core.
 
 vlight light 0 PWL(0 0
-+ {tt(1,70)} 0 {tt(1,70)+1n} {0.95*i_row}
-+ {tt(2,32)} {0.95*i_row} {tt(2,32)+1n} 0
-+ {tt(2,70)} 0 {tt(2,70)+1n} {10*i_row}
-+ {tt(3,52)} {10*i_row} {tt(3,52)+1n} 0
++ {tt(0,70)} 0 {tt(0,70)+1n} {0.95*i_row}
++ {tt(1,20)} {0.95*i_row} {tt(1,20)+1n} 0
++ {tt(1,70)} 0 {tt(1,70)+1n} {10*i_row}
++ {tt(2,52)} {10*i_row} {tt(2,52)+1n} 0
++ {tt(2,70)} 0 {tt(2,70)+1n} {1000*i_row}
++ {tt(3,52)} {1000*i_row} {tt(3,52)+1n} 0
 + {tt(3,70)} 0 {tt(3,70)+1n} {1000*i_row}
 + {tt(4,52)} {1000*i_row} {tt(4,52)+1n} 0
-+ {tt(4,70)} 0 {tt(4,70)+1n} {1000*i_row}
-+ {tt(5,52)} {1000*i_row} {tt(5,52)+1n} 0
-+ {tt(5,70)} 0 {tt(5,70)+1n} {10*i_row}
-+ {tt(6,32)} {10*i_row} {tt(6,32)+1n} 0
-+ {tt(7,70)} 0 {tt(7,70)+1n} {0.125*i_row}
-+ {tt(8,32)} {0.125*i_row} {tt(8,32)+1n} 0)
++ {tt(4,70)} 0 {tt(4,70)+1n} {10*i_row}
++ {tt(5,20)} {10*i_row} {tt(5,20)+1n} 0
++ {tt(6,70)} 0 {tt(6,70)+1n} {0.125*i_row}
++ {tt(7,20)} {0.125*i_row} {tt(7,20)+1n} 0)
 
 * Load replica for the margin figure, on copies of the column's own bias lines and a supply
 * of its own, so that it draws nothing from the column. Its line is held at 1.5 V for the
@@ -34,7 +30,7 @@ evbn_probe vbn_probe 0 xcol.vbn 0 1
 evbncl_probe vbncl_probe 0 xcol.vbncl 0 1
 evae_probe vae_probe 0 xcol.vae 0 1
 xload_probe line_probe vbn_probe vbncl_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
-vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 37.8u 0.1)
+vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 33.75u 0.1)
 
 * ngspice cannot reach a device parameter inside an arrayed instance such as XMC[0], so a copy
 * of one cascode unit sits at that unit's terminal voltages and gives its vds and vdsat. Its
@@ -44,18 +40,18 @@ xsense line_probe vbncl_probe sense_source 0 sg13_hv_nmos w=4u l=0.5u ng=1 m=1
 
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}
-+ {t0+1.5*trow} {vddl} {t0+1.5*trow+2n} 0
-+ {t0+4.5*trow} 0 {t0+4.5*trow+2n} {vddl})
++ {t0+0.5*trow} {vddl} {t0+0.5*trow+2n} 0
++ {t0+3.5*trow} 0 {t0+3.5*trow+2n} {vddl})
 
 .control
-save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src) v(line_probe) @n.xsense.nsg13_hv_nmos[vds] @n.xsense.nsg13_hv_nmos[vdss]
-tran 1n 37.8u 0 10n
+save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h) i(vdda_src) i(vddl_src) i(vvm_src) i(vvamp_src) i(vreset_drain) v(ibias) v(line_probe) @n.xsense.nsg13_hv_nmos[vds] @n.xsense.nsg13_hv_nmos[vdss]
+tran 1n 33.75u 0 10n
 wrdata column_waves.txt v(col) v(out) v(valid)
 
-let nrows = 9
+let nrows = 8
 let t_first = 1.1u
-compose gains values 4 4 1 1 1 4 4 4 4
-compose kinds values 0 1 1 2 2 2 2 1 1
+compose gains values 4 1 1 1 4 4 4 4
+compose kinds values 1 1 2 2 2 2 1 1
 let full_scale = 1.0
 source $ROOT/benches/column_rows.ctl
 source $ROOT/benches/readout_error.ctl
@@ -75,7 +71,7 @@ end
 * load cascode margin at the bottom of a full 1.0 V swing from the full-scale gain-1 row's
 * reset level
 * The row's own light gives about 0.95 V, so its signal sample would flatter the margin.
-let margin_row = 2
+let margin_row = 1
 let full_swing = 1.0
 let t_sweep_from = 5.2u
 set probe_line = line_probe
@@ -89,16 +85,60 @@ else
   echo "column: no load margin"
 end
 
-* supply current over rows 1 to 8
+* supply current over the eight rows
 if rows_ok > 0
-  let t_from = t_sig[1] - 30*50n
-  let t_to = t_sig[8] + 50*50n
+  let t_from = t_sig[0] - 30*50n
+  let t_to = t_sig[7] + 50*50n
   set supply = vdda_src
   source $ROOT/benches/supply_current.ctl
   if idd_ok > 0
     echo "idd_ua = $&idd_ua"
   else
-    echo "column: no supply current over rows 1 to 8"
+    echo "column: no supply current over the eight rows"
+  end
+
+  set supply = vddl_src
+  source $ROOT/benches/supply_current.ctl
+  if idd_ok > 0
+    echo "iddl_ua = $&idd_ua"
+  else
+    echo "column: no logic supply current over the eight rows"
+  end
+
+  * net charge a row draws from each reference, over the same eight rows
+  let window_rows = 8
+  set supply = vvm_src
+  source $ROOT/benches/supply_current.ctl
+  if idd_ok > 0
+    let q_fc = idd_ua*1e-6*(t_to - t_from)/window_rows*1e15
+    echo "q_vm_fc = $&q_fc"
+  end
+  set supply = vvamp_src
+  source $ROOT/benches/supply_current.ctl
+  if idd_ok > 0
+    let q_fc = idd_ua*1e-6*(t_to - t_from)/window_rows*1e15
+    echo "q_vamp_fc = $&q_fc"
+  end
+  set supply = vreset_drain
+  source $ROOT/benches/supply_current.ctl
+  if idd_ok > 0
+    let q_fc = idd_ua*1e-6*(t_to - t_from)/window_rows*1e15
+    echo "q_vrst_fc = $&q_fc"
+  end
+
+  * pin levels over the same rows
+  let ibias_v = -1
+  let out_max_v = -1
+  let out_min_v = -1
+  meas tran ibias_v avg v(ibias) from=$&t_from to=$&t_to
+  meas tran out_max_v max v(out) from=$&t_from to=$&t_to
+  meas tran out_min_v min v(out) from=$&t_from to=$&t_to
+  if ibias_v > 0 & out_max_v > 0 & out_min_v > 0
+    echo "ibias_v = $&ibias_v"
+    echo "out_max_v = $&out_max_v"
+    echo "out_min_v = $&out_min_v"
+  else
+    echo "column: a pin level over the eight rows was not measured"
   end
 end
 .endc

@@ -3,13 +3,27 @@
 .include $ROOT/spice/jelcol_column.spice
 .include $ROOT/benches/sequencer.inc
 
-* row timing: starts every 81 ticks, mid-way between clock edges
-* A row's light runs from tick 70 of the row before to tick 32, so each row is exposed on its
-* own, as a different pixel of the column would be. Over-range rows keep their light through
-* their own reset read, where the sag that the anti-eclipse floor catches happens.
+* row timing
+* ROW_START comes every 81 ticks, mid-way between clock edges, so each 80-tick row cycle is
+* followed by one idle tick. tt(n, k) is tick k of row n.
 .param tk=50n t0=1.2u trow=4.05u lat=0.125u
 .func tt(n, k) {t0 + n*trow + lat + k*tk}
 .param t_ramp=0.5u ibias=5u cpd=10f i_sat=5.4n vrst_drop=0.36
+
+* light
+* A row's light runs from tick 70 of the row before, once SEL is off, to tick 20, so each row
+* is exposed on its own, as a different pixel of the column would be, and the column line has
+* settled for ten ticks when the clamp opens at tick 30. Over-range rows keep their light
+* through their own reset read, where the sag that the anti-eclipse floor catches happens.
+* i_sat takes the photodiode through the full swing in 59 ticks, so i_row scales it to the
+* 31 ticks of light a row gets.
+.param i_row={i_sat*59/31}
+
+* The sequencer holds RST from its reset to tick 10 of the first row, so the first row's
+* exposure runs from there to tick 20. A lit first row takes i_first for those 10 ticks and
+* reaches the same swing as a later row.
+.param first_release=10
+.param i_first={i_row*31/(20 - first_release)}
 
 * supplies ramp from zero
 vdda_src vdda_s 0 PWL(0 0 {t_ramp} {vdd})

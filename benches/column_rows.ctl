@@ -2,6 +2,11 @@
 .control
 * needs nrows and t_first; gives swing, col_rst, out_rel, t_sig, t_rst, t_out and rows_ok
 
+* The signal level is read this long before the clamp line crosses half supply, on the flat
+* line ahead of the edge. At the crossing the clamp's charge injection is already on the
+* column line and moves the read by up to 1.4 mV within a nanosecond.
+let t_ahead = 5n
+
 let n_last = length(v(vdda)) - 1
 let vdda_end = v(vdda)[n_last]
 let half_a = vdda_end/2
@@ -70,7 +75,7 @@ end
 if rows_ok > 0
   let k = 0
   while k < nrows
-    let ts = t_sig[k]
+    let ts = t_sig[k] - t_ahead
     let tr = t_rst[k]
     let to = t_out[k]
     let c_sig = -999

@@ -63,6 +63,9 @@ cbus out 0 1p
 set num_threads=1
 save v(out) v(clamp) v(vdda)
 tran 0.1n 3.75u 0 0.2n
+set wr_singlescale
+set wr_vecnames
+wrdata settling_out.txt v(out) v(clamp)
 
 let t_from = 300n + 56*50n
 let t_to = 300n + 68*50n - 1n

@@ -227,6 +227,31 @@ CI time over its aim
    figures equal those of bb06f64 except the load margins, which moved by at most 0.8 mV
    (fast), and the readout errors of the column runs, by at most 0.0004 %.
 
+Signal level read inside the clamp's injection
+   The gain benches took COL_signal where the clamp line crosses half supply, while the
+   light still ran to tick 32, so the line was falling at about 0.5 mV/ns as the clamp
+   opened. A copy of the ``gain`` bench at typical with 0.1 ns steps showed the
+   transmission gate's PMOS side turning off first: the column line jumped by 1.6 mV half a
+   nanosecond before the crossing and sat 0.38 mV off the line's own level at the crossing.
+   The read therefore depended on the edge's position to a fraction of a nanosecond and on
+   what the row before left in the level shifter, which is how same-level rows could agree
+   within 8 uV at the output and still spread by 87 uV in their swings.
+
+   The light of every row now ends at tick 20, ten ticks before the clamp opens, and
+   ``column_rows.ctl`` reads the signal level 5 ns before the crossing. On the flat line the
+   read no longer depends on its instant. A copy of the ``linearity`` bench at fast with the
+   waveforms written out gave swings read 5, 10 and 20 ns ahead of the crossing within
+   0.2 uV of each other at every level, and swings read at the crossing 309 +- 1 uV smaller
+   at every level. Fitted over 0.1 to 1.0 V, the deviation of each level at the output was
+   the same within 0.14 uV for the read at the crossing and the read 5 ns ahead, so on a
+   flat line the two reads agree far inside 10 uV a level. The light is scaled to its 31
+   ticks, so the swings stay where they were: the ``linearity`` bench at fast spans 0.142
+   to 0.945 V inside the fit (0.139 to 0.926 V before), with inl_g1 0.0145 % (0.0143 %
+   before, both ``signoff sim`` on this machine). The ``gain`` bench at typical moved from
+   0.99427 to 0.99544 at gain 1 and from 4.00977 to 4.01524 at gain 4 (both with the flush
+   row still in front). The figures of every row after the change are in the results table
+   beside those before it.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1

@@ -230,24 +230,30 @@ module jelcol_model_tb;
   end
 
   // pixel under light
-  // Light runs from tick 70 of the row before to tick 32, as in the gain bench, so the column
-  // line still falls while the clamp opens. It reaches the row's swing where the clamp line
-  // crosses half supply, clamp_delay_ns after the logic edge, which is where the transistor
-  // benches read the signal level. Each update holds the level half a step ahead, so it is
-  // exact at every whole nanosecond, where the clock edges fall.
-  realtime light_start, signal_read;
+  // Light runs from tick 70 of the row before to tick 20, as in the gain bench, so the column
+  // line is flat when the clamp opens. The first row after power-up starts with RST still
+  // held, and its exposure runs from the release to tick 20. Each update holds the level half
+  // a step ahead, so it is exact at every whole nanosecond, where the clock edges fall.
+  realtime light_start, light_end;
 
   always @(posedge column[0].sel) begin
     row_now++;
     light_start = $realtime - 11 * TICK;
-    signal_read = $realtime + 30 * TICK + clamp_delay_ns;
-    col_slope = -row_swing[row_now] / (signal_read - light_start);
+    light_end = $realtime + 20 * TICK;
+    if (column[0].rst) begin
+      col_slope = 0.0;
+      col = row_reset[row_now];
+      @(negedge column[0].rst);
+      light_start = $realtime;
+    end
+    col_slope = -row_swing[row_now] / (light_end - light_start);
     #0.5;
-    while (!column[0].rst) begin
-      col = row_reset[row_now] + col_slope * ($realtime + 0.5 - signal_read) - row_swing[row_now];
+    while ($realtime + 0.5 < light_end) begin
+      col = row_reset[row_now] + col_slope * ($realtime + 0.5 - light_end) - row_swing[row_now];
       #1;
     end
     col_slope = 0.0;
+    col = row_reset[row_now] - row_swing[row_now];
   end
 
   always @(negedge column[0].rst)

@@ -351,17 +351,17 @@ def precharge_parameters(figures):
 
 
 def chain_rows(figures):
-    """Rows of the gain bench: (gain, swing, reset level, output over VAMP), flush row left out."""
+    """Rows of the gain bench: (gain, swing, reset level, output over VAMP)."""
     names = ("c_sig", "c_rst", "o_out", "o_amp")
     counts = {len(figures.get(name, [])) for name in names}
     if len(counts) != 1 or counts == {0}:
         raise BenchError("the chain run printed uneven or no row levels")
     count = counts.pop()
-    if count != 5:
-        raise BenchError(f"the chain run printed {count} rows, not 5")
-    gains = [1, 1, 1, 4, 4]
+    if count != 4:
+        raise BenchError(f"the chain run printed {count} rows, not 4")
+    gains = [1, 1, 4, 4]
     rows = []
-    for row in range(1, count):
+    for row in range(count):
         signal, reset = figures["c_sig"][row], figures["c_rst"][row]
         rows.append((gains[row], reset - signal, reset, figures["o_out"][row] - figures["o_amp"][row]))
     return rows

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of make model and the model bench at slow and fast."""
+"""Datasheet plots from the runs of make model, the model bench at fast and the settling bench."""
 
 import argparse
 import csv
@@ -54,24 +54,27 @@ def transfer(model_dir, model_run, out):
     plt.close(figure)
 
 
-def settling(slow_run, out, tick=50e-9, period=72 * 50e-9):
-    times, levels, _, _ = bench.read_wrdata(Path(slow_run) / "steps.dat", 3)
-    start, end = 3 * period + 54 * tick, 3 * period + 68 * tick
-    chosen = [(t, v) for t, v in zip(times, levels) if start <= t <= end]
-    final = bench.value_at(times, levels, end - 10e-9)
-    edge = 3 * period + 56 * tick
+def settling(settling_run, out, edge=300e-9 + 56 * 50e-9, window=600e-9, limit=200e-9):
+    times, levels, _ = bench.read_wrdata(Path(settling_run) / "settling_out.txt", 2)
+    chosen = [(t, v) for t, v in zip(times, levels) if edge - 20e-9 <= t <= edge + window]
+    if len(chosen) < 10:
+        raise bench.BenchError(f"{settling_run}: no output around the re-clamp edge")
+    final = bench.value_at(times, levels, edge + window - 1e-9)
+    step = abs(final - bench.value_at(times, levels, edge))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=90, sharex=True)
     upper.plot([1e9 * (t - edge) for t, _ in chosen], [v for _, v in chosen])
     upper.set_ylabel("OUT (V)")
     upper.grid(True, alpha=0.3)
     lower.semilogy([1e9 * (t - edge) for t, _ in chosen], [max(abs(v - final), 1e-6) for _, v in chosen])
-    step = abs(final - bench.value_at(times, levels, edge))
     lower.axhline(1e-3 * step, color="red", linewidth=0.8, label="0.1 % of the step")
+    for axis in (upper, lower):
+        axis.axvline(1e9 * limit, color="black", linestyle="--", linewidth=0.8)
+    lower.text(1e9 * limit + 5, 1e-3 * step * 20, "200 ns limit", fontsize=7)
     lower.set_ylabel("|OUT - final| (V)")
     lower.set_xlabel("time from the re-clamp edge (ns)")
     lower.grid(True, alpha=0.3)
     lower.legend(fontsize=7)
-    figure.suptitle("Gain-4 full-scale step into 1 pF, slow, extracted core (model bench block run)", fontsize=9)
+    figure.suptitle("Gain-4 full-scale step into 1 pF, slow, 105 C, extracted core (settling bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "datasheet_settling.png")
     plt.close(figure)
@@ -165,13 +168,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-dir", default="build/model", help="work folder of make model")
     parser.add_argument("--typical", required=True, help="model bench run folder at typical")
-    parser.add_argument("--slow", required=True, help="model bench run folder at slow")
     parser.add_argument("--fast", required=True, help="model bench run folder at fast")
+    parser.add_argument("--settling", required=True, help="settling bench run folder at slow, 105 C")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     transfer(arguments.model_dir, arguments.typical, out)
-    settling(arguments.slow, out)
+    settling(arguments.settling, out)
     noise(arguments.fast, out)
     timing(Path(arguments.model_dir) / "timing", out)
 

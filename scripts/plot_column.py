@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 # first row's SEL edge in column_harness.inc (t0 + lat) and the row period, us
 FIRST_ROW = 1.325
 ROW_PERIOD = 4.05
-ROWS = ["flush", "dark g4", "full g1", "sat g1", "eclipse g1", "eclipse g4", "sat g4", "dark g4", "mid g4"]
+ROWS = ["dark g4", "full g1", "sat g1", "eclipse g1", "eclipse g4", "sat g4", "dark g4", "mid g4"]
 
 
 def read_waves(path):

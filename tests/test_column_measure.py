@@ -25,15 +25,25 @@ def pulse_train(starts, rise_tick, fall_tick, high, idle_high):
 
 
 def synthetic_deck(col_signal, col_reset, out_rel, gains, kinds, drop_valid_row=None,
-                   reference=True):
+                   reference=True, glitch=0.0, settled_ns=None):
     """Rows start every 80 ticks from 1 us. CLAMP falls at tick 30, AZ at tick 52,
-    VALID falls at tick 68. COL and OUT hold the given levels around those instants."""
+    VALID falls at tick 68. COL and OUT hold the given levels around those instants.
+
+    glitch steps COL as the clamp edge begins, 1 ns before its half-supply crossing.
+    settled_ns puts COL 0.1 V above the signal level until that long before the edge."""
     starts = [1e-6 + n * ROW for n in range(len(gains))]
     vamp = 1.1
     col = [(0.0, 2.0)]
     out = [(0.0, vamp)]
     for start, signal, reset, rel in zip(starts, col_signal, col_reset, out_rel):
-        col += [(start + 20 * TICK, signal), (start + 40 * TICK, signal),
+        edge = start + 30 * TICK
+        if settled_ns is None:
+            col += [(start + 20 * TICK, signal)]
+        else:
+            settled = edge - settled_ns * 1e-9
+            col += [(start + 20 * TICK, signal + 0.1), (settled - 0.2e-9, signal + 0.1),
+                    (settled, signal)]
+        col += [(edge, signal), (edge + 0.5e-9, signal + glitch), (start + 40 * TICK, signal + glitch),
                 (start + 45 * TICK, reset), (start + 70 * TICK, reset)]
         out += [(start + 58 * TICK, vamp), (start + 60 * TICK, vamp + rel),
                 (start + 70 * TICK, vamp + rel), (start + 72 * TICK, vamp)]
@@ -76,6 +86,14 @@ compose kinds values {kind_list}
 let full_scale = 1.0
 source $ROOT/benches/column_rows.ctl
 source $ROOT/benches/readout_error.ctl
+if rows_ok > 0
+  let k = 0
+  while k < nrows
+    let row_swing = swing[k]
+    echo "swing_row$&k = $&row_swing"
+    let k = k + 1
+  end
+end
 .endc
 .end
 """
@@ -108,6 +126,25 @@ def test_swing_sign(tmp_path):
     figures, log = run_deck(synthetic_deck(
         col_signal=[1.0], col_reset=[2.0], out_rel=[1.0], gains=[1], kinds=[1]), tmp_path)
     assert figures["readout_error_pct"] == pytest.approx(0.0, abs=0.05), log
+
+
+def test_signal_read_ahead_of_the_clamp_glitch(tmp_path):
+    # 50 mV of clamp injection from the start of the edge would read as a 5 % error at
+    # gain 1 if the level were taken at the half-supply crossing
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[1.0], col_reset=[2.0], out_rel=[1.0], gains=[1], kinds=[1],
+        glitch=0.05), tmp_path)
+    assert figures["swing_row0"] == pytest.approx(1.0, abs=1e-4), log
+    assert figures["readout_error_pct"] == pytest.approx(0.0, abs=0.05), log
+
+
+def test_signal_read_close_to_the_clamp_edge(tmp_path):
+    # the line reaches its level 20 ns before the edge; a read 25 ns or more ahead of the
+    # edge would find it 0.1 V higher
+    figures, log = run_deck(synthetic_deck(
+        col_signal=[1.0], col_reset=[2.0], out_rel=[1.0], gains=[1], kinds=[1],
+        settled_ns=20), tmp_path)
+    assert figures["swing_row0"] == pytest.approx(1.0, abs=1e-4), log
 
 
 def test_over_range_above_full_scale_counts_nothing(tmp_path):

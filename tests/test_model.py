@@ -245,13 +245,12 @@ def test_flatten_expands_drops_and_fails(tmp_path):
         bench.flatten(outer, set())
 
 
-def test_light_ramp_and_hold_instant(image, tmp_path):
-    # The column line falls at 0.8 V over 41 ticks; held 10 ns early it has 10/2050 of that left.
-    rise = run(image, tmp_path, [(1, 0.8)], hold_delay_ns=-10.0)
-    assert rise[0] == pytest.approx(0.8 * (1 - 10 / 2050), abs=2e-5)
-    rise = run(image, tmp_path, [(1, 0.8)], hold_delay_ns=10.0)
-    assert rise[0] == pytest.approx(0.8 * (1 + 10 / 2050), abs=2e-5)
-    # held exactly where the clamp line crosses half supply, the swing is the row's own
+def test_line_flat_at_the_hold_instant(image, tmp_path):
+    # The light ends at tick 20, so a hold 10 ns either side of the clamp edge reads the row's
+    # own swing. On the old ramp to tick 32 either hold would have been 3.9 mV off.
+    for delay in (-10.0, 10.0):
+        rise = run(image, tmp_path, [(1, 0.8)], hold_delay_ns=delay)
+        assert rise[0] == pytest.approx(0.8, abs=2e-5)
     rise = run(image, tmp_path, [(1, 0.8)], hold_delay_ns=20.0, clamp_delay_ns=20.0)
     assert rise[0] == pytest.approx(0.8, abs=2e-5)
 
@@ -271,16 +270,15 @@ def test_aperture_from_two_rows():
 
 
 def test_precharge_shift_follows_the_light(image, tmp_path):
-    # The line falls 0.8 V over 41 ticks, 26 of them between XFER opening and CLAMP opening,
-    # and 1 % of that fall stays on the island; the slope term adds 0.8 / 2050 V/ns times 5 ns.
-    # The island reaches the output through C_in / C_f = 1.25.
-    slope = 0.8 / 2050
-    expected = 0.8 - 1.25 * (0.01 * 0.8 * 26 / 41 + slope * 5.0)
-    rise = run(image, tmp_path, [(1, 0.8)], precharge_coupling=0.01, precharge_track_ns=5.0)
-    assert rise[0] == pytest.approx(expected, abs=3e-5)
-    # a dark row moves nothing
-    rise = run(image, tmp_path, [(1, 0.0)], precharge_coupling=0.01, precharge_track_ns=5.0)
+    # The line falls 0.8 V over the 31 ticks of light, 16 of them between XFER opening and
+    # the end of the light, and 1 % of that fall stays on the island; the slope term adds
+    # 0.8 / 1550 V/ns times 5 ns. The island reaches the output through C_in / C_f = 1.25.
+    # A dark row goes first, so the lit row is exposed as every later row is.
+    slope = 0.8 / 1550
+    expected = 0.8 - 1.25 * (0.01 * 0.8 * 16 / 31 + slope * 5.0)
+    rise = run(image, tmp_path, [(1, 0.0), (1, 0.8)], precharge_coupling=0.01, precharge_track_ns=5.0)
     assert rise[0] == pytest.approx(0.0, abs=1e-9)
+    assert rise[1] == pytest.approx(expected, abs=3e-5)
 
 
 def test_precharge_from_three_rows():

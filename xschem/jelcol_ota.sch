@@ -10,7 +10,7 @@ T {80 uA, set by settling at ss, 105 C} 400 -350 0 0 0.2 0.2 {}
 T {gm 380 uS at ss 105 C} 60 -170 0 0 0.2 0.2 {}
 T {about 85 fF on X} 60 -155 0 0 0.2 0.2 {}
 T {body on source for headroom} 410 -170 0 0 0.2 0.2 {}
-T {mirror, 32.5 uA a side} -290 -370 0 0 0.2 0.2 {}
+T {mirror, 40 uA a side} -290 -370 0 0 0.2 0.2 {}
 T {l=1u for matching} -290 -355 0 0 0.2 0.2 {}
 T {low-voltage cascode} -290 -255 0 0 0.2 0.2 {}
 T {OUT up to VDDA - 0.6 V} 700 -255 0 0 0.2 0.2 {}
