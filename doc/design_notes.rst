@@ -473,10 +473,12 @@ Reset released without a synchroniser
    the others. Two flops now release the reset on the second rising clock edge after rst_n
    rises, while rst_n still clears everything at once. The testbench holds a row start
    through a release and expects its row exactly on the cycle that both synchronisers give.
-   It counted 38 failures with the release taken straight from rst_n and 19 with one flop.
-   The first row of the column harness, with rst_n released at 1.4 us and ROW_START at
-   2 us, still raises SEL at 2.127 us and drops CLAMP at 3.627 us, before and after the
-   change (a scratch deck of the harness's sources and ``benches/sequencer.inc``, tt).
+   It counted 38 failures with the release taken straight from rst_n and 19 with one flop,
+   and counts 40 and 20 now that it also checks the RST held through reset.
+   The column harness ramps the supplies in 0.5 us, releases rst_n at 0.8 us and raises
+   ROW_START at 1.2 us. Its first row raises SEL at 1.327 us and drops CLAMP at 2.827 us
+   (``first_row`` bench, typical, branch seq), 0.127 us and 1.627 us after ROW_START, as
+   before the synchroniser was added.
 
 Sequencer flow
 --------------
@@ -745,3 +747,124 @@ was a scratch copy of the stability bench in the reset state, with the clamp ope
 
 Every block works at both crossings. The only miss is the dark drift at the hot crossing,
 which is the same leakage balance as at the fast corner and is listed with dark_drift.
+
+First row after reset
+---------------------
+
+The first row after power-up had no reset before it, so its signal read saw PD at its
+power-up level and read white, and every whole-column bench began with a flush row. The
+sequencer now holds RST on while it is in reset and through the idle ticks after it, and
+lets it go at tick 10 of the first row. RST stays off in the idle ticks between later rows,
+and no other phase moves. The ``first_row`` bench, run by hand, reads three dark rows at
+gain 4 with no flush row and prints each row's ``dark_out_mv``. Its figures here come from
+the whole column with the extracted core, branch seq.
+
+The sequencer testbench checks RST in every cycle against the tick table, on from reset to
+tick 10 of the first row and off in later idle ticks, and the reset test stops with an
+error if RST is off during reset or on after the rows. In the testbench a ROW_START edge
+reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98 clocks of the 20 MHz bench clock) over
+27 asynchronous starts that found the sequencer idle, and VALID rises exactly 4 ticks after
+the re-clamp in every row.
+
+RST released with SEL rising
+   The release was first placed on the clock edge that begins the first row (tick 0),
+   together with SEL. The follower then pulls the column line up just as PD is let go, and
+   PD follows that pull through the follower's gate. At typical without mismatch the first
+   row's PD sat 52.5 mV below a later row's at the signal read, and the row read 180.4 mV
+   against 5.415 mV. In a later row, RST turns off at tick 42 with SEL on and the line
+   settled, and PD keeps that charge through SEL off and on again.
+
+First row still 0.7 to 1.6 mV above a later dark row
+   Moving the release into the first row showed a second path. B is precharged while XFER
+   is on (ticks 0 to 3) and floats from tick 4 to tick 48, and the extracted core has
+   2.18 fF from COL to B against about 250 fF on B. When RST turns off, PD jumps by its
+   switch-off kick and the column line follows by about 170 mV at typical. Released after
+   tick 4, that step lands inside B's float and lifts the output by about 1.5 mV. Released
+   before tick 4, the line is still rising from the SEL edge, so PD keeps the wrong charge,
+   and the part of the step still on A at tick 4 is caught in B. Each release tick tried,
+   typical without mismatch, ``signoff sim signoff/jelcol.toml first_row`` on a copy of the
+   sequencer:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - RST off at tick
+        - Row 0
+        - Row 1
+        - Row 0 minus row 1
+      * - 0
+        - 180.4 mV
+        - 5.415 mV
+        - +175.0 mV
+      * - 2
+        - -5.813 mV
+        - 5.391 mV
+        - -11.20 mV
+      * - 3
+        - 5.808 mV
+        - 5.398 mV
+        - +0.410 mV
+      * - 4
+        - 8.121 mV
+        - 5.399 mV
+        - +2.722 mV
+      * - 5
+        - 6.826 mV
+        - 5.399 mV
+        - +1.427 mV
+      * - 10
+        - 6.870 mV
+        - 5.398 mV
+        - +1.472 mV
+
+   Tick 3 sits between two large terms of opposite sign and gave +0.365 mV at slow and
+   -1.797 mV at fast, so it is not a release instant to rely on. From tick 5 on the figure
+   barely moves, and tick 10 gives the line the same ten ticks of settling with SEL on as
+   tick 42 has in every row. With tick 10, two mismatch samples at each corner
+   (``--samples 2``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, sample
+        - Row 0
+        - Row 1
+        - Row 2
+        - Row 0 minus row 1
+      * - typical, 1
+        - 6.797 mV
+        - 5.347 mV
+        - 5.364 mV
+        - +1.450 mV
+      * - typical, 2
+        - 7.362 mV
+        - 5.886 mV
+        - 5.928 mV
+        - +1.476 mV
+      * - slow, 1
+        - 5.810 mV
+        - 5.106 mV
+        - 5.237 mV
+        - +0.704 mV
+      * - slow, 2
+        - 6.609 mV
+        - 5.632 mV
+        - 5.605 mV
+        - +0.977 mV
+      * - fast, 1
+        - 7.170 mV
+        - 5.522 mV
+        - 5.536 mV
+        - +1.648 mV
+      * - fast, 2
+        - 7.727 mV
+        - 6.115 mV
+        - 6.125 mV
+        - +1.612 mV
+
+   The first row reads 0.7 to 1.65 mV above the row after it, against 50 uV aimed at and a
+   dark-row sigma of about 0.9 mV at fast, so it does not read as a later dark row and the
+   whole-column benches keep their flush rows. PD at the first row's signal read is within
+   0.1 mV of a later row's at every corner. Not tried: holding XFER on in the first row until
+   the line has settled after the release, so that B is precharged after the step, which
+   would move a phase of the first row.

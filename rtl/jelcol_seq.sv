@@ -2,7 +2,9 @@
 // A rising edge of the synchronised row start runs one 80-tick row cycle, and the switch
 // phases follow the tick counter. The gain pin is latched when a row begins. A start seen
 // in the last eleven ticks of a row is held and begins the next row straight after tick 79,
-// while an earlier one is dropped. Every output comes straight from a flop.
+// while an earlier one is dropped. RST is held on from reset until tick 10 of the first row,
+// so the photodiode starts that row reset as after any other row. Every output comes straight
+// from a flop.
 
 `timescale 1ns/1ps
 
@@ -25,6 +27,7 @@ module jelcol_seq (
 
   localparam logic [6:0] LAST_TICK = 7'd79;
   localparam logic [6:0] HOLD_FROM = 7'd69;
+  localparam logic [6:0] FIRST_RST_OFF = 7'd10;
 
   // reset synchroniser
   // rst_n still clears every flop at once, but its release reaches them through two flops, so
@@ -109,12 +112,30 @@ module jelcol_seq (
     end
   end
 
+  // RST held from reset to the first row
+  // It lets go at tick 10 of the first row, with SEL on and the column line settled as it is
+  // at tick 42 of every row. Let go at tick 0, with SEL and the line still rising, PD took the
+  // follower's pull through its gate and the first row read 175 mV above a later dark row at
+  // gain 4. The step of the line at tick 10 still couples into B, which floats from tick 4,
+  // so the first row reads 0.7 to 1.7 mV above a later one at gain 4.
+  logic rst_held;
+  logic next_rst_held;
+
+  assign next_rst_held = rst_held && !(next_running && next_tick == FIRST_RST_OFF);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      rst_held <= 1'b1;
+    else
+      rst_held <= next_rst_held;
+  end
+
   // phase decode of the coming tick
   logic sel_d, rst_d, clamp_d, xfer_d, ae_d, az_d, azf_d, ampf_d, valid_d;
 
   always_comb begin
     sel_d   = 1'b0;
-    rst_d   = 1'b0;
+    rst_d   = next_rst_held;
     clamp_d = 1'b1;
     xfer_d  = 1'b1;
     ae_d    = 1'b0;
@@ -125,7 +146,7 @@ module jelcol_seq (
 
     if (next_running) begin
       sel_d   = next_tick <= 7'd68;
-      rst_d   = next_tick >= 7'd32 && next_tick < 7'd42;
+      rst_d   = next_rst_held || (next_tick >= 7'd32 && next_tick < 7'd42);
       clamp_d = next_tick < 7'd30 || next_tick >= 7'd56;
       xfer_d  = next_tick < 7'd4 || next_tick >= 7'd48;
       ae_d    = next_tick >= 7'd32 && next_tick < 7'd52;
@@ -140,7 +161,7 @@ module jelcol_seq (
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       sel   <= 1'b0;
-      rst   <= 1'b0;
+      rst   <= 1'b1;
       clamp <= 1'b1;
       xfer  <= 1'b1;
       ae    <= 1'b0;

@@ -33,6 +33,22 @@ module jelcol_seq_reset_tb;
     end
   end
 
+  // RST on from reset until the first row, and off once the rows are over
+  int  wrong_rst = 0;
+  bit  row_seen = 1'b0;
+  bit  rows_over = 1'b0;
+
+  always @(negedge clk) begin
+    if (in_test) begin
+      if (sel === 1'b1)
+        row_seen = 1'b1;
+      if (!row_seen && rst !== 1'b1)
+        wrong_rst++;
+      if (rows_over && (sel !== 1'b0 || rst !== 1'b0))
+        wrong_rst++;
+    end
+  end
+
   task automatic pulse_start(bit gain);
     @(posedge clk) #10;
     row_start = 1'b1;
@@ -54,12 +70,16 @@ module jelcol_seq_reset_tb;
     pulse_start(1'b1);
     repeat (ROW_PERIOD - 4) @(posedge clk);
     pulse_start(1'b0);
-    repeat (2 * ROW_PERIOD) @(posedge clk);
+    repeat (3 * ROW_PERIOD / 2) @(posedge clk);
+    rows_over = 1'b1;
+    repeat (ROW_PERIOD / 2) @(posedge clk);
 
     if (edges < 4 * ROW_PERIOD) begin
       $display("reset test ran only %0d clock edges", edges);
       unknown_outputs++;
     end
+    if (wrong_rst > 0 || !row_seen)
+      $fatal(1, "RST wrong in %0d cycles, first row %0s", wrong_rst, row_seen ? "seen" : "never seen");
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -6,6 +6,7 @@ module jelcol_seq_tb;
   localparam int    ROW_TICKS = 80;
   localparam int    HELD_FROM = 69;
   localparam int    RESET_RELEASE = 2;
+  localparam int    FIRST_RST_OFF = 10;
   localparam int    VALID_FROM = 60;
   localparam int    LAST_CYCLE = 10000;
   localparam int    SHOWN_MISMATCHES = 20;
@@ -13,6 +14,8 @@ module jelcol_seq_tb;
   localparam real   DRIVE_DELAY = 20.0;
   localparam int    SOURCE_ROWS = 50;
   localparam real   SOURCE_PERIOD = 4001.13;
+  localparam int    IDLE_SOURCE_ROWS = 25;
+  localparam real   IDLE_SOURCE_PERIOD = 4152.1;
   localparam real   SOURCE_JITTER = 12.0;
 
   logic clk = 1'b0;
@@ -117,6 +120,9 @@ module jelcol_seq_tb;
   int windows = 0;
   bit checking = 1'b0;
   bit held_gain = 1'b0;
+  bit held_rst = 1'b0;
+  int held_rst_cycles = 0;
+  int free_idle_cycles = 0;
   logic valid_before = 1'b0;
   phases_t want;
   logic want_g4;
@@ -136,16 +142,28 @@ module jelcol_seq_tb;
 
   always @(negedge clk) begin
     if (checking && cycle < LAST_CYCLE) begin
-      if (!rst_n)
+      if (!rst_n) begin
         held_gain = 1'b0;
+        held_rst = 1'b1;
+      end
+      if (expected_tick[cycle] == FIRST_RST_OFF)
+        held_rst = 1'b0;
       if (expected_tick[cycle] >= 0) begin
         want = table_phases[expected_tick[cycle]];
         if (expected_tick[cycle] == 0)
           held_gain = expected_gain[cycle];
       end else begin
         want = idle_phases;
+        if (!held_rst)
+          free_idle_cycles++;
       end
       want_g4 = held_gain;
+
+      // RST stays on from reset until the first row lets it go
+      if (held_rst) begin
+        want.rst = 1'b1;
+        held_rst_cycles++;
+      end
 
       if (sel !== want.sel) mismatch("sel", sel, want.sel);
       if (rst !== want.rst) mismatch("rst", rst, want.rst);
@@ -162,6 +180,41 @@ module jelcol_seq_tb;
         windows++;
       valid_before = valid;
     end
+  end
+
+  // latency from an asynchronous start to SEL, for starts that find the sequencer idle
+  realtime start_time = 0.0;
+  realtime sel_rise = 0.0;
+  realtime clamp_rise = 0.0;
+  bit      timing_starts = 1'b0;
+  int      start_latencies = 0;
+  realtime start_latency_min = 1.0e9;
+  realtime start_latency_max = 0.0;
+  realtime reclamp_valid_min = 1.0e9;
+  realtime reclamp_valid_max = 0.0;
+
+  always @(posedge row_start) start_time = $realtime;
+  always @(posedge sel) sel_rise = $realtime;
+
+  always @(negedge clk) begin
+    if (timing_starts && cycle > 0 && cycle < LAST_CYCLE &&
+        expected_tick[cycle] == 0 && expected_tick[cycle - 1] < 0) begin
+      start_latencies++;
+      if (sel_rise - start_time < start_latency_min)
+        start_latency_min = sel_rise - start_time;
+      if (sel_rise - start_time > start_latency_max)
+        start_latency_max = sel_rise - start_time;
+    end
+  end
+
+  // re-clamp to the valid window, every row
+  always @(posedge clamp) clamp_rise = $realtime;
+
+  always @(posedge valid) begin
+    if ($realtime - clamp_rise < reclamp_valid_min)
+      reclamp_valid_min = $realtime - clamp_rise;
+    if ($realtime - clamp_rise > reclamp_valid_max)
+      reclamp_valid_max = $realtime - clamp_rise;
   end
 
   // stimulus helpers
@@ -212,6 +265,17 @@ module jelcol_seq_tb;
       run_finished = 1'b1;
       if (windows != rows_expected)
         complain($sformatf("%0d valid windows for %0d rows", windows, rows_expected));
+      if (held_rst_cycles == 0 || free_idle_cycles == 0)
+        complain($sformatf("RST checked held in %0d cycles and free in %0d idle cycles",
+                           held_rst_cycles, free_idle_cycles));
+      if (start_latencies == 0)
+        complain("no asynchronous start found the sequencer idle");
+      else
+        $display("start to SEL over %0d idle starts: %.2f to %.2f ns (%.3f to %.3f clocks)",
+                 start_latencies, start_latency_min, start_latency_max,
+                 start_latency_min / (2.0 * HALF_PERIOD), start_latency_max / (2.0 * HALF_PERIOD));
+      $display("re-clamp to VALID: %.2f to %.2f ticks", reclamp_valid_min / (2.0 * HALF_PERIOD),
+               reclamp_valid_max / (2.0 * HALF_PERIOD));
       $display("failures = %0d", failures);
       $finish;
     end
@@ -225,7 +289,7 @@ module jelcol_seq_tb;
     return SOURCE_JITTER * (real'(lfsr[7:0]) / 127.5 - 1.0);
   endfunction
 
-  task automatic run_async_source(int first_cycle);
+  task automatic run_async_source(int first_cycle, int rows, real period);
     real base;
     real when;
     real phase;
@@ -233,9 +297,10 @@ module jelcol_seq_tb;
     bit  gain;
 
     wait_cycle(first_cycle);
+    timing_starts = 1'b1;
     base = $realtime + 13.3;
-    for (int i = 0; i < SOURCE_ROWS; i++) begin
-      when = base + i * SOURCE_PERIOD + next_jitter();
+    for (int i = 0; i < rows; i++) begin
+      when = base + i * period + next_jitter();
 
       // Nudge an edge that lands on a clock edge, where the testbench would race the flop.
       phase = when - HALF_PERIOD;
@@ -334,8 +399,10 @@ module jelcol_seq_tb;
     expect_row(2751, 1'b0);
     start_at(2750, 1'b0);
 
-    // row starts from an unrelated clock
-    run_async_source(2850);
+    // Row starts from an unrelated clock, first about one a row, so that many are held, then
+    // with idle ticks between rows and a phase that walks over the whole clock period.
+    run_async_source(2850, SOURCE_ROWS, SOURCE_PERIOD);
+    run_async_source(last_row + ROW_TICKS + 10, IDLE_SOURCE_ROWS, IDLE_SOURCE_PERIOD);
 
     wait_cycle(last_row + ROW_TICKS + 20);
     finish_run();

@@ -10,7 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "scripts/sequencer_bench.sh"
 
 # Rows of the testbench that run through tick 30, each of which sees a late clamp edge once.
-ROWS_THROUGH_TICK_30 = 77
+ROWS_THROUGH_TICK_30 = 102
+
+# Checked cycles of the testbench in its two resets, and from each release of reset to
+# tick 10 of the first row (six idle cycles and twice ten ticks).
+CYCLES_IN_RESET = 12
+CYCLES_HELD_AFTER_RESET = 26
 
 # Clock edges in the reset test between reset and the first row start.
 EDGES_BEFORE_FIRST_ROW = 17
@@ -134,3 +139,45 @@ def test_reset_released_without_its_synchroniser_fails(tmp_path):
         assert result.returncode == 0, result.stderr
         assert figure(result.stdout, "failures") > 0, what
         assert figure(result.stdout, "unknown_outputs") == 0
+
+
+def test_rst_off_in_reset_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "      rst   <= 1'b1;\n", "      rst   <= 1'b0;\n",
+          "RST is off while the sequencer is in reset")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == CYCLES_IN_RESET
+    assert "RST wrong" in result.stderr
+
+
+def test_rst_dropped_before_first_row_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "assign next_rst_held = rst_held && ",
+          "assign next_rst_held = 1'b0 && ", "RST is let go as reset ends")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == CYCLES_HELD_AFTER_RESET
+    assert "rst is 0, expected 1" in result.stderr
+    assert "RST wrong" in result.stderr
+
+
+def test_rst_held_in_every_idle_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "    rst_d   = next_rst_held;", "    rst_d   = 1'b1;",
+          "RST is on between rows too")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") > 100
+    assert "rst is 1, expected 0" in result.stderr
+    assert "RST wrong" in result.stderr
+
+
+def test_first_release_one_tick_early_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "FIRST_RST_OFF = 7'd10", "FIRST_RST_OFF = 7'd9",
+          "RST lets go at tick 9 of the first row")
+    result = run_bench(root)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") == 2
+    assert "tick 9: rst is 0, expected 1" in result.stderr

@@ -81,3 +81,20 @@ def test_swapped_outputs_are_caught(built, tmp_path):
 def test_missing_model_fails(tmp_path):
     errors, log = run_deck(tmp_path / "run", DECK)
     assert errors > 0, log
+
+
+def test_rst_not_held_from_reset_is_caught(tmp_path):
+    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
+    unheld = (source.replace("      rst   <= 1'b1;", "      rst   <= 1'b0;")
+              .replace("assign next_rst_held = rst_held && ", "assign next_rst_held = 1'b0 && "))
+    assert unheld.count("1'b0 && ") == 1 and "rst   <= 1'b0;" in unheld
+    planted = tmp_path / "unheld.sv"
+    planted.write_text("// Deliberate test bug: RST is off in reset and before the first row\n" + unheld)
+    model = tmp_path / "unheld.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(model), str(ROOT / "rtl/jelcol_seq_cosim.sv"),
+                    str(planted)], check=True, capture_output=True, timeout=60)
+
+    # Its first fall comes at tick 42, it is low before row 1, and its second fall is row 2's.
+    errors, log = run_deck(tmp_path / "run", model)
+    assert errors == 3, log
+    assert "rst falls at tick 42" in log

@@ -51,8 +51,9 @@ let start = t0 - 10e-9
 
 * Each output has its own pair of edges in ticks after row 1 begins.
 * g4 falls when row 2 latches gain 1x, 84 ticks after row 1 begins.
+* rst, held since reset, first falls at tick 10 of row 1.
 compose up_ticks values 0 32 56 48 32 69 69 54 0 60
-compose down_ticks values 69 42 30 4 52 52 53 68 84 68
+compose down_ticks values 69 10 30 4 52 52 53 68 84 68
 let i = 0
 foreach name sel rst clamp xfer ae az azf ampf g4 valid
   let up = -1
@@ -78,6 +79,28 @@ foreach name sel rst clamp xfer ae az azf ampf g4 valid
     let errors = errors + 1
   end
   let i = i + 1
+end
+
+* rst on before row 1, off again from tick 42 and in the idle ticks before row 2
+let held = -1
+let again = -1
+let idle = 2
+meas tran held find v(rst) at=$&start
+meas tran again when v(rst)=$&half fall=2 td=$&start
+let idle_at = t0 + 82*tick
+meas tran idle find v(rst) at=$&idle_at
+let again_tick = (again - t0) / tick
+if held < high
+  echo "rst is $&held V before row 1"
+  let errors = errors + 1
+end
+if again < 0 or abs(again_tick - 42) > 0.2
+  echo "rst falls again at tick $&again_tick"
+  let errors = errors + 1
+end
+if idle > low
+  echo "rst is $&idle V between the rows"
+  let errors = errors + 1
 end
 
 echo "bit_errors = $&errors"

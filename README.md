@@ -213,6 +213,7 @@ prints `signoff/pending` and runs `make test`.
 | flow | command: the kit's OpenROAD flow on jelcol_seq, OpenSTA at slow and fast with 5 % derate, the routed netlist through the sequencer testbench | setup_slack_ns, hold_slack_ns, route_violations, electrical_violations |
 | core_settling | drawn core alone (signoff/jelcol_core.toml), bias from bench devices | settle_g4_ns |
 | ls, pixel_load, charge_share | block benches, run by hand | level shifter delays, column levels, k |
+| first_row | whole column, three dark rows at gain 4 with no flush row, run by hand | dark_out_mv of each row |
 
 The bench photodiode is a 10 fF capacitance and a photocurrent that fades over the last
 50 mV above ground. Each row's light runs from tick 70 of the row before, once SEL is off,
