@@ -5,6 +5,8 @@ module jelcol_seq_reset_tb;
 
   localparam real HALF_PERIOD = 25.0;
   localparam int  ROW_PERIOD = 80;
+  localparam int  FIRST_XFER_OFF = 24;
+  localparam int  XFER_OFF = 4;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -49,6 +51,30 @@ module jelcol_seq_reset_tb;
     end
   end
 
+  // XFER let go 24 ticks after SEL rises in the first row, and 4 ticks after it in the second
+  int   xfer_off_before = 0;
+  int   release_tick [2] = '{-1, -1};
+  int   rows = 0;
+  int   row_ticks = 0;
+  logic sel_before = 1'b0;
+  logic xfer_before = 1'b0;
+
+  always @(negedge clk) begin
+    if (in_test) begin
+      if (sel === 1'b1 && sel_before !== 1'b1) begin
+        rows++;
+        row_ticks = 0;
+      end
+      if (rows == 0 && xfer !== 1'b1)
+        xfer_off_before++;
+      if (rows > 0 && rows <= 2 && xfer === 1'b0 && xfer_before === 1'b1 && release_tick[rows - 1] < 0)
+        release_tick[rows - 1] = row_ticks;
+      row_ticks++;
+      sel_before = sel;
+      xfer_before = xfer;
+    end
+  end
+
   task automatic pulse_start(bit gain);
     @(posedge clk) #10;
     row_start = 1'b1;
@@ -80,6 +106,10 @@ module jelcol_seq_reset_tb;
     end
     if (wrong_rst > 0 || !row_seen)
       $fatal(1, "RST wrong in %0d cycles, first row %0s", wrong_rst, row_seen ? "seen" : "never seen");
+    if (xfer_off_before > 0 || rows != 2 || release_tick[0] != FIRST_XFER_OFF ||
+        release_tick[1] != XFER_OFF)
+      $fatal(1, "XFER off in %0d cycles before the first row, let go at ticks %0d and %0d of %0d rows",
+             xfer_off_before, release_tick[0], release_tick[1], rows);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -20,6 +20,15 @@ CYCLES_HELD_AFTER_RESET = 26
 # Clock edges in the reset test between reset and the first row start.
 EDGES_BEFORE_FIRST_ROW = 17
 
+# First rows of the testbench, one after each reset, and the ticks from 4 to 23 of each in
+# which XFER stays on.
+FIRST_ROWS = 2
+XFER_HELD_TICKS = 20
+
+# Ticks from 4 to 23 of the later rows, of which the row cut by the second reset has reached
+# tick 20.
+LATER_ROW_HELD_TICKS = 100 * XFER_HELD_TICKS + 16
+
 
 def run_bench(root, env=None):
     environment = dict(os.environ, **(env or {}))
@@ -181,3 +190,36 @@ def test_first_release_one_tick_early_fails(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") == 2
     assert "tick 9: rst is 0, expected 1" in result.stderr
+
+
+def test_xfer_let_go_at_tick_4_in_first_row_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "xfer_d  = next_xfer_held || ", "xfer_d  = ",
+          "XFER lets go at tick 4 of the first row too")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == FIRST_ROWS * XFER_HELD_TICKS + 1
+    assert "tick 4: xfer is 0, expected 1" in result.stderr
+    assert "let go at ticks 4 and 4" in result.stderr
+
+
+def test_xfer_held_to_tick_24_in_every_row_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "xfer_d  = next_xfer_held || next_tick < 7'd4 ||",
+          "xfer_d  = next_tick < 7'd24 ||", "XFER lets go at tick 24 of every row")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == LATER_ROW_HELD_TICKS + 1
+    assert "tick 4: xfer is 1, expected 0" in result.stderr
+    assert "let go at ticks 24 and 24" in result.stderr
+
+
+def test_first_xfer_release_one_tick_early_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "FIRST_XFER_OFF = 7'd24", "FIRST_XFER_OFF = 7'd23",
+          "XFER lets go at tick 23 of the first row")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == FIRST_ROWS + 1
+    assert "tick 23: xfer is 0, expected 1" in result.stderr
+    assert "let go at ticks 23 and 4" in result.stderr

@@ -98,3 +98,19 @@ def test_rst_not_held_from_reset_is_caught(tmp_path):
     errors, log = run_deck(tmp_path / "run", model)
     assert errors == 3, log
     assert "rst falls at tick 42" in log
+
+
+def test_xfer_not_held_in_first_row_is_caught(tmp_path):
+    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
+    unheld = source.replace("xfer_d  = next_xfer_held || ", "xfer_d  = ")
+    assert unheld != source
+    planted = tmp_path / "unheld.sv"
+    planted.write_text("// Deliberate test bug: XFER lets go at tick 4 of the first row\n" + unheld)
+    model = tmp_path / "unheld.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(model), str(ROOT / "rtl/jelcol_seq_cosim.sv"),
+                    str(planted)], check=True, capture_output=True, timeout=60)
+
+    # Only the first fall moves, and row 2's still comes at tick 88.
+    errors, log = run_deck(tmp_path / "run", model)
+    assert errors == 1, log
+    assert "xfer falls at tick 4" in log

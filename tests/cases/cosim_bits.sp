@@ -51,9 +51,9 @@ let start = t0 - 10e-9
 
 * Each output has its own pair of edges in ticks after row 1 begins.
 * g4 falls when row 2 latches gain 1x, 84 ticks after row 1 begins.
-* rst, held since reset, first falls at tick 10 of row 1.
+* rst, held since reset, first falls at tick 10 of row 1, and xfer at tick 24 of it.
 compose up_ticks values 0 32 56 48 32 69 69 54 0 60
-compose down_ticks values 69 10 30 4 52 52 53 68 84 68
+compose down_ticks values 69 10 30 24 52 52 53 68 84 68
 let i = 0
 foreach name sel rst clamp xfer ae az azf ampf g4 valid
   let up = -1
@@ -100,6 +100,15 @@ if again < 0 or abs(again_tick - 42) > 0.2
 end
 if idle > low
   echo "rst is $&idle V between the rows"
+  let errors = errors + 1
+end
+
+* xfer falls at tick 4 of row 2, which begins 84 ticks after row 1
+let xfer_again = -1
+meas tran xfer_again when v(xfer)=$&half fall=2 td=$&start
+let xfer_again_tick = (xfer_again - t0) / tick
+if xfer_again < 0 or abs(xfer_again_tick - 88) > 0.2
+  echo "xfer falls again at tick $&xfer_again_tick"
   let errors = errors + 1
 end
 
