@@ -7,7 +7,7 @@ vgain gain_s 0 {vddl}
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
-tran 1n 4.85u 0 10n
+tran 1n 4.8u 0 10n
 
 let nrows = 1
 let t_first = 1.1u

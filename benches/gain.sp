@@ -18,7 +18,7 @@ vgain gain_s 0 PWL(0 0
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
-tran 1n 17.55u 0 10n
+tran 1n 17.0u 0 10n
 
 let nrows = 4
 let t_first = 1.1u

@@ -32,7 +32,7 @@ vgain gain_s 0 0
 
 .control
 save v(vdda) v(col) v(out) v(vamp) v(valid) v(xcol.clamp_h) v(xcol.az_h)
-tran 1n 41.85u 0 10n
+tran 1n 41.3u 0 10n
 
 let nrows = 10
 let t_first = 1.1u

@@ -38,8 +38,12 @@ The gain is, with k the charge-sharing factor of the island of A and B,
     OUT - VAMP = (C_in / C_f) * k * (COL_reset - COL_signal)
 
 C_in is five units of 5.2 um cap_cmim, C_f is one unit at gain 4 and four units at gain 1,
-and C_S is 23 units (22 and a trim unit drawn whole), which puts k near 0.79. C_f at
-gain 4 is trimmed to a 4.97 um unit for the 2.2 fF that the drawn core couples from F2 onto F.
+and C_S is 23 units (22 and a trim unit drawn whole), which puts k near 0.79. In the drawn
+core about 4.4 fF of wiring acts as gain-4 feedback (X to OUT 1.08 fF, F2 to F 2.16 fF,
+F2 to OUT 0.47 fF and X to F 0.66 fF in the extracted netlist), so the gain-4 unit of C_f
+is trimmed to 4.97 um. The gains are therefore right at this extraction by a trim, not yet
+by unit count, and the array is not yet common-centroid for C_S: its trim unit sits at one
+side. The redrawn core that holds both by construction is not built yet.
 
 ::
 
@@ -55,63 +59,113 @@ gain 4 is trimmed to a 4.97 um unit for the 2.2 fF that the drawn core couples f
 Pins
 ----
 
+The column is a slice of a sensor's readout. In an array SEL and RST are the sensor's row
+lines: they run along a row of pixels and come from the row driver at the array's edge.
+CLAMP, XFER, AE, AZ, AZF, AMPF and G4 are the column's own phases, the same for every
+column, and each column turns them to VDDA levels in its own level shifters.
+
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 68
+   :widths: 22 10 14 54
 
    * - Pin
      - Dir
+     - Line
      - Function
    * - PD
      - in
+     - pixel
      - photodiode node of the pixel (a bench model of 10 fF and a photocurrent)
    * - COL
      - inout
+     - column
      - column line, 2 pF in every bench
    * - OUT
      - out
+     - column
      - column output bus, 1 pF in every bench
    * - VM
      - in
+     - reference
      - clamp level, 1.0 V
    * - VAMP
      - in
+     - reference
      - amplifier reference, 1.1 V, and the output's dark level
    * - VRST
      - in
-     - reset drain of the pixel, VDDA - 0.36 V
+     - reference
+     - reset drain of the pixel, VDDA - 0.36 V within 20 mV
    * - IBIAS
      - in
-     - bias reference, 5 uA into the block
-   * - SEL RST CLAMP XFER AE AZ AZF AMPF G4
+     - reference
+     - bias current, 5 uA into the block
+   * - SEL, RST
      - in
-     - phases from the sequencer at VDDL levels
+     - row
+     - row select and pixel reset, VDDL levels
+   * - CLAMP, XFER, AE, AZ, AZF, AMPF, G4
+     - in
+     - column
+     - the column's phases, VDDL levels
    * - VDDL
      - supply
-     - logic supply of the sequencer, the buffers and the level shifters' inputs
+     -
+     - logic supply of the phase buffers and the level shifters' inputs
    * - VDDA
      - supply
+     -
      - analog supply
    * - VSSA
      - supply
+     -
      - ground
 
 The sequencer jelcol_seq has the ports clk, rst_n, row_start and gain4 in, and sel, rst,
-clamp, xfer, ae, az, azf, ampf, g4 and valid out. Every output comes straight from a flop.
+clamp, xfer, ae, az, azf, ampf, g4 and valid out. It drives the nine phase pins above
+through a sg13g2_buf_1 each on VDDL. One sequencer can serve every column of an array,
+since all columns take the same phases, while sel and rst go to the row driver of the row
+being read. valid marks the output window.
+
+What is not built
+-----------------
+
+The column is simulated as a whole, with the core drawn and extracted, but the slice itself
+is not drawn: the level shifters, the load and the bias exist as schematics only, and there
+is no slice layout and no LEF. The standby mode and the dual-gain readout are not built. The
+capacitor array of the drawn core is not yet common-centroid for C_S by unit count, and its
+gain-4 feedback unit is trimmed for the wiring of one extraction (see above). The FPN row
+holds for a dark row read 3.4 us after the photodiode's reset; at longer exposures the reset
+device's dark drift adds the spread given under Dark signal. Each of these stands open in
+``signoff/pending``.
+
+Electrical characteristics
+--------------------------
+
+Typical is tt, 3.3 V, 27 C with VDDL 1.2 V. Min and max are over the three corners of the
+CI run: typical, slow (ss, 3.0 V, -40 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V,
+105 C, VDDL 1.32 V, passives bcs), and over both ends of VDDA, of temperature or of the VRST
+window where the row names them. Every figure is from ``.ci/run`` on a fresh clone of
+commit @@COMMIT@@, with the whole column simulated from its schematics and the drawn core
+from its extracted layout, unless the row says otherwise. Noise is an estimate from .noise
+of each on-phase plus kT/C of each sampled node, because ngspice has no periodic noise
+analysis.
+
+@@PARAM_TABLE@@
 
 Supplies and references
 -----------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 24 22 54
 
    * - Supply or reference
      - Range
      - Note
    * - VDDA
      - 3.0 to 3.6 V
-     - column current 206.1 uA at 3.3 V, typical (limit 220 uA), CI run of 21fc1d0
+     - @@POWER_NOTE@@
    * - VDDL
      - 1.08 to 1.32 V
      - independent of VDDA; the level shifters were run at VDDA 3.6 V against VDDL 1.08 V
@@ -120,27 +174,56 @@ Supplies and references
      -
    * - VM, VAMP
      - 1.0 V, 1.1 V
-     - from a source impedance of 100 ohm in every bench
+     - 100 ohm source impedance in every bench
    * - VRST
      - VDDA - 0.36 V, within 20 mV
-     - A reference from the sensor, referred to VDDA. The window holds its tolerance and
-       its ripple against VDDA at any frequency, since the photodiode keeps the drop of the
-       instant RST opens. 100 ohm source impedance in the benches.
+     - a DC window for the dark level and the load's headroom; its noise has a budget of
+       its own, below
    * - IBIAS
-     - 5 uA
+     - 5 uA into the block
      - mirrored to every bias line and to the anti-eclipse level VAE
 
-The benches run three corners: typical (tt, 3.3 V, 27 C, VDDL 1.2 V), slow (ss, 3.0 V,
--40 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V, 105 C, VDDL 1.32 V, passives bcs).
-Settling, phase margin and noise also run at -40 and 105 C at each corner, and the
-whole column at both ends of VDDA at each corner.
+.. list-table:: Current and power at each corner, eight rows of the ``column`` bench
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - VDDA current
+     - VDDL current
+     - Power
+     - Run
+@@POWER_ROWS@@
+
+The VDDL current is that of the ten phase buffers and the nine level shifters' input
+inverters. The sequencer's own logic runs as an event model in d_cosim and draws nothing in
+the simulation; its synthesised netlist holds 180 cells.
+
+VRST noise
+----------
+
+VRST sets the level each reset leaves on the photodiode, and the signal read of a row refers
+to the reset that began its exposure a frame earlier, while the reset read refers to the
+row's own reset. A change of VRST between the two therefore reads as signal, on every column
+of the row at once, so it shows as row banding. The ``vrst_step`` bench steps VRST by
++20 mV between the two resets of a dark row at gain 4 and by -20 mV for a mid-scale row at
+gain 1, against a run of the same sample without the steps:
+
+@@VRST_TABLE@@
+
+@@VRST_BUDGET@@
 
 Timing
 ------
 
-The bench clock is 20 MHz and a row takes 80 ticks (4 us). ROW_START and GAIN are
-asynchronous and are synchronised. GAIN is latched when a row begins, so a change takes
-effect on the next row.
+The bench clock is 20 MHz and a row cycle is 80 ticks (4 us). The benches start a row every
+81 ticks, so one idle tick follows each cycle. row_start and gain4 are asynchronous and are
+synchronised. gain4 is latched when a row begins, so a change takes effect on the next row.
+A row_start edge reaches sel 2.03 to 2.98 clocks later (101 to 149 ns at 20 MHz, over 27
+starts at every phase of the clock, sequencer RTL in Icarus). The output is valid from tick
+60, four ticks after the re-clamp at tick 56, so the 200 ns settling limit ties the clock to
+20 MHz at most. The column was simulated at 20 MHz only; a slower clock stretches every
+phase in proportion and lengthens the time the floating nodes A, B and X hold their charge,
+which was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -171,232 +254,72 @@ effect on the next row.
    * - 68, 69
      - AMPF off, then AZF and AZ on, SEL off
 
+While rst_n is low the sequencer holds RST on, and it keeps it on after the release until
+tick 10 of the first row, so the photodiode starts that row from a reset with SEL on and the
+column line settled, as at tick 42 of any row. In that first row XFER also stays on until
+tick 24, so B floats only after the release's kick on the column line has settled. The first
+row then reads as a later row does, and its exposure runs from tick 10.
+
 .. image:: datasheet_timing.png
    :alt: Phase timing of one row
 
 The timing diagram is drawn from a run of the sequencer RTL in Icarus (``make datasheet``).
 
+In an array
+-----------
+
+Each row draws charge from the shared references in every column. The net charge of one row
+of one column, the mean over the eight rows of the ``column`` bench (dark, full-scale,
+over-range and mid-scale rows), is:
+
+@@CHARGE_TABLE@@
+
+For N columns a reference supplies N times that charge each row, about N times
+@@VM_CURRENT@@ of mean current at 4 us a row for VM. The charge moves in steps at the phase
+edges, so a reference must also settle within the phase that follows.
+
 Results
 -------
 
-The table holds every row of the specification and the project's own rows, from ``.ci/run``
-on a fresh clone of commit 21fc1d0 (2026-12-25, exit status 0 in 33 min 18 s on 8 cores,
-``signoff/jelcol.toml`` SIGNOFF OPEN with dark_drift the one open row,
-``signoff/jelcol_core.toml`` SIGNOFF PASS, 227 tests passed). The worst value is over the
-three corners and, where a row asks for it, both ends of VDDA, of temperature or of the VRST
-window. "Extracted core" is the whole column with the drawn core from its extracted
-layout and the other blocks from their schematics, which signoff prints as "on the schematic".
-Read noise is an estimate from .noise of each on-phase plus kT/C of each sampled node,
-because ngspice has no periodic noise analysis.
+The table holds every row of the specification and the project's own rows against their
+limits, from ``.ci/run`` on a fresh clone of commit @@COMMIT@@ (@@CI_LINE@@). The column
+"Before" holds the CI run of 21fc1d0, the landing before this one. "Extracted core" is the
+whole column with the drawn core from its extracted layout and the other blocks from their
+schematics, which signoff prints as "on the schematic".
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 14 16 20
+@@RESULTS_TABLE@@
 
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Source
-   * - Readout error, typical
-     - at most 3 %
-     - 1.956 %
-     - typical
-     - extracted core
-   * - Readout error, every corner and both ends of VDDA
-     - at most 3 %
-     - 2.425 %
-     - slow, 3.0 V
-     - extracted core
-   * - Readout error, every corner and both ends of the VRST window
-     - at most 3 %
-     - 2.427 %
-     - slow, 0.38 V drop
-     - extracted core
-   * - Column FPN, dark, gain 4, 40 samples, 3.4 us exposure
-     - at most 2 mV (stretch 1)
-     - 0.919 mV
-     - fast
-     - extracted core
-   * - Read noise at gain 4, input-referred
-     - at most 500 uV (stretch 350)
-     - 440.8 uV
-     - fast, 105 C
-     - extracted core, estimate
-   * - Gain at gain 1
-     - 0.97 to 1.03
-     - 0.9881 to 0.9986
-     - fast, slow
-     - extracted core
-   * - Gain at gain 4
-     - 3.88 to 4.12
-     - 3.9649 to 4.0466
-     - fast, slow
-     - extracted core
-   * - Deviation from the best-fit line, gain 1, 0.1 to 1.0 V
-     - at most 1 %
-     - 0.019 %
-     - slow
-     - extracted core
-   * - Settling to 0.1 % at gain 4 into 1 pF
-     - at most 200 ns
-     - 178.1 ns
-     - slow, 105 C
-     - extracted core
-   * - Settling, drawn core alone
-     - at most 200 ns
-     - 180.8 ns
-     - slow, 105 C
-     - extracted layout
-   * - OTA phase margin, gain 1 / gain 4 / amplifier reset
-     - at least 60 deg
-     - 86.4 / 90.4 / 70.3 deg
-     - fast -40 C / fast -40 C / slow 105 C
-     - schematic
-   * - Column supply current at 3.3 V
-     - at most 220 uA
-     - 206.1 uA
-     - typical
-     - extracted core
-   * - Load cascode headroom at the bottom of a 1.0 V gain-1 swing, both ends of the VRST
-       window (project's own row)
-     - at least 50 mV
-     - 181.3 mV
-     - slow, 0.38 V drop
-     - extracted core
-   * - The same at 3.0 V and 105 C (project's own row)
-     - at least 50 mV
-     - 59.8 mV
-     - slow, 105 C, 0.38 V drop
-     - extracted core
-   * - Model gain against the column, gain 1 / gain 4
-     - at most 0.5 %
-     - 0.056 / 0.033 %
-     - typical / fast
-     - model and extracted core
-   * - Sequencer testbench failures, unknown outputs after reset
-     - 0, 0
-     - 0, 0
-     -
-     - Icarus RTL
-   * - Routed sequencer: setup slack, hold slack, route violations
-     - at least 0 ns, 0 ns; 0
-     - 38.96 ns, 0.156 ns, 0
-     - slow and fast logic corners, 5 % derate
-     - OpenROAD flow, OpenSTA
-   * - Routed sequencer: slew, capacitance and fanout violations (project's own row)
-     - 0
-     - 0
-     - slow and fast logic corners
-     - OpenROAD flow, OpenSTA
-   * - Dark level drift, next row to 1 ms, -40 and 105 C, VRST drops 0.34 to 0.38 V
-       (project's own row)
-     - at most 1 mV
-     - +5.176 and -4.870 mV, missed
-     - slow 105 C 0.38 V, fast 105 C 0.34 V
-     - schematic pixel, load and bias
-   * - DRC and LVS of the drawn core
-     - 0, match
-     - 0, match
-     -
-     - layout
-   * - Photodiode reset noise (reported)
-     - none
-     - 417.6 to 558.6 uV
-     - every corner
-     - schematic pixel, estimate
-   * - Area of the drawn core
-     - none
-     - 4210.8 um2 (45.2 um wide)
-     -
-     - layout
-
-Dark drift and the VRST window
-------------------------------
+Dark signal
+-----------
 
 The dark level on the column line moves with exposure when hot, because two leakages of the
 reset PMOS meet on the photodiode. Its drain junction lifts it and its channel pulls it
-towards VRST. The table gives the change from the next row (3.4 us after reset) to 1 ms,
-signed, from the ``drift`` bench (pixel, load and bias from their schematics) in the CI run
-of 21fc1d0.
+towards VRST. The ``drift`` bench (pixel, load and bias from their schematics) reads the
+dark level one row after the reset and again 1 ms later.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 18 18 18
+@@DRIFT_TABLE@@
 
-   * - Corner
-     - Temperature
-     - VRST drop 0.34 V
-     - 0.36 V
-     - 0.38 V
-   * - typical (tt, 3.3 V)
-     - -40 C
-     - -0.001 mV
-     - +0.003 mV
-     - 0.000 mV
-   * - typical (tt, 3.3 V)
-     - 105 C
-     - +1.332 mV
-     - +3.214 mV
-     - +4.247 mV
-   * - slow (ss, 3.0 V)
-     - -40 C
-     - -0.003 mV
-     - -0.001 mV
-     - -0.002 mV
-   * - slow (ss, 3.0 V)
-     - 105 C
-     - +3.682 mV
-     - +4.497 mV
-     - +5.176 mV
-   * - fast (ff, 3.6 V)
-     - -40 C
-     - +0.009 mV
-     - +0.008 mV
-     - +0.003 mV
-   * - fast (ff, 3.6 V)
-     - 105 C
-     - -4.870 mV
-     - -0.806 mV
-     - +2.302 mV
+The row dark_drift holds this to 1 mV. Nine recorded attempts on the reset edge, the reset
+PMOS and the drop left it out of reach (doc/design_notes.rst), so it stands unmet with its
+best figure. Its spread over pixels follows the reset PMOS's threshold mismatch and no black
+level removes it:
 
-The row's limit is 1 mV, so it is open at 105 C. Nine recorded attempts on the reset edge,
-the reset PMOS and the drop reached 2.96 mV at best. The bench's photodiode has no dark
-current of its own. A hand estimate from the Area-efficient CDS scheme's table of sensor
-characteristics (0.48 fA per pixel at 25 C) puts a real photodiode's own dark signal on
-10 fF at 4.8 to 12 mV in 1 ms at 105 C, pulling the other way, so at long exposures the
-sensor's own dark current rules. The FPN rows are met at the 3.4 us exposure of the fpn
-bench. At long exposures the drift adds to each pixel's dark level, and its spread over
-pixels, which follows the reset PMOS's threshold mismatch, was not simulated.
+@@SPREAD_TABLE@@
 
-At the low end of the window the reset level is lowest, which leaves the least room for the
-column load below a full swing. The ``column`` bench gives, at drops of 0.34 and 0.38 V
-(CI run of 21fc1d0, except the last line at 0.34 V, which is a ``signoff sim`` run on the
-sources of commit 82bc14c with the replica's own bias block):
+The bench's photodiode has no dark current of its own. We assume a real one of 0.48 fA at
+25 C (the Area-efficient CDS scheme, table of sensor characteristics, an n-well photodiode
+of 4.25 um2) that doubles every 10 C as generation current, about 120 fA at 105 C. On 10 fF
+that is 12 mV per ms on the photodiode, about @@PD_DARK_COL@@ per ms on the column line, and
+it pulls the other way from the reset device's drain junction. Its mean is a black level;
+its spread over pixels is not modelled here.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
+At the low end of the VRST window the reset level is lowest, which leaves the least room for
+the column load below a full swing. The margin is the load cascode's vds - vdsat on a
+replica load whose line is swept down, read at the lowest signal level an in-range pixel
+reaches: the full-scale row's reset level, less three sigma of the reset level's spread over
+pixels, less 1.0 V over the row's own gain at gain 1.
 
-   * - Corner
-     - Load cascode margin (at least 50 mV)
-     - Readout error (at most 3 %)
-   * - slow (ss, 3.0 V, -40 C)
-     - 217.2 / 181.3 mV
-     - 2.423 / 2.427 %
-   * - typical (tt, 3.3 V, 27 C)
-     - 502.7 / 466.6 mV
-     - 1.956 / 1.957 %
-   * - fast (ff, 3.6 V, 105 C)
-     - 786.1 / 749.3 mV
-     - 1.659 / 1.660 %
-   * - ss, 3.0 V, 105 C (row load_margin_hot at 0.38 V)
-     - 95.5 / 59.8 mV
-     - 2.528 / 2.563 %
-
-The margin is the load cascode's vds - vdsat on a replica load whose line is swept down,
-read with the line at the bottom of a full 1.0 V gain-1 swing from the full-scale row's
-reset level. The core is extracted and the other blocks are schematics.
+@@MARGIN_TABLE@@
 
 Curves
 ------
@@ -411,7 +334,7 @@ Curves
    :alt: 256-column dark image of the model and its histogram
 
 .. image:: datasheet_settling.png
-   :alt: Settling of a full-scale step at gain 4, slow corner
+   :alt: Settling of a full-scale step at gain 4, slow corner, 105 C
 
 .. image:: datasheet_noise.png
    :alt: Read-noise terms at gain 4, fast corner
@@ -572,22 +495,14 @@ Pixel supply. The pixel resets its photodiode to VRST, 0.36 V below VDDA within 
 while the reset PMOS's n-well stays on VDDA. With the drain on VDDA the switch-off kick
 lifted the photodiode above the well and the drain junction bled it for milliseconds. Every
 bench feeds VRST through 100 ohm, and the figures hold for a source of that impedance or
-lower. VRST itself sets the reset level, so a change of VRST between two resets of the same
-pixel reads as signal. No bench has run VRST with noise or ripple against ground.
+lower.
 
 Bias. IBIAS is 5 uA into the block. The OTA takes 80 uA in its tail and the column load
 about 10 uA, both mirrored from IBIAS, so the column current scales with it. The load's
 cascode has a gate line of its own, VBNCL, set lower than the OTA's VBNC.
 
 Photodiode. Every figure assumes a 10 fF photodiode, modelled as a capacitance and a
-photocurrent that fades over the last 50 mV above ground. The full-scale light of the benches
-(5.4 nA over a row) gives a 1.0 V column swing.
-
-FPN. The FPN rows read a dark row 3.4 us after the photodiode reset, so their exposure is
-3.4 us. The dark level on the column line drifts with exposure when hot (-4.9 to +5.2 mV
-between 3.4 us and 1 ms at 105 C, against the project's own 1 mV row), so at long exposures
-the dark level moves by that much. The double sampling does not remove it, because it
-builds up before the signal is read.
+photocurrent that fades over the last 50 mV above ground. @@CG_NOTE@@
 
 Saturating light and eclipse. A pixel under light beyond full scale, and one under 1000 times
 the saturating light (the eclipse case), reads full scale at both gains, because the
@@ -596,10 +511,10 @@ row reads correctly after either. At gain 4 and the fast corner the re-clamp aft
 saturated read pulls X below ground for a moment, and the amplifier reset restores it before
 the next row.
 
-Row start during a row. A ROW_START seen from tick 69 on is held and starts the next row as
+Row start during a row. A row_start seen from tick 69 on is held and starts the next row as
 soon as the cycle ends. An earlier one is ignored. The sequencer's reset (rst_n) may be
 asserted and released at any time. It clears every flip-flop at once, and a two-flop
-synchroniser lets them go on the second rising clock edge after rst_n rises, so a ROW_START
+synchroniser lets them go on the second rising clock edge after rst_n rises, so a row_start
 is seen from the edge after that.
 
-Gain change. GAIN is latched when a row begins, so the row that is running keeps its gain.
+Gain change. gain4 is latched when a row begins, so the row that is running keeps its gain.

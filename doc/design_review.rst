@@ -10,8 +10,10 @@ reviewer who was given only the specification and the changed plan, and worked i
 by hand and in small decks of its own (P1 to P6). The work on the model, the sequencer's
 flow and the noise bench on the extracted core found the cases M1 to M7 by runs, which are
 named in each row. The review of the drawn core, the model and the flow gave the cases
-marked L, and the review of the plan for the modes the case Q4. The table keeps each
-fault that was shown with a failing case, its fix, and the test or run that covers it now.
+marked L, and the review of the plan for the modes the case Q4. The review of the reset
+drain's landing gave the cases N1 to N8, and the review of the plan as changed after it the
+cases V1 to V5. The table keeps each fault that was shown with a failing case, its fix,
+and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +312,124 @@ fault that was shown with a failing case, its fix, and the test or run that cove
        3.0 V and 105 C.
      - ``column`` bench at drops of 0.34 and 0.38 V, rows load_margin, load_margin_hot
        and function_vrst_window.
+   * - N1
+     - VRST was given a window that covered its DC drop only, while a 20 mV step of VRST
+       between the reset that starts an exposure and the row's own reset read +19.0 mV at
+       gain 1 and -81 mV at gain 4 at fast. The same VRST reaches every column of a row, so
+       it shows as row banding, and the datasheet said the window held ripple at any
+       frequency.
+     - serious
+     - The window stays a DC window and the datasheet says so. The ``vrst_step`` bench
+       (two rows, no flush row) steps VRST by +20 mV before the first row's own reset and
+       by -20 mV before the second's, against a run of the same sample without the steps,
+       and prints the VRST-to-output gain at both gains. The datasheet gives the VRST noise
+       and ripple, absolute against VSSA, from the frame rate to the reset's bandwidth,
+       that keep the row noise under a tenth of the read noise, and the same limit on VDDA
+       where VRST is made from it.
+     - ``vrst_step`` bench at every corner, rows vrst_step_g1 and vrst_step_g4 (printed,
+       no limit): @@VRST_GAINS@@.
+   * - N2
+     - The dark drift's spread over pixels was not judged. Forty samples at fast, 105 C
+       and a 0.36 V drop spread by 0.78 mV rms in 1 ms, about 3.1 mV at the output at
+       gain 4, and no black level removes it. The photodiode estimate was scaled to 1 ms.
+     - serious
+     - The ``drift`` bench runs 40 mismatch samples at 105 C at every corner and both ends
+       of the VRST window, and the row dark_drift_spread prints the sigma of the signed
+       drift. ``make drift-frame`` runs the same samples to a 33 ms frame, whose result is
+       recorded in the design notes and the datasheet beside a stated photodiode dark
+       current. dark_drift is given out_of_reach with its nine recorded attempts.
+     - rows dark_drift_spread and reset_level_spread (printed, no limit): @@DRIFT_SPREAD@@;
+       ``make drift-frame``: @@DRIFT_FRAME@@.
+   * - N3
+     - load_margin was read at a nominal 1.000 V swing from the nominal pixel's reset
+       level. The real cascode at the full-scale row's own signal sample at ss, 3.0 V,
+       105 C and a 0.38 V drop kept 42.6 mV where the row printed 60.3 mV, and the reset
+       level's spread over pixels was not counted.
+     - moderate
+     - The margin is read at the lowest signal level an in-range pixel reaches: the
+       full-scale row's reset level, less three sigma of the reset level's spread over
+       mismatch samples, less 1.0 V over the row's own gain at gain 1. It fell short, and
+       the load's cascode and its gate line were resized (@@LOAD_CHANGE@@).
+     - ``column`` bench, rows load_margin and load_margin_hot: @@LOAD_MARGINS@@.
+   * - N4
+     - The benches read COL_signal where the clamp line crosses half supply, inside the
+       clamp's charge injection on the column line (1.7521, 1.7507 and 1.7502 V at -0.5, 0
+       and +0.5 ns), while the light still moved the line. Same-level rows agreed within
+       8 uV at the output while their swings spread by 87 uV.
+     - moderate
+     - Every row's light ends at tick 20, and the signal level is read 5 ns before the
+       clamp line's crossing, on a flat line. The model's pixel follows the same light.
+     - ``linearity`` bench at fast with its waveforms written out: reads 5, 10 and 20 ns
+       ahead agree within 0.2 uV, and the deviation of each level at the output within
+       0.14 uV between the crossing and 5 ns ahead. Known-answer tests in
+       tests/test_column_measure.py (a glitch at the edge, a level reached 20 ns before it).
+   * - N5
+     - transfer_on_clamp_phase.patch applied only with fuzz, the synchroniser's note quoted
+       the old harness times, and the OTA schematic labelled its mirror 32.5 uA a side.
+     - minor
+     - Both fault patches regenerated so that ``git apply --check`` takes them, the note
+       corrected, the label 40 uA a side.
+     - planted faults in CI.
+   * - N6
+     - README and datasheet did not say what is not built, called the array
+       common-centroid, and did not state the FPN row's exposure.
+     - serious
+     - Both say what is not built (the drawn slice, LEF, standby, dual gain and the drawn
+       level shifter, load and bias), that the array is not yet common-centroid for C_S by
+       unit count, and the exposure at which the FPN row holds.
+     - read of README.md and doc/datasheet.rst.
+   * - N7
+     - The datasheet lacked what an integrator sizes a sensor from, and the repository had
+       no licence.
+     - moderate
+     - A parameter table with conditions and min, typ and max over the corners; VDDA and
+       VDDL current and power at each corner; the ranges of OUT, COL and IBIAS; the
+       conversion gain, read noise in electrons and total temporal noise; clock, latency
+       and the valid window; row lines, column lines and the charge per row from VM, VAMP
+       and VRST. The IP is under the Apache License 2.0 (LICENSE).
+     - ``column`` bench figures iddl_ua, q_vm_fc, q_vamp_fc, q_vrst_fc, ibias_v,
+       out_max_v and out_min_v with their printed rows; read of the datasheet.
+   * - N8
+     - The spec check took 209 CPU-minutes of runs, and the next benches add to it.
+     - moderate
+     - The sequencer holds RST from its reset to tick 10 of the first row and B at VM to
+       tick 24 of that row, so the first row after power-up reads as a later dark row, and
+       the whole-column benches dropped their flush rows.
+     - ``first_row`` bench at every corner (two samples): @@FIRST_ROW@@; CPU-minutes of
+       the spec check in the closing run: @@CPU@@.
+   * - V1
+     - The Levels table still gave VRST as about VDDA - 0.3 V and a stale headroom, and the
+       anti-eclipse floor's separation below the lowest normal reset level hot was never
+       stated.
+     - moderate
+     - Levels from the measured runs, and the ``column`` bench prints floor_gap_mv, the
+       floor's distance below the lowest normal reset level (the reset level less three
+       sigma of its spread).
+     - row floor_gap at ss, 3.0 V, 105 C and a 0.38 V drop (printed, no limit): @@FLOOR@@.
+   * - V2
+     - A first row read first after power-up would read white, because no reset came
+       before it.
+     - serious
+     - The sequencer holds RST while in reset and releases it in the first row with SEL on,
+       and holds B at VM until the release's kick has settled.
+     - as N8.
+   * - V3
+     - A larger unit capacitor puts more capacitance on X in the amplifier-reset loop.
+     - serious
+     - Each sizing attempt records that loop's margin. Belongs to the redrawn core, still
+       open and listed in signoff/pending.
+     - open.
+   * - V4
+     - The drift is a balance of two leakages and cannot be scaled from 1 ms to a frame.
+     - moderate
+     - ``make drift-frame`` runs the drift bench's samples to 33 ms.
+     - as N2.
+   * - V5
+     - vrst_step on the whole column at both gains and three corners would cost about
+       6 CPU-minutes with flush rows.
+     - moderate
+     - Two rows, dark at gain 4 and mid-scale at gain 1, with no flush row.
+     - as N1.
 
 The review of the drawn core also named minor items. Those outside the layout are fixed
 where they stood. The column harness's comment now gives tick 70 for the light, as the

@@ -10,10 +10,24 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "scripts/sequencer_bench.sh"
 
 # Rows of the testbench that run through tick 30, each of which sees a late clamp edge once.
-ROWS_THROUGH_TICK_30 = 77
+ROWS_THROUGH_TICK_30 = 102
+
+# Checked cycles of the testbench in its two resets, and from each release of reset to
+# tick 10 of the first row (six idle cycles and twice ten ticks).
+CYCLES_IN_RESET = 12
+CYCLES_HELD_AFTER_RESET = 26
 
 # Clock edges in the reset test between reset and the first row start.
 EDGES_BEFORE_FIRST_ROW = 17
+
+# First rows of the testbench, one after each reset, and the ticks from 4 to 23 of each in
+# which XFER stays on.
+FIRST_ROWS = 2
+XFER_HELD_TICKS = 20
+
+# Ticks from 4 to 23 of the later rows, of which the row cut by the second reset has reached
+# tick 20.
+LATER_ROW_HELD_TICKS = 100 * XFER_HELD_TICKS + 16
 
 
 def run_bench(root, env=None):
@@ -134,3 +148,78 @@ def test_reset_released_without_its_synchroniser_fails(tmp_path):
         assert result.returncode == 0, result.stderr
         assert figure(result.stdout, "failures") > 0, what
         assert figure(result.stdout, "unknown_outputs") == 0
+
+
+def test_rst_off_in_reset_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "      rst   <= 1'b1;\n", "      rst   <= 1'b0;\n",
+          "RST is off while the sequencer is in reset")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == CYCLES_IN_RESET
+    assert "RST wrong" in result.stderr
+
+
+def test_rst_dropped_before_first_row_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "assign next_rst_held = rst_held && ",
+          "assign next_rst_held = 1'b0 && ", "RST is let go as reset ends")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == CYCLES_HELD_AFTER_RESET
+    assert "rst is 0, expected 1" in result.stderr
+    assert "RST wrong" in result.stderr
+
+
+def test_rst_held_in_every_idle_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "    rst_d   = next_rst_held;", "    rst_d   = 1'b1;",
+          "RST is on between rows too")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") > 100
+    assert "rst is 1, expected 0" in result.stderr
+    assert "RST wrong" in result.stderr
+
+
+def test_first_release_one_tick_early_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "FIRST_RST_OFF = 7'd10", "FIRST_RST_OFF = 7'd9",
+          "RST lets go at tick 9 of the first row")
+    result = run_bench(root)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") == 2
+    assert "tick 9: rst is 0, expected 1" in result.stderr
+
+
+def test_xfer_let_go_at_tick_4_in_first_row_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "xfer_d  = next_xfer_held || ", "xfer_d  = ",
+          "XFER lets go at tick 4 of the first row too")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == FIRST_ROWS * XFER_HELD_TICKS + 1
+    assert "tick 4: xfer is 0, expected 1" in result.stderr
+    assert "let go at ticks 4 and 4" in result.stderr
+
+
+def test_xfer_held_to_tick_24_in_every_row_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "xfer_d  = next_xfer_held || next_tick < 7'd4 ||",
+          "xfer_d  = next_tick < 7'd24 ||", "XFER lets go at tick 24 of every row")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == LATER_ROW_HELD_TICKS + 1
+    assert "tick 4: xfer is 1, expected 0" in result.stderr
+    assert "let go at ticks 24 and 24" in result.stderr
+
+
+def test_first_xfer_release_one_tick_early_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "FIRST_XFER_OFF = 7'd24", "FIRST_XFER_OFF = 7'd23",
+          "XFER lets go at tick 23 of the first row")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == FIRST_ROWS + 1
+    assert "tick 23: xfer is 0, expected 1" in result.stderr
+    assert "let go at ticks 23 and 4" in result.stderr
