@@ -281,6 +281,17 @@ def test_precharge_shift_follows_the_light(image, tmp_path):
     assert rise[1] == pytest.approx(expected, abs=3e-5)
 
 
+def test_first_row_floats_b_on_a_flat_line(image, tmp_path):
+    # The sequencer holds RST to tick 10 of the first row after reset and XFER to tick 24,
+    # after that row's light has ended, so none of its fall reaches the island. The second
+    # row is exposed from tick 70 of the first and keeps 16 of its 31 ticks after XFER opens.
+    slope = 0.8 / 1550
+    later = 0.8 - 1.25 * (0.01 * 0.8 * 16 / 31 + slope * 5.0)
+    rise = run(image, tmp_path, [(1, 0.8), (1, 0.8)], precharge_coupling=0.01, precharge_track_ns=5.0)
+    assert rise[0] == pytest.approx(0.8, abs=3e-5)
+    assert rise[1] == pytest.approx(later, abs=3e-5)
+
+
 def test_precharge_from_three_rows():
     figures = {"island_still": [0.9999729], "island_step": [0.9979887], "island_ramp": [0.9988412],
                "col_slope_v_per_ns": [-0.0008], "col_at_open": [1.349176], "col_still": [1.15]}
