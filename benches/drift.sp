@@ -1,9 +1,15 @@
-* jelcol pixel and load, dark level drift from the next row to 1 ms after reset
+* jelcol pixel and load, dark level drift from the next row to a late read after reset
 
 * Row timing as the sequencer's: SEL from tick 0 to 69, RST from 32 to 42, AE from 32 to 52.
-* The pixel is read again one row later (tick 30, 3.4 us after reset) and at 1 ms, each time
-* 1.5 us after SEL, and sits unselected in between, as it does in the array.
+* The pixel is read again one row later (tick 30, 3.4 us after reset) and t_late after the
+* reset ends, each time 1.5 us after SEL, and sits unselected in between, as it does in the array.
 .param tk=50n t1=2u t_ramp=1u ibias=5u cpd=10f vrst_drop=0.36 rstb_rise=2n
+
+* late read and the largest time step in the idle stretch before it
+.param t_late=1m t_step=0.2u
+.csparam t_late_read={t1+42*tk+t_late}
+.csparam t_stop={t1+42*tk+t_late+0.1u}
+.csparam t_step_max={t_step}
 
 * supplies and references
 vdda_src vdda_s 0 PWL(0 0 {t_ramp} {vdd})
@@ -17,7 +23,7 @@ ibias_src vdda ibias PWL(0 0 {t_ramp} {ibias})
 * row and floor lines, VDDA levels after the level shifters
 vsel_src sel_s 0 PWL(0 0 {t1} 0 {t1+2n} {vdd} {t1+69*tk} {vdd} {t1+69*tk+2n} 0
 + {t1+80*tk} 0 {t1+80*tk+2n} {vdd} {t1+149*tk} {vdd} {t1+149*tk+2n} 0
-+ {t1+42*tk+1m-30*tk} 0 {t1+42*tk+1m-30*tk+2n} {vdd} {t1+42*tk+1m+39*tk} {vdd} {t1+42*tk+1m+39*tk+2n} 0)
++ {t1+42*tk+t_late-30*tk} 0 {t1+42*tk+t_late-30*tk+2n} {vdd} {t1+42*tk+t_late+39*tk} {vdd} {t1+42*tk+t_late+39*tk+2n} 0)
 rsel sel_s sel 1k
 * rstb_rise sets the reset PMOS's off edge, which decides how much channel charge lands on PD
 vrstb_src rstb_s 0 PWL(0 0 {t_ramp} {vdd} {t1+32*tk} {vdd} {t1+32*tk+2n} 0 {t1+42*tk} 0 {t1+42*tk+rstb_rise} {vdd})
@@ -43,19 +49,18 @@ rclamp vm a 1k
 
 .control
 save v(col) v(pd)
-* Steps up to 0.2 us through the idle millisecond; the reads sit 1.5 us after SEL edges,
-* which the time step follows, and a run at 1 ns steps gave a drift within 5 % of this.
-tran 1n 1.0042m 0 0.2u
+* Steps up to t_step through the idle stretch; the reads sit 1.5 us after SEL edges,
+* which the time step follows. At 1 ms a run at 1 ns steps gave a drift within 5 % of 0.2 us.
+tran 1n $&t_stop 0 $&t_step_max
 
 let t_reset_read = 4.6u
 let t_next_row = 7.5u
-let t_late = 1.0041m
 let col_reset = -1
 let col_next = -1
 let col_late = -1
 meas tran col_reset find v(col) at=$&t_reset_read
 meas tran col_next find v(col) at=$&t_next_row
-meas tran col_late find v(col) at=$&t_late
+meas tran col_late find v(col) at=$&t_late_read
 if col_reset > 0 & col_next > 0 & col_late > 0
   let drift_signed = 1000*(col_late - col_next)
   let drift = abs(drift_signed)
