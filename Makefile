@@ -9,7 +9,7 @@ CELLS := jelcol_pixel jelcol_load jelcol_sampler jelcol_ota jelcol_array jelcol_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist rtl typ corners fpn signoff test layout lvs pex flow model datasheet clean
+.PHONY: all netlist rtl typ corners fpn drift-frame signoff test layout lvs pex flow model datasheet clean
 
 all: netlist rtl layout
 
@@ -36,6 +36,20 @@ corners signoff: all
 # dark FPN over the 40 mismatch samples at typical
 fpn: all
 	signoff sim -j $(JOBS) $(CONFIG) fpn --corner typical --samples 40
+
+# dark drift over a 33 ms frame, 40 samples hot at every corner and both ends of the VRST window
+# The idle stretch steps by up to 10 us, which gave the drift of a 0.2 us run within 0.1 %.
+FRAME := build/drift_frame
+
+drift-frame: all
+	for corner in fast typical slow; do \
+	  signoff sim -j $(JOBS) $(CONFIG) drift --corner $$corner --samples 40 --at temp=105 \
+	    --at vrst_drop=0.34,0.38 --at t_late=33m --at t_step=10u --out $(FRAME)/$$corner \
+	    >$(FRAME)-$$corner.log 2>&1 || { cat $(FRAME)-$$corner.log; exit 1; }; \
+	done
+	python3 benches/sample_spread.py $(FRAME)/fast/spec/drift $(FRAME)/typical/spec/drift \
+	  $(FRAME)/slow/spec/drift --figures dark_drift_signed_mv col_reset_v --samples 40 \
+	  --out $(FRAME)/spread.md
 
 # .ci/run installs the test packages from tests/requirements.txt; make test never reaches a registry
 test: all
