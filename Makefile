@@ -38,16 +38,16 @@ fpn: all
 	signoff sim -j $(JOBS) $(CONFIG) fpn --corner typical --samples 40
 
 # dark drift over a 33 ms frame, 40 samples hot at every corner and both ends of the VRST window
-# The idle stretch steps by up to 10 us, which gave the drift of a 0.2 us run within 0.1 %.
+# The idle stretch steps by up to 10 us, which gave the drift of a 0.2 us run within 0.3 %.
 FRAME := build/drift_frame
 
 # signoff sim exits 1 on the missed dark_drift row, so the spread script checks that every
-# sample printed its figures instead.
+# sample printed its figures instead. Any other exit status stops the target.
 drift-frame: all
 	for corner in fast typical slow; do \
 	  signoff sim -j $(JOBS) $(CONFIG) drift --corner $$corner --samples 40 --at temp=105 \
 	    --at vrst_drop=0.34,0.38 --at t_late=33m --at t_step=10u --out $(FRAME)/$$corner \
-	    >$(FRAME)-$$corner.log 2>&1; \
+	    >$(FRAME)-$$corner.log 2>&1 || [ $$? -eq 1 ] || { cat $(FRAME)-$$corner.log; exit 1; }; \
 	done
 	python3 benches/sample_spread.py $(FRAME)/fast/spec/drift $(FRAME)/typical/spec/drift \
 	  $(FRAME)/slow/spec/drift --figures dark_drift_signed_mv col_reset_v --samples 40 \

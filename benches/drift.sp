@@ -11,9 +11,9 @@
 .csparam t_stop={t1+42*tk+t_late+0.1u}
 .csparam t_step_max={t_step}
 
-* The kick on PD is 10 fF of charge, which the default charge tolerance (10 fC) and trtol
-* leave unchecked, so the drift moved by 1 mV with the largest time step. These two make it
-* agree within 0.01 mV from 1 ns to 10 us steps.
+* The reset kick is about 2 fC on PD, which the default charge tolerance (10 fC) and trtol
+* leave unchecked, so the drift moved by up to 1 mV with the largest time step. With these
+* two it agrees within 0.01 mV from 20 ns to 10 us steps.
 .option chgtol=1e-16 trtol=1
 
 * supplies and references

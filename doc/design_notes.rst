@@ -868,3 +868,159 @@ First row still 0.7 to 1.6 mV above a later dark row
    0.1 mV of a later row's at every corner. Not tried: holding XFER on in the first row until
    the line has settled after the release, so that B is precharged after the step, which
    would move a phase of the first row.
+
+Dark drift spread and VRST between the resets
+---------------------------------------------
+
+Time step of the drift bench
+   The ``drift`` bench at fast, 105 C and a 0.34 V drop gave -4.87 mV with its 0.2 us
+   largest step, and -5.83, -5.38, -5.16, -5.79 and -5.52 mV with 1 ns, 2 ns, 10 ns, 50 ns
+   and 1 us, so its figure did not converge with the time step. The reset kick puts about
+   2 fC on PD, far under ngspice's default charge tolerance of 10 fC, and with the default
+   trtol of 7 PD after the reset landed up to 5 mV apart between those runs, which moved the
+   hot drift by up to 1 mV. The bench now sets ``chgtol=1e-16 trtol=1``. With both, PD after
+   the reset agrees within 0.04 mV from 1 ns to 2 us steps and the drift within 0.01 mV
+   from 20 ns to 10 us (scratch copies of the bench's run deck at fast, 105 C, 0.34 V), while either alone left
+   0.3 mV of PD between 1 ns and 0.2 us. A run still takes about 1.9 s. The figures of
+   dark_drift moved as below (``signoff sim`` at each corner, schematic, branch drift), and
+   at -40 C every corner now drifts by 0.03 to 0.07 mV, where 0.01 mV was printed before.
+
+   ========  ==========  ===========  ===========
+   105 C     VRST drop   Before       Now
+   ========  ==========  ===========  ===========
+   typical   0.34 V      +1.332 mV    +1.471 mV
+   typical   0.36 V      +3.214 mV    +3.216 mV
+   typical   0.38 V      +4.247 mV    +4.421 mV
+   slow      0.34 V      +3.682 mV    +3.698 mV
+   slow      0.36 V      +4.497 mV    +4.517 mV
+   slow      0.38 V      +5.176 mV    +5.182 mV
+   fast      0.34 V      -4.870 mV    -4.604 mV
+   fast      0.36 V      -0.806 mV    -0.395 mV
+   fast      0.38 V      +2.302 mV    +2.394 mV
+   ========  ==========  ===========  ===========
+
+   The bench's late read is now a parameter ``t_late`` (1 ms by default), as is the idle
+   stretch's largest step ``t_step`` (0.2 us by default).
+
+Spread of the dark drift over pixels
+   A dark level that drifts by a fixed amount is removed with the black level, but its
+   spread over pixels is fixed-pattern noise. Rows dark_drift_spread and reset_level_spread
+   print the sigma of the signed drift and of the reset level on the column line over 40
+   mismatch samples at 105 C and both ends of the VRST window. They have no limit and gate
+   nothing. ``signoff sim signoff/jelcol.toml drift --samples 40 --at temp=105 --at
+   vrst_drop=0.34,0.38`` at each corner (schematic, branch drift, 240 runs, mean and sigma
+   from ``benches/sample_spread.py``), next row to 1 ms:
+
+   ========  ============  ================  ================  =================
+   Corner    VRST drop     Drift mean        Drift sigma       Reset level sigma
+   ========  ============  ================  ================  =================
+   typical   0.34 V        +1.445 mV         0.399 mV          6.56 mV
+   typical   0.38 V        +4.405 mV         0.146 mV          6.55 mV
+   slow      0.34 V        +3.704 mV         0.101 mV          6.29 mV
+   slow      0.38 V        +5.187 mV         0.046 mV          5.56 mV
+   fast      0.34 V        -4.696 mV         1.121 mV          6.62 mV
+   fast      0.38 V        +2.352 mV         0.441 mV          6.63 mV
+   ========  ============  ================  ================  =================
+
+   The sigma is largest at fast and the low end of the window, where the reset PMOS's
+   channel and its drain junction are nearest a balance. The reset level's mean is 2.243 and
+   2.209 V at fast, 1.910 and 1.876 V at typical and 1.580 and 1.548 V at slow.
+
+Dark drift over a 33 ms frame
+   The drift is the sum of two leakages that change with the PD level, so it does not grow
+   linearly in time and a frame's figure cannot be scaled from 1 ms. ``make drift-frame``
+   runs the same 240 samples with the late read at 33 ms and writes the table to
+   ``build/drift_frame/spread.md``. The idle stretch steps by up to 10 us there. Sample 1 at
+   fast, 105 C and 0.34 V gave -25.327 mV against -25.396 mV with 0.2 us steps, and sample
+   2 -15.535 against -15.540 mV. One run takes 1.5 s and the target 3.1 minutes at
+   ``JOBS=2``. Next row to 33 ms, 40 samples at 105 C (schematic, branch drift):
+
+   ========  ============  ================  ================
+   Corner    VRST drop     Drift mean        Drift sigma
+   ========  ============  ================  ================
+   typical   0.34 V        +9.71 mV          3.28 mV
+   typical   0.38 V        +42.81 mV         3.27 mV
+   slow      0.34 V        +41.57 mV         2.75 mV
+   slow      0.38 V        +76.04 mV         2.63 mV
+   fast      0.34 V        -18.93 mV         3.47 mV
+   fast      0.38 V        +14.29 mV         3.49 mV
+   ========  ============  ================  ================
+
+   Over a frame the spread is about 3 mV at every corner on the column line, some 11 to
+   14 mV rms at the output at gain 4, and the mean reaches +76 mV at slow and the low end
+   of the window. These come from the reset device alone. The photodiode's own dark current
+   is not in the bench (see "Dark current of a real photodiode").
+
+dark_drift out of reach
+   The dark_drift row keeps its limit and now lists the nine attempts of "Storage capacitor
+   only slowed the hot dark drift" and "Dark drift at 105 C at every corner" as
+   out_of_reach. It is still measured, printed as unmet with its figure and pending.
+
+VRST step between the two resets
+   VRST is the reset drain of every pixel in a row. Whatever it does between the reset that
+   starts a row's exposure and that row's own reset lands in the row's output, on every
+   column at once, so it shows as row banding. The ``vrst_step`` bench reads five rows of
+   one column with the sequencer from branch seq, which holds RST through reset, so the
+   first row needs no flush row. The rows are dark at gain 4, mid-scale at gain 1 (about
+   0.54 V of output), dark at gain 4, mid-scale at gain 1 and dark at gain 4. VRST rises by
+   20 mV at tick 15 of row 2 and falls back at its tick 72, with 20 ns edges, by a current
+   into the harness's 100 ohm reset-drain impedance, so the harness is not changed. Row 4 is
+   the reference of row 2 and row 1 of row 3. Each pair follows the same kind of row, since
+   the first row after reset reads about 1.5 mV high at gain 4 (see "First row after reset").
+   ``benches/vrst_gain.ctl`` prints vrst_gain_g4 and vrst_gain_g1, the output change over
+   the VRST step that reached the pixel.
+
+   The plan was a second transient without the steps after ``alterparam`` and ``reset``. A
+   ``reset`` drops an ``alter`` of a PWL, and after a ``reset`` d_cosim starts with no
+   ports ("mismatched XSPICE/co-simulator input counts: 4/0") and the sequencer never runs
+   again, so the references share the stepped transient. A run with no step (scratch
+   copy, typical, with a flush row in front) read the pairs within 16 uV at gain 4 and
+   1 uV at gain 1.
+
+   ``signoff sim signoff/jelcol.toml vrst_step`` at each corner (extracted core, other
+   blocks from their schematics, branch drift after the merge of seq):
+
+   ========================  ==============  ==============
+   Corner                    vrst_gain_g4    vrst_gain_g1
+   ========================  ==============  ==============
+   typical (tt, 3.3 V, 27 C)   3.678           0.936
+   slow (ss, 3.0 V, -40 C)     3.671           0.924
+   fast (ff, 3.6 V, 105 C)     3.641           0.941
+   fast, step of -20 mV        3.659           0.941
+   ========================  ==============  ==============
+
+   At gain 4 the dark row moves by 73 mV at the output for 20 mV of VRST. Taking the gains
+   as exactly 4 and 1, the column line sees 0.91 to 0.92 of the step on the dark row and
+   0.92 to 0.94 on the mid-scale row.
+
+Reset bandwidth
+   ``benches/reset_bandwidth.sp`` holds the pixel in reset (RSTB low, SEL and AE high, load
+   and bias as in a row, 10 fF on PD) and takes the -3 dB frequency from VRST to PD in an AC
+   run through ``benches/pole_bandwidth.ctl``. ``signoff sim signoff/jelcol.toml
+   reset_bandwidth --at temp=-40,27,105`` at each corner (schematic, branch drift):
+
+   ========  ==========  ==========  ==========
+   Corner    -40 C       27 C        105 C
+   ========  ==========  ==========  ==========
+   typical   504 MHz     412 MHz     333 MHz
+   slow      403 MHz     332 MHz     270 MHz
+   fast      605 MHz     494 MHz     398 MHz
+   ========  ==========  ==========  ==========
+
+   The noise bandwidth of this single pole is pi/2 of these, 424 to 951 MHz.
+
+VRST noise budget
+   The row noise that VRST causes should stay under a tenth of the read noise. A row's
+   output holds VRST at its own reset less VRST at the reset one frame before, so noise
+   between the frame rate and the reset bandwidth enters twice, uncorrelated, and a ripple
+   tone of amplitude A gives a row pattern of up to 2A. With k, the fraction of a VRST step
+   that reaches the column line at gain 4 (vrst_gain_g4 over a gain of 4), the VRST noise
+   must stay under 0.1 x read noise / (sqrt(2) x k). At fast and 105 C (k = 0.910,
+   read_noise_g4 441 uV, an estimate from .noise) that is 34 uV rms, and at typical
+   (k = 0.919, about 400 uV) 31 uV rms, integrated from 30 Hz to the reset bandwidth and
+   taken against VSSA. White noise over the widest noise bandwidth (951 MHz, fast, -40 C)
+   must then be under 1.0 nV/sqrt(Hz). A ripple tone anywhere in that band must stay under
+   about 30 uV amplitude, which gives the same row pattern in rms. Where VRST is made from
+   VDDA and follows it, VDDA's noise and ripple reach VRST one to one and have the same
+   limits. The column's own rejection of VDDA was not run here. The entry "VRST window"
+   above holds for the DC level only. Ripple between the two resets is not rejected.
