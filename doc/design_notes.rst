@@ -923,7 +923,8 @@ Spread of the dark drift over pixels
    ========  ============  ================  ================  =================
 
    The sigma is largest at fast and the low end of the window, where the reset PMOS's
-   channel and its drain junction are nearest a balance. The reset level's mean is 2.243 and
+   channel and its drain junction are nearest a balance. At fast and a 0.36 V drop it is
+   0.718 mV, against 0.784 mV before the tolerances were tightened. The reset level's mean is 2.243 and
    2.209 V at fast, 1.910 and 1.876 V at typical and 1.580 and 1.548 V at slow.
 
 Dark drift over a 33 ms frame
@@ -973,9 +974,9 @@ VRST step between the two resets
    The plan was a second transient without the steps after ``alterparam`` and ``reset``. A
    ``reset`` drops an ``alter`` of a PWL, and after a ``reset`` d_cosim starts with no
    ports ("mismatched XSPICE/co-simulator input counts: 4/0") and the sequencer never runs
-   again, so the references share the stepped transient. A run with no step (scratch
-   copy, typical, with a flush row in front) read the pairs within 16 uV at gain 4 and
-   1 uV at gain 1.
+   again, so the references share the stepped transient. The bench's run deck at fast with
+   no step (scratch copy) read row 2 within 4 uV of row 4 and row 3 within 1 uV of row 1,
+   while row 0 read 1.56 mV above row 4.
 
    ``signoff sim signoff/jelcol.toml vrst_step`` at each corner (extracted core, other
    blocks from their schematics, branch drift after the merge of seq):
@@ -989,9 +990,11 @@ VRST step between the two resets
    fast, step of -20 mV        3.659           0.941
    ========================  ==============  ==============
 
-   At gain 4 the dark row moves by 73 mV at the output for 20 mV of VRST. Taking the gains
-   as exactly 4 and 1, the column line sees 0.91 to 0.92 of the step on the dark row and
-   0.92 to 0.94 on the mid-scale row.
+   At gain 4 the dark row moves by 73 mV at the output for 20 mV of VRST. The column-line
+   levels of the same runs show 0.905 to 0.916 of the step reaching the line on the dark
+   row and 0.934 to 0.954 on the mid-scale row. The same bench at fast with the schematic
+   core (``--schematic``, step of -20 mV) gives 4.061 and 0.983, because the schematic
+   core's own gains are 4.41 and 1.03 there. The extracted core's are 3.97 and 1.00.
 
 Reset bandwidth
    ``benches/reset_bandwidth.sp`` holds the pixel in reset (RSTB low, SEL and AE high, load
@@ -1014,10 +1017,10 @@ VRST noise budget
    output holds VRST at its own reset less VRST at the reset one frame before, so noise
    between the frame rate and the reset bandwidth enters twice, uncorrelated, and a ripple
    tone of amplitude A gives a row pattern of up to 2A. With k, the fraction of a VRST step
-   that reaches the column line at gain 4 (vrst_gain_g4 over a gain of 4), the VRST noise
-   must stay under 0.1 x read noise / (sqrt(2) x k). At fast and 105 C (k = 0.910,
-   read_noise_g4 441 uV, an estimate from .noise) that is 34 uV rms, and at typical
-   (k = 0.919, about 400 uV) 31 uV rms, integrated from 30 Hz to the reset bandwidth and
+   that reaches the column line on the dark row, and the read noise referred to the column
+   line, the VRST noise must stay under 0.1 x read noise / (sqrt(2) x k). At fast and 105 C
+   (k = 0.916, read_noise_g4 441 uV, an estimate from .noise) that is 34 uV rms, and at
+   typical (k = 0.915, about 400 uV) 31 uV rms, integrated from 30 Hz to the reset bandwidth and
    taken against VSSA. White noise over the widest noise bandwidth (951 MHz, fast, -40 C)
    must then be under 1.0 nV/sqrt(Hz). A ripple tone anywhere in that band must stay under
    about 30 uV amplitude, which gives the same row pattern in rms. Where VRST is made from
