@@ -171,6 +171,10 @@ effect on the next row.
    * - 68, 69
      - AMPF off, then AZF and AZ on, SEL off
 
+The first row after reset differs in two phases. RST is on from reset until tick 10 of that
+row, so the photodiode starts it from a reset, and XFER stays on until tick 24, so B floats
+only once the line has settled after RST lets go. Between later rows RST is off.
+
 .. image:: datasheet_timing.png
    :alt: Phase timing of one row
 

@@ -31,9 +31,9 @@ Time step stalled during power-up with mismatch on
    block traced it to the pixel's reset PMOS, and changing its size or the solver options
    (trap, gear, rshunt, gmin) did not help. The stall sat on a bench clock edge that
    d_cosim turned into an event while the analog solution was stiff. The bench clock now
-   starts once the supplies are up. The sequencer is held in reset until 1.4 us in any
-   case, so the power-up sequence it sees is unchanged. Eight samples then took 42 s of
-   wall time on eight cores.
+   starts once the supplies are up, at 0.525 us. The harness holds the sequencer in reset
+   until 0.8 us in any case, so the power-up sequence it sees is unchanged. Eight samples
+   then took 42 s of wall time on eight cores.
 
 Photodiode junction leaked 0.5 nA
    With the kit's dantenna junction as the photodiode, the dark row at gain 4 read about
@@ -474,7 +474,8 @@ Reset released without a synchroniser
    rises, while rst_n still clears everything at once. The testbench holds a row start
    through a release and expects its row exactly on the cycle that both synchronisers give.
    It counted 38 failures with the release taken straight from rst_n and 19 with one flop,
-   and counts 40 and 20 now that it also checks the RST held through reset.
+   40 and 20 once it also checked the RST held through reset, and counts 41 and 21 now
+   that it also checks the XFER held in the first row.
    The column harness ramps the supplies in 0.5 us, releases rst_n at 0.8 us and raises
    ROW_START at 1.2 us. Its first row raises SEL at 1.327 us and drops CLAMP at 2.827 us
    (``first_row`` bench, typical, branch seq), 0.127 us and 1.627 us after ROW_START, as
@@ -754,17 +755,21 @@ First row after reset
 The first row after power-up had no reset before it, so its signal read saw PD at its
 power-up level and read white, and every whole-column bench began with a flush row. The
 sequencer now holds RST on while it is in reset and through the idle ticks after it, and
-lets it go at tick 10 of the first row. RST stays off in the idle ticks between later rows,
-and no other phase moves. The ``first_row`` bench, run by hand, reads three dark rows at
-gain 4 with no flush row and prints each row's ``dark_out_mv``. Its figures here come from
-the whole column with the extracted core, branch seq.
+lets it go at tick 10 of the first row. In that row it also keeps XFER on until tick 24
+instead of tick 4. RST stays off in the idle ticks between later rows, every later row lets
+XFER go at tick 4, and no other phase moves. The ``first_row`` bench, run by hand, reads
+three dark rows at gain 4 with no flush row and prints each row's ``dark_out_mv``. Its
+figures here come from the whole column with the extracted core, branch seq.
 
 The sequencer testbench checks RST in every cycle against the tick table, on from reset to
-tick 10 of the first row and off in later idle ticks, and the reset test stops with an
-error if RST is off during reset or on after the rows. In the testbench a ROW_START edge
-reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98 clocks of the 20 MHz bench clock) over
-27 asynchronous starts that found the sequencer idle, and VALID rises exactly 4 ticks after
-the re-clamp in every row.
+tick 10 of the first row and off in later idle ticks, and XFER on to tick 24 of the first
+row after each of its two resets and off from tick 4 of every later row. It also counts the
+XFER releases it sees and fails unless they are exactly these (2 first rows and 101 later
+rows). The reset test stops with an error if RST is off during reset or on after the rows,
+or if XFER is let go at other than tick 24 of its first row and tick 4 of its second. In
+the testbench a ROW_START edge reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98 clocks of
+the 20 MHz bench clock) over 27 asynchronous starts that found the sequencer idle, and
+VALID rises exactly 4 ticks after the re-clamp in every row.
 
 RST released with SEL rising
    The release was first placed on the clock edge that begins the first row (tick 0),
@@ -865,6 +870,106 @@ First row still 0.7 to 1.6 mV above a later dark row
    The first row reads 0.7 to 1.65 mV above the row after it, against 50 uV aimed at and a
    dark-row sigma of about 0.9 mV at fast, so it does not read as a later dark row and the
    whole-column benches keep their flush rows. PD at the first row's signal read is within
-   0.1 mV of a later row's at every corner. Not tried: holding XFER on in the first row until
-   the line has settled after the release, so that B is precharged after the step, which
-   would move a phase of the first row.
+   0.1 mV of a later row's at every corner. The next entry holds XFER on in the first row
+   until the line has settled after the release.
+
+First row 45 to 517 uV below a later dark row with XFER held to tick 24
+   XFER now stays on in the first row until tick 24, so B is precharged again after the
+   release and floats only on a settled line. By then the line has had more than the ten
+   ticks that the reset read gets after tick 42, and the column benches end a first row's
+   light at tick 20, four ticks before. The step of the release is gone, and the first row
+   now reads below the row after it. ``first_row`` bench with ``--samples 2`` at each
+   corner, commit dc2bdec:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, sample
+        - Row 0
+        - Row 1
+        - Row 2
+        - Row 0 minus row 1
+      * - typical, 1
+        - 5.283 mV
+        - 5.343 mV
+        - 5.364 mV
+        - -60 uV
+      * - typical, 2
+        - 5.841 mV
+        - 5.886 mV
+        - 5.928 mV
+        - -45 uV
+      * - slow, 1
+        - 4.764 mV
+        - 5.106 mV
+        - 5.237 mV
+        - -342 uV
+      * - slow, 2
+        - 5.558 mV
+        - 5.632 mV
+        - 5.604 mV
+        - -74 uV
+      * - fast, 1
+        - 5.063 mV
+        - 5.522 mV
+        - 5.536 mV
+        - -459 uV
+      * - fast, 2
+        - 5.608 mV
+        - 6.125 mV
+        - 6.125 mV
+        - -517 uV
+
+   Only typical sample 2 is within the 50 uV aimed at. To see what is left, the deck of
+   typical sample 1 was run again by hand with A and B saved. After the release both follow
+   the line up by about 0.54 mV through the clamp and are back at VM by tick 20. In a later
+   row, XFER opens at tick 4 while the line is still 2.1 mV below its settled level after
+   SEL rose, and A, held through the clamp switch, lags 0.13 mV above VM. B keeps that lag.
+   In the first row the line has settled by tick 24, so B keeps none of it, and at the clamp
+   edge B sits 0.147 mV lower than in row 1 (6.226 mV against 6.079 mV below VM, most of it
+   XFER's own charge injection, which is the same in both rows). It is the only node that
+   differs there, since A, the line and PD agree within 20 uV. Slow and fast were not
+   probed. Note that the later rows do not agree to 50 uV either: row 2 reads 131 uV above
+   row 1 at slow, sample 1.
+
+   Two other ticks were tried on scratch copies of the sequencer and its testbenches, the
+   same runs at each corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, sample
+        - XFER off at tick 20
+        - 24
+        - 28
+      * - typical, 1
+        - -59 uV
+        - -60 uV
+        - -96 uV
+      * - typical, 2
+        - -42 uV
+        - -45 uV
+        - -79 uV
+      * - slow, 1
+        - -343 uV
+        - -342 uV
+        - -364 uV
+      * - slow, 2
+        - -78 uV
+        - -74 uV
+        - -99 uV
+      * - fast, 1
+        - -465 uV
+        - -459 uV
+        - -532 uV
+      * - fast, 2
+        - -514 uV
+        - -517 uV
+        - -581 uV
+
+   Tick 20 reads within 6 uV of tick 24, and tick 28, two ticks before the clamp opens,
+   reads 22 to 73 uV lower (not probed), so the first row's tick is not what is left. What
+   is left is the lag that every later row's B takes at tick 4, and at slow and fast the
+   first row is not yet a later dark row within 50 uV. Not tried: letting XFER go later in
+   every row, so that every row's B floats on a settled line, which moves a phase of every
+   row and what every bench measures.
