@@ -1066,13 +1066,13 @@ VRST step between the two resets
    VRST is the reset drain of every pixel in a row. Whatever it does between the reset that
    starts a row's exposure and that row's own reset lands in the row's output, on every
    column at once, so it shows as row banding. The ``vrst_step`` bench reads five rows of
-   one column with the sequencer from branch seq, which holds RST through reset, so the
-   first row needs no flush row. The rows are dark at gain 4, mid-scale at gain 1 (about
+   one column with the sequencer that holds RST through reset (branch seq), so the first row
+   needs no flush row. The rows are dark at gain 4, mid-scale at gain 1 (about
    0.54 V of output), dark at gain 4, mid-scale at gain 1 and dark at gain 4. VRST rises by
    20 mV at tick 15 of row 2 and falls back at its tick 72, with 20 ns edges, by a current
    into the harness's 100 ohm reset-drain impedance, so the harness is not changed. Row 4 is
    the reference of row 2 and row 1 of row 3. Each pair follows the same kind of row, since
-   the first row after reset reads about 1.5 mV high at gain 4 (see "First row after reset").
+   the first row after reset does not yet read as a later one (see "First row after reset").
    ``benches/vrst_gain.ctl`` prints vrst_gain_g4 and vrst_gain_g1, the output change over
    the VRST step that reached the pixel.
 
@@ -1080,20 +1080,22 @@ VRST step between the two resets
    ``reset`` drops an ``alter`` of a PWL, and after a ``reset`` d_cosim starts with no
    ports ("mismatched XSPICE/co-simulator input counts: 4/0") and the sequencer never runs
    again, so the references share the stepped transient. The bench's run deck at fast with
-   no step (scratch copy) read row 2 within 4 uV of row 4 and row 3 within 1 uV of row 1,
-   while row 0 read 1.56 mV above row 4.
+   no step (scratch copy) read row 2 within 5 uV of row 4 and row 3 within 1 uV of row 1,
+   while row 0 read 0.56 mV below row 4 with XFER held to tick 24 in the first row and
+   1.56 mV above it before.
 
    ``signoff sim signoff/jelcol.toml vrst_step`` at each corner (extracted core, other
-   blocks from their schematics, branch drift after the merge of seq):
+   blocks from their schematics, branch drift with seq's XFER hold merged, the same to the
+   last digit before it):
 
-   ========================  ==============  ==============
-   Corner                    vrst_gain_g4    vrst_gain_g1
-   ========================  ==============  ==============
-   typical (tt, 3.3 V, 27 C)   3.678           0.936
-   slow (ss, 3.0 V, -40 C)     3.671           0.924
-   fast (ff, 3.6 V, 105 C)     3.641           0.941
-   fast, step of -20 mV        3.659           0.941
-   ========================  ==============  ==============
+   ===========================  ==============  ==============
+   Corner                       vrst_gain_g4    vrst_gain_g1
+   ===========================  ==============  ==============
+   typical (tt, 3.3 V, 27 C)    3.678           0.936
+   slow (ss, 3.0 V, -40 C)      3.671           0.924
+   fast (ff, 3.6 V, 105 C)      3.641           0.941
+   fast, step of -20 mV         3.659           0.941
+   ===========================  ==============  ==============
 
    At gain 4 the dark row moves by 73 mV at the output for 20 mV of VRST. The column-line
    levels of the same runs show 0.905 to 0.916 of the step reaching the line on the dark
