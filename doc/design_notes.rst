@@ -31,9 +31,9 @@ Time step stalled during power-up with mismatch on
    block traced it to the pixel's reset PMOS, and changing its size or the solver options
    (trap, gear, rshunt, gmin) did not help. The stall sat on a bench clock edge that
    d_cosim turned into an event while the analog solution was stiff. The bench clock now
-   starts once the supplies are up. The sequencer is held in reset until 1.4 us in any
-   case, so the power-up sequence it sees is unchanged. Eight samples then took 42 s of
-   wall time on eight cores.
+   starts once the supplies are up, at 0.525 us. The harness holds the sequencer in reset
+   until 0.8 us in any case, so the power-up sequence it sees is unchanged. Eight samples
+   then took 42 s of wall time on eight cores.
 
 Photodiode junction leaked 0.5 nA
    With the kit's dantenna junction as the photodiode, the dark row at gain 4 read about
@@ -499,7 +499,8 @@ Reset released without a synchroniser
    rises, while rst_n still clears everything at once. The testbench holds a row start
    through a release and expects its row exactly on the cycle that both synchronisers give.
    It counted 38 failures with the release taken straight from rst_n and 19 with one flop,
-   and counts 40 and 20 now that it also checks the RST held through reset.
+   40 and 20 once it also checked the RST held through reset, and counts 41 and 21 now
+   that it also checks the XFER held in the first row.
    The column harness ramps the supplies in 0.5 us, releases rst_n at 0.8 us and raises
    ROW_START at 1.2 us. Its first row raises SEL at 1.327 us and drops CLAMP at 2.827 us
    (``first_row`` bench, typical, branch seq), 0.127 us and 1.627 us after ROW_START, as
@@ -779,17 +780,21 @@ First row after reset
 The first row after power-up had no reset before it, so its signal read saw PD at its
 power-up level and read white, and every whole-column bench began with a flush row. The
 sequencer now holds RST on while it is in reset and through the idle ticks after it, and
-lets it go at tick 10 of the first row. RST stays off in the idle ticks between later rows,
-and no other phase moves. The ``first_row`` bench, run by hand, reads three dark rows at
-gain 4 with no flush row and prints each row's ``dark_out_mv``. Its figures here come from
-the whole column with the extracted core, branch seq.
+lets it go at tick 10 of the first row. In that row it also keeps XFER on until tick 24
+instead of tick 4. RST stays off in the idle ticks between later rows, every later row lets
+XFER go at tick 4, and no other phase moves. The ``first_row`` bench, run by hand, reads
+three dark rows at gain 4 with no flush row and prints each row's ``dark_out_mv``. Its
+figures here come from the whole column with the extracted core, branch seq.
 
 The sequencer testbench checks RST in every cycle against the tick table, on from reset to
-tick 10 of the first row and off in later idle ticks, and the reset test stops with an
-error if RST is off during reset or on after the rows. In the testbench a ROW_START edge
-reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98 clocks of the 20 MHz bench clock) over
-27 asynchronous starts that found the sequencer idle, and VALID rises exactly 4 ticks after
-the re-clamp in every row.
+tick 10 of the first row and off in later idle ticks, and XFER on to tick 24 of the first
+row after each of its two resets and off from tick 4 of every later row. It also counts the
+XFER releases it sees and fails unless they are exactly these (2 first rows and 101 later
+rows). The reset test stops with an error if RST is off during reset or on after the rows,
+or if XFER is let go at other than tick 24 of its first row and tick 4 of its second. In
+the testbench a ROW_START edge reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98 clocks of
+the 20 MHz bench clock) over 27 asynchronous starts that found the sequencer idle, and
+VALID rises exactly 4 ticks after the re-clamp in every row.
 
 RST released with SEL rising
    The release was first placed on the clock edge that begins the first row (tick 0),
@@ -890,6 +895,267 @@ First row still 0.7 to 1.6 mV above a later dark row
    The first row reads 0.7 to 1.65 mV above the row after it, against 50 uV aimed at and a
    dark-row sigma of about 0.9 mV at fast, so it does not read as a later dark row and the
    whole-column benches keep their flush rows. PD at the first row's signal read is within
-   0.1 mV of a later row's at every corner. Not tried: holding XFER on in the first row until
-   the line has settled after the release, so that B is precharged after the step, which
-   would move a phase of the first row.
+   0.1 mV of a later row's at every corner. The next entry holds XFER on in the first row
+   until the line has settled after the release.
+
+First row 45 to 517 uV below a later dark row with XFER held to tick 24
+   XFER now stays on in the first row until tick 24, so B is precharged again after the
+   release and floats only on a settled line. By then the line has had more than the ten
+   ticks that the reset read gets after tick 42, and the column benches end a first row's
+   light at tick 20, four ticks before. The step of the release is gone, and the first row
+   now reads below the row after it. ``first_row`` bench with ``--samples 2`` at each
+   corner, commit dc2bdec:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, sample
+        - Row 0
+        - Row 1
+        - Row 2
+        - Row 0 minus row 1
+      * - typical, 1
+        - 5.283 mV
+        - 5.343 mV
+        - 5.364 mV
+        - -60 uV
+      * - typical, 2
+        - 5.841 mV
+        - 5.886 mV
+        - 5.928 mV
+        - -45 uV
+      * - slow, 1
+        - 4.764 mV
+        - 5.106 mV
+        - 5.237 mV
+        - -342 uV
+      * - slow, 2
+        - 5.558 mV
+        - 5.632 mV
+        - 5.604 mV
+        - -74 uV
+      * - fast, 1
+        - 5.063 mV
+        - 5.522 mV
+        - 5.536 mV
+        - -459 uV
+      * - fast, 2
+        - 5.608 mV
+        - 6.125 mV
+        - 6.125 mV
+        - -517 uV
+
+   Only typical sample 2 is within the 50 uV aimed at. To see what is left, the deck of
+   typical sample 1 was run again by hand with A and B saved. After the release both follow
+   the line up by about 0.54 mV through the clamp and are back at VM by tick 20. In a later
+   row, XFER opens at tick 4 while the line is still 2.1 mV below its settled level after
+   SEL rose, and A, held through the clamp switch, lags 0.13 mV above VM. B keeps that lag.
+   In the first row the line has settled by tick 24, so B keeps none of it, and at the clamp
+   edge B sits 0.147 mV lower than in row 1 (6.226 mV against 6.079 mV below VM, most of it
+   XFER's own charge injection, which is the same in both rows). It is the only node that
+   differs there, since A, the line and PD agree within 20 uV. Slow and fast were not
+   probed. Note that the later rows do not agree to 50 uV either: row 2 reads 131 uV above
+   row 1 at slow, sample 1.
+
+   Two other ticks were tried on scratch copies of the sequencer and its testbenches, the
+   same runs at each corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, sample
+        - XFER off at tick 20
+        - 24
+        - 28
+      * - typical, 1
+        - -59 uV
+        - -60 uV
+        - -96 uV
+      * - typical, 2
+        - -42 uV
+        - -45 uV
+        - -79 uV
+      * - slow, 1
+        - -343 uV
+        - -342 uV
+        - -364 uV
+      * - slow, 2
+        - -78 uV
+        - -74 uV
+        - -99 uV
+      * - fast, 1
+        - -465 uV
+        - -459 uV
+        - -532 uV
+      * - fast, 2
+        - -514 uV
+        - -517 uV
+        - -581 uV
+
+   Tick 20 reads within 6 uV of tick 24, and tick 28, two ticks before the clamp opens,
+   reads 22 to 73 uV lower (not probed), so the first row's tick is not what is left. What
+   is left is the lag that every later row's B takes at tick 4, and at slow and fast the
+   first row is not yet a later dark row within 50 uV. Not tried: letting XFER go later in
+   every row, so that every row's B floats on a settled line, which moves a phase of every
+   row and what every bench measures.
+
+Dark drift spread and VRST between the resets
+---------------------------------------------
+
+Time step of the drift bench
+   The ``drift`` bench at fast, 105 C and a 0.34 V drop gave -4.87 mV with its 0.2 us
+   largest step, and -5.83, -5.38, -5.16, -5.79 and -5.52 mV with 1 ns, 2 ns, 10 ns, 50 ns
+   and 1 us, so its figure did not converge with the time step. The reset kick puts about
+   2 fC on PD, far under ngspice's default charge tolerance of 10 fC, and with the default
+   trtol of 7 PD after the reset landed up to 5 mV apart between those runs, which moved the
+   hot drift by up to 1 mV. The bench now sets ``chgtol=1e-16 trtol=1``. With both, PD after
+   the reset agrees within 0.04 mV from 1 ns to 2 us steps and the drift within 0.01 mV
+   from 20 ns to 10 us (scratch copies of the bench's run deck at fast, 105 C, 0.34 V), while either alone left
+   0.3 mV of PD between 1 ns and 0.2 us. A run still takes about 1.9 s. The figures of
+   dark_drift moved as below (``signoff sim`` at each corner, schematic, branch drift), and
+   at -40 C every corner now drifts by 0.03 to 0.07 mV, where 0.01 mV was printed before.
+
+   ========  ==========  ===========  ===========
+   105 C     VRST drop   Before       Now
+   ========  ==========  ===========  ===========
+   typical   0.34 V      +1.332 mV    +1.471 mV
+   typical   0.36 V      +3.214 mV    +3.216 mV
+   typical   0.38 V      +4.247 mV    +4.421 mV
+   slow      0.34 V      +3.682 mV    +3.698 mV
+   slow      0.36 V      +4.497 mV    +4.517 mV
+   slow      0.38 V      +5.176 mV    +5.182 mV
+   fast      0.34 V      -4.870 mV    -4.604 mV
+   fast      0.36 V      -0.806 mV    -0.395 mV
+   fast      0.38 V      +2.302 mV    +2.394 mV
+   ========  ==========  ===========  ===========
+
+   The bench's late read is now a parameter ``t_late`` (1 ms by default), as is the idle
+   stretch's largest step ``t_step`` (0.2 us by default).
+
+Spread of the dark drift over pixels
+   A dark level that drifts by a fixed amount is removed with the black level, but its
+   spread over pixels is fixed-pattern noise. Rows dark_drift_spread and reset_level_spread
+   print the sigma of the signed drift and of the reset level on the column line over 40
+   mismatch samples at 105 C and both ends of the VRST window. They have no limit and gate
+   nothing. ``signoff sim signoff/jelcol.toml drift --samples 40 --at temp=105 --at
+   vrst_drop=0.34,0.38`` at each corner (schematic, branch drift, 240 runs, mean and sigma
+   from ``benches/sample_spread.py``), next row to 1 ms:
+
+   ========  ============  ================  ================  =================
+   Corner    VRST drop     Drift mean        Drift sigma       Reset level sigma
+   ========  ============  ================  ================  =================
+   typical   0.34 V        +1.445 mV         0.399 mV          6.56 mV
+   typical   0.38 V        +4.405 mV         0.146 mV          6.55 mV
+   slow      0.34 V        +3.704 mV         0.101 mV          6.29 mV
+   slow      0.38 V        +5.187 mV         0.046 mV          5.56 mV
+   fast      0.34 V        -4.696 mV         1.121 mV          6.62 mV
+   fast      0.38 V        +2.352 mV         0.441 mV          6.63 mV
+   ========  ============  ================  ================  =================
+
+   The sigma is largest at fast and the low end of the window, where the reset PMOS's
+   channel and its drain junction are nearest a balance. At fast and a 0.36 V drop it is
+   0.718 mV, against 0.784 mV before the tolerances were tightened. The reset level's mean is 2.243 and
+   2.209 V at fast, 1.910 and 1.876 V at typical and 1.580 and 1.548 V at slow.
+
+Dark drift over a 33 ms frame
+   The drift is the sum of two leakages that change with the PD level, so it does not grow
+   linearly in time and a frame's figure cannot be scaled from 1 ms. ``make drift-frame``
+   runs the same 240 samples with the late read at 33 ms and writes the table to
+   ``build/drift_frame/spread.md``. The idle stretch steps by up to 10 us there. Sample 1 at
+   fast, 105 C and 0.34 V gave -25.327 mV against -25.396 mV with 0.2 us steps, and sample
+   2 -15.535 against -15.540 mV. One run takes 1.5 s and the target 3.1 minutes at
+   ``JOBS=2``. Next row to 33 ms, 40 samples at 105 C (schematic, branch drift):
+
+   ========  ============  ================  ================
+   Corner    VRST drop     Drift mean        Drift sigma
+   ========  ============  ================  ================
+   typical   0.34 V        +9.71 mV          3.28 mV
+   typical   0.38 V        +42.81 mV         3.27 mV
+   slow      0.34 V        +41.57 mV         2.75 mV
+   slow      0.38 V        +76.04 mV         2.63 mV
+   fast      0.34 V        -18.93 mV         3.47 mV
+   fast      0.38 V        +14.29 mV         3.49 mV
+   ========  ============  ================  ================
+
+   Over a frame the spread is about 3 mV at every corner on the column line, some 11 to
+   14 mV rms at the output at gain 4, and the mean reaches +76 mV at slow and the low end
+   of the window. These come from the reset device alone. The photodiode's own dark current
+   is not in the bench (see "Dark current of a real photodiode").
+
+dark_drift out of reach
+   The dark_drift row keeps its limit and now lists the nine attempts of "Storage capacitor
+   only slowed the hot dark drift" and "Dark drift at 105 C at every corner" as
+   out_of_reach. It is still measured, printed as unmet with its figure and pending.
+
+VRST step between the two resets
+   VRST is the reset drain of every pixel in a row. Whatever it does between the reset that
+   starts a row's exposure and that row's own reset lands in the row's output, on every
+   column at once, so it shows as row banding. The ``vrst_step`` bench reads five rows of
+   one column with the sequencer that holds RST through reset (branch seq), so the first row
+   needs no flush row. The rows are dark at gain 4, mid-scale at gain 1 (about
+   0.54 V of output), dark at gain 4, mid-scale at gain 1 and dark at gain 4. VRST rises by
+   20 mV at tick 15 of row 2 and falls back at its tick 72, with 20 ns edges, by a current
+   into the harness's 100 ohm reset-drain impedance, so the harness is not changed. Row 4 is
+   the reference of row 2 and row 1 of row 3. Each pair follows the same kind of row, since
+   the first row after reset does not yet read as a later one (see "First row after reset").
+   ``benches/vrst_gain.ctl`` prints vrst_gain_g4 and vrst_gain_g1, the output change over
+   the VRST step that reached the pixel.
+
+   The plan was a second transient without the steps after ``alterparam`` and ``reset``. A
+   ``reset`` drops an ``alter`` of a PWL, and after a ``reset`` d_cosim starts with no
+   ports ("mismatched XSPICE/co-simulator input counts: 4/0") and the sequencer never runs
+   again, so the references share the stepped transient. The bench's run deck at fast with
+   no step (scratch copy) read row 2 within 5 uV of row 4 and row 3 within 1 uV of row 1,
+   while row 0 read 0.56 mV below row 4 with XFER held to tick 24 in the first row and
+   1.56 mV above it before.
+
+   ``signoff sim signoff/jelcol.toml vrst_step`` at each corner (extracted core, other
+   blocks from their schematics, branch drift with seq's XFER hold merged, the same to the
+   last digit before it):
+
+   ===========================  ==============  ==============
+   Corner                       vrst_gain_g4    vrst_gain_g1
+   ===========================  ==============  ==============
+   typical (tt, 3.3 V, 27 C)    3.678           0.936
+   slow (ss, 3.0 V, -40 C)      3.671           0.924
+   fast (ff, 3.6 V, 105 C)      3.641           0.941
+   fast, step of -20 mV         3.659           0.941
+   ===========================  ==============  ==============
+
+   At gain 4 the dark row moves by 73 mV at the output for 20 mV of VRST. The column-line
+   levels of the same runs show 0.905 to 0.916 of the step reaching the line on the dark
+   row and 0.934 to 0.954 on the mid-scale row. The same bench at fast with the schematic
+   core (``--schematic``, step of -20 mV) gives 4.061 and 0.983, because the schematic
+   core's own gains are 4.41 and 1.03 there. The extracted core's are 3.97 and 1.00.
+
+Reset bandwidth
+   ``benches/reset_bandwidth.sp`` holds the pixel in reset (RSTB low, SEL and AE high, load
+   and bias as in a row, 10 fF on PD) and takes the -3 dB frequency from VRST to PD in an AC
+   run through ``benches/pole_bandwidth.ctl``. ``signoff sim signoff/jelcol.toml
+   reset_bandwidth --at temp=-40,27,105`` at each corner (schematic, branch drift):
+
+   ========  ==========  ==========  ==========
+   Corner    -40 C       27 C        105 C
+   ========  ==========  ==========  ==========
+   typical   504 MHz     412 MHz     333 MHz
+   slow      403 MHz     332 MHz     270 MHz
+   fast      605 MHz     494 MHz     398 MHz
+   ========  ==========  ==========  ==========
+
+   The noise bandwidth of this single pole is pi/2 of these, 424 to 951 MHz.
+
+VRST noise budget
+   The row noise that VRST causes should stay under a tenth of the read noise. A row's
+   output holds VRST at its own reset less VRST at the reset one frame before, so noise
+   between the frame rate and the reset bandwidth enters twice, uncorrelated, and a ripple
+   tone of amplitude A gives a row pattern of up to 2A. With k, the fraction of a VRST step
+   that reaches the column line on the dark row, and the read noise referred to the column
+   line, the VRST noise must stay under 0.1 x read noise / (sqrt(2) x k). At fast and 105 C
+   (k = 0.916, read_noise_g4 441 uV, an estimate from .noise) that is 34 uV rms, and at
+   typical (k = 0.915, about 400 uV) 31 uV rms, integrated from 30 Hz to the reset bandwidth and
+   taken against VSSA. White noise over the widest noise bandwidth (951 MHz, fast, -40 C)
+   must then be under 1.0 nV/sqrt(Hz). A ripple tone anywhere in that band must stay under
+   about 30 uV amplitude, which gives the same row pattern in rms. Where VRST is made from
+   VDDA and follows it, VDDA's noise and ripple reach VRST one to one and have the same
+   limits. The column's own rejection of VDDA was not run here. The entry "VRST window"
+   above holds for the DC level only. Ripple between the two resets is not rejected.
