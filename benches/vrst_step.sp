@@ -8,13 +8,12 @@ jelcol column, VRST steps between a row's exposure start and its own reset
 * mismatch and after the same kind of row. The first dark row only sets that history.
 * d_cosim does not start again after a reset, so the references share the stepped transient.
 .param vrst_step=0.02 vrst_edge=20n
-.param i_row={i_sat*59/41}
 
 vlight light 0 PWL(0 0
 + {tt(0,70)} 0 {tt(0,70)+1n} {0.5*i_row}
-+ {tt(1,32)} {0.5*i_row} {tt(1,32)+1n} 0
++ {tt(1,20)} {0.5*i_row} {tt(1,20)+1n} 0
 + {tt(2,70)} 0 {tt(2,70)+1n} {0.5*i_row}
-+ {tt(3,32)} {0.5*i_row} {tt(3,32)+1n} 0)
++ {tt(3,20)} {0.5*i_row} {tt(3,20)+1n} 0)
 
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}
