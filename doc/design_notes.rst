@@ -407,8 +407,11 @@ Dark current of a real photodiode
 
 VRST window
    VRST is a reference that the sensor supplies, VDDA - 0.36 V within 20 mV either way.
-   The window holds its tolerance and its ripple against VDDA at any frequency, because PD
-   keeps the drop of the instant the reset ends. The centre keeps the hot drift of both
+   This entry first said that the window also held ripple against VDDA at any frequency,
+   because PD keeps the drop of the instant the reset ends. That is wrong: a change of VRST
+   between the reset that starts a row's exposure and the row's own reset reads as signal
+   (``vrst_step`` bench, entry "Dark drift spread and VRST between the resets"), so the
+   window is a DC window and VRST's noise has a budget of its own. The centre keeps the hot drift of both
    ends nearly equal in size, since a smaller drop lets the channel win at fast and a larger
    one the junction at slow. At the low end (0.38 V) the column's reset read at slow is
    1.59 V, well above the anti-eclipse floor at 1.33 V, and the load keeps its margin

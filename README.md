@@ -122,7 +122,7 @@ from the CI run of 21fc1d0](doc/column_typical.png)
 | Cell | View | Contents |
 |---|---|---|
 | jelcol_pixel | xschem | PMOS hard reset to VRST, source follower, row select |
-| jelcol_load | xschem | cascoded 10 uA sink on its own cascode bias VBNCL, and the anti-eclipse floor switched by AE |
+| jelcol_load | xschem | cascoded 10 uA sink (16u/0.5u cascodes) on its own cascode bias VBNCL, and the anti-eclipse floor switched by AE |
 | jelcol_sampler | xschem | C_S (22 units and a whole trim unit), clamp and transfer transmission gates |
 | jelcol_ota | xschem | PMOS-input folded cascode, 80 uA tail and 80 uA sinks |
 | jelcol_array | xschem | C_in (5 units), C_f (1 or 4 units), reset, plate and gain switches |
@@ -142,12 +142,15 @@ hand-written SPICE. The leaves outside the core carry estimated wire loads as in
 layout.
 
 The core is drawn by one Magic script with the kit's device generators. C_S, C_in and C_f
-share one common-centroid array of 5.2 um cap_cmim units, five columns by thirteen rows with a
-ring of dummies, placed over the OTA and switches. The input pair is drawn in ABBA cells on
+share one array of 5.2 um cap_cmim units, five columns by thirteen rows with a ring of
+dummies, placed over the OTA and switches. The array is not yet common-centroid for C_S by
+unit count: the whole trim unit of C_S sits at one side, the ring has gaps, and the gain-4
+unit of C_f is trimmed to 4.97 um for about 4.4 fF of wiring that acts as gain-4 feedback
+(X to OUT, F2 to F, F2 to OUT and X to F in the extracted netlist). The gains are right at
+this extraction by that trim. The redrawn array is listed open in `signoff/pending`. The input pair is drawn in ABBA cells on
 both sides of the X contact, and the tail, sink and cascode units as unit fingers. TopMetal1
 shields on VSSA run between the X strip and the A strips, because A moves with the island at
-the re-clamp and its coupling onto X acted as extra C_in. The strip is 45.2 um wide, which is
-the column pitch it fits, and 93.2 um tall (4211 um2). `scripts/layout_rules.py` measures the
+the re-clamp and its coupling onto X acted as extra C_in. The strip is @@CORE_SIZE@@. `scripts/layout_rules.py` measures the
 latch-up tie rule LU.b and the wide-metal spacing rules on the GDS, which the kit's deck does
 not check.
 
@@ -165,7 +168,7 @@ through an XSPICE bridge and a kit sg13g2_buf_1 on VDDL.
 | OUT | out | column output bus |
 | VM | in | clamp level, 1.0 V |
 | VAMP | in | amplifier reference, 1.1 V |
-| VRST | in | pixel reset drain, VDDA - 0.36 V within 20 mV, ripple included |
+| VRST | in | pixel reset drain, VDDA - 0.36 V within 20 mV (a DC window; its noise has its own budget, see Results) |
 | IBIAS | in | bias current, 5 uA into the block |
 | SEL RST CLAMP XFER AE AZ AZF AMPF G4 | in | phases from the sequencer, VDDL levels |
 | VDDL | supply | 1.08 to 1.32 V |
@@ -190,7 +193,10 @@ writes its extracted netlist into build/extracted. `make flow` places and routes
 with the kit's stock OpenROAD flow into build/flow and times it at the slow and fast logic
 corners. `make model` runs the model bench at every corner, the 40-sample FPN at typical, and
 then the records too long for CI on the model (64-level linearity at both gains and a
-256-column FPN image), and `make datasheet` draws the datasheet's plots from those runs.
+256-column FPN image), and `make datasheet` draws the datasheet's plots from those runs and
+a settling run at slow and 105 C. `make drift-frame` runs the drift bench's 40 mismatch
+samples at 105 C, every corner and both ends of the VRST window, with the late read at a
+33 ms frame, and writes their mean and sigma to `build/drift_frame/spread.md`.
 
 `.ci/run` installs the test packages at their pinned versions and any missing system package
 first. It then builds from source, runs `signoff run` on each configuration in `signoff/`,
@@ -200,25 +206,31 @@ prints `signoff/pending` and runs `make test`.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| column | whole column from zero supplies, nine rows: flush, dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4, and a replica of the load swept down the column range | readout_error_pct, idd_ua, load_margin_mv |
+| column | whole column from zero supplies, eight rows: dark g4, full g1, saturated g1, eclipse g1, eclipse g4, saturated g4, dark g4, mid g4, and a replica of the load swept down the column range | readout_error_pct, idd_ua, iddl_ua, load_margin_mv, floor_gap_mv, q_vm_fc, q_vamp_fc, q_vrst_fc, ibias_v, out_max_v, out_min_v |
 | gain | whole column, two levels in each gain | gain_g1, gain_g4 |
 | linearity | whole column, levels beyond both ends of 0.1 to 1.0 V at gain 1, fitted inside that span | inl_g1_pct |
-| fpn | whole column, flush then dark at gain 4 (3.4 us exposure), one mismatch sample a run | dark_out_mv |
+| fpn | whole column, the first row after power-up, dark at gain 4 (1.0 us exposure from the release of RST), one mismatch sample a run | dark_out_mv |
 | noise | whole column with static phases, .noise of each on-phase and kT/C of each sampled node | read_noise_g4_uv, pd_reset_noise_uv |
 | settling | core and bias, full-scale step at gain 4 into 1 pF | settle_g4_ns |
 | stability | OTA with its feedback network, loop broken at X, in amplify at gain 1 and 4 and in reset at both gains | pm_g1_deg, pm_g4_deg, pm_reset_deg |
-| drift | pixel, load and bias, dark, read one row after reset and at 1 ms, at -40 and 105 C and three VRST drops | dark_drift_mv |
+| drift | pixel, load and bias, dark, read one row after reset and at 1 ms, at -40 and 105 C and three VRST drops, and 40 mismatch samples at 105 C at both ends of the VRST window | dark_drift_mv, dark_drift_signed_mv, col_reset_v |
+| vrst_step | whole column, five rows with VRST stepped by +20 mV between the two resets of a dark gain-4 row and by -20 mV for a mid-scale gain-1 row, against like rows of the same run | vrst_gain_g4, vrst_gain_g1 |
 | sequencer | Icarus: self-checking testbench and reset test | failures, unknown_outputs |
 | model | command: block runs of the extracted core at the corner, the real-number model in Icarus, and the whole column at the same swings | gain_error_g1_pct, gain_error_g4_pct |
 | flow | command: the kit's OpenROAD flow on jelcol_seq, OpenSTA at slow and fast with 5 % derate, the routed netlist through the sequencer testbench | setup_slack_ns, hold_slack_ns, route_violations, electrical_violations |
 | core_settling | drawn core alone (signoff/jelcol_core.toml), bias from bench devices | settle_g4_ns |
 | ls, pixel_load, charge_share | block benches, run by hand | level shifter delays, column levels, k |
-| first_row | whole column, three dark rows at gain 4 with no flush row, run by hand | dark_out_mv of each row |
+| first_row | whole column, three dark rows at gain 4 from power-up, run by hand | dark_out_mv of each row |
+| reset_bandwidth | pixel in reset, AC from VRST to PD, run by hand | reset_bw_mhz |
 
 The bench photodiode is a 10 fF capacitance and a photocurrent that fades over the last
-50 mV above ground. Each row's light runs from tick 70 of the row before, once SEL is off,
-to tick 32, so every row is exposed as a separate pixel would be, and the over-range rows
-keep their light through their own reset read. An over-range row counts only its shortfall
+50 mV above ground. Rows start every 81 ticks, an 80-tick cycle and one idle tick. Each
+row's light runs from tick 70 of the row before, once SEL is off, to tick 20, so every row
+is exposed as a separate pixel would be and the column line is flat when the clamp opens at
+tick 30. The first row after power-up is exposed from the release of RST at its tick 10.
+The signal level is read 5 ns before the clamp line crosses half supply, ahead of the
+clamp's charge injection, and the reset level where AZ opens. The over-range rows keep
+their light through their own reset read. An over-range row counts only its shortfall
 below the 1.0 V output full scale. Read noise is an estimate from .noise of each on-phase
 plus kT/C of each sampled capacitance, since ngspice has no periodic noise analysis.
 
