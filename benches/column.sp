@@ -30,9 +30,18 @@ vlight light 0 PWL(0 0
 * first row and then swept down.
 vdda_probe_src vdda_probe_s 0 PWL(0 0 {t_ramp} {vdd})
 rdda_probe vdda_probe_s vdda_probe 0.5
-evbn_probe vbn_probe 0 xcol.vbn 0 1
-evbncl_probe vbncl_probe 0 xcol.vbncl 0 1
-evae_probe vae_probe 0 xcol.vae 0 1
+* Each copy passes a 1 us low-pass. The column line's steps at SEL on kick VBNCL by up to
+* 0.1 V for about 20 ns (slow, 105 C), and a kick under the sweep's crossing would stand in
+* for the settled level that the column line has at each sample.
+evbn_probe vbn_copy 0 xcol.vbn 0 1
+rvbn_probe vbn_copy vbn_probe 100k
+cvbn_probe vbn_probe 0 10p
+evbncl_probe vbncl_copy 0 xcol.vbncl 0 1
+rvbncl_probe vbncl_copy vbncl_probe 100k
+cvbncl_probe vbncl_probe 0 10p
+evae_probe vae_copy 0 xcol.vae 0 1
+rvae_probe vae_copy vae_probe 100k
+cvae_probe vae_probe 0 10p
 xload_probe line_probe vbn_probe vbncl_probe vae_probe 0 vdda_probe vdda_probe 0 jelcol_load
 vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 37.8u 0.1)
 
@@ -40,7 +49,14 @@ vline_probe line_probe 0 PWL(0 0 {t_ramp} 1.5 5.2u 1.5 37.8u 0.1)
 * of one cascode unit sits at that unit's terminal voltages and gives its vds and vdsat. Its
 * size must follow the cascode in jelcol_load, which a test checks.
 esense_source sense_source 0 xload_probe.sink[0] 0 1
-xsense line_probe vbncl_probe sense_source 0 sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+xsense line_probe vbncl_probe sense_source 0 sg13_hv_nmos w=16u l=0.5u ng=1 m=1
+
+* Reset level spread over pixels: the worst sigma of col_reset_v in the drift bench, 40
+* mismatch samples on the sources of commit 79b072f, slow, typical and fast at VRST drops of
+* 0.34 and 0.38 V and slow at 105 C and 0.38 V. Fast at 0.34 V gave 6.54 mV, the others 5.45
+* to 6.52 mV, so one figure serves every corner.
+.param reset_sigma=6.54m
+.csparam reset_sigma={reset_sigma}
 
 * gain4 set half a row ahead of each start
 vgain gain_s 0 PWL(0 {vddl}
@@ -72,21 +88,32 @@ if rows_ok > 0
   end
 end
 
-* load cascode margin at the bottom of a full 1.0 V swing from the full-scale gain-1 row's
-* reset level
-* The row's own light gives about 0.95 V, so its signal sample would flatter the margin.
+* load cascode margin at the lowest in-range signal level
+* That level is the full-scale gain-1 row's reset level, less three sigma of its spread, less
+* the swing that brings the output to full scale at that row's own gain. The row's light
+* gives about 0.95 V, so its own signal sample would flatter the margin.
 let margin_row = 2
-let full_swing = 1.0
+compose floor_rows values 4 5
 let t_sweep_from = 5.2u
 set probe_line = line_probe
 set cascode_vds = @n.xsense.nsg13_hv_nmos[vds]
 set cascode_vdsat = @n.xsense.nsg13_hv_nmos[vdss]
 source $ROOT/benches/load_margin.ctl
 if margin_ok > 0
+  echo "load_gain_g1 = $&load_gain_g1"
+  echo "load_bottom_v = $&load_bottom_v"
   echo "load_edge_v = $&load_edge_v"
   echo "load_margin_mv = $&load_margin_mv"
 else
   echo "column: no load margin"
+end
+
+* anti-eclipse floor below the lowest in-range reset level, on the eclipse rows
+if floor_ok > 0
+  echo "floor_v = $&floor_v"
+  echo "floor_gap_mv = $&floor_gap_mv"
+else
+  echo "column: no floor gap"
 end
 
 * supply current over rows 1 to 8

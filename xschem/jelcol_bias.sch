@@ -20,7 +20,8 @@ T {follower replica, 10 uA density} 1050 -30 0 0 0.2 0.2 {}
 T {1.3 V level near zero TC} 1050 140 0 0 0.2 0.2 {}
 T {2.5 uA} 1230 -330 0 0 0.2 0.2 {}
 T {weak diode, load cascode gate} 1230 150 0 0 0.2 0.2 {}
-T {0.1 V sink margin, keeps the hot cascode in saturation} 1230 165 0 0 0.2 0.2 {}
+T {3.25u: 0.09 V sink margin under the 16u cascode,} 1230 165 0 0 0.2 0.2 {}
+T {keeps it in saturation at the lowest level hot} 1230 180 0 0 0.2 0.2 {}
 N -140 -360 1100 -360 {lab=VDDA}
 N -140 220 1100 220 {lab=VSSA}
 N -140 30 360 30 {lab=IBIAS}
@@ -134,7 +135,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 980 -260 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -60 0 0 {name=MN4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 100 0 0 {name=MP6 l=1.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -260 0 0 {name=MP7 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 100 0 0 {name=MN5 l=4.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 100 0 0 {name=MN5 l=3.25u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {jelcol_wire.sym} 750 10 1 0 {name=xw1 c=2f}
 C {lab_pin.sym} 720 10 1 0 {name=l1 sig_type=std_logic lab=VSSA}
 C {jelcol_wire.sym} 930 20 1 0 {name=xw2 c=2f}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {jelcol_wire instances are estimated wire loads, removed once the block is extracted} -360 280 0 0 0.25 0.25 {}
-T {cascodes, two units} -120 -40 0 0 0.2 0.2 {}
+T {cascodes, two units, 16u for a low vdsat hot} -120 -40 0 0 0.2 0.2 {}
 T {biased by the bias block} -120 -25 0 0 0.2 0.2 {}
 T {sinks, two units of 5 uA} -120 155 0 0 0.2 0.2 {}
 T {anti-eclipse follower} 580 -300 0 0 0.2 0.2 {}
@@ -58,7 +58,7 @@ C {ipin.sym} -320 120 0 0 {name=p5 lab=VBN}
 C {ipin.sym} -160 -240 0 0 {name=p6 lab=VAE}
 C {ipin.sym} 0 -260 0 0 {name=p7 lab=AEB}
 C {ipin.sym} 0 -220 0 0 {name=p8 lab=AE}
-C {sg13g2_pr/sg13_hv_nmos.sym} -180 0 0 0 {name=MC[1:0] l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 0 0 0 {name=MC[1:0] l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -180 120 0 0 {name=MS[1:0] l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -300 3 0 {name=MAEP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -180 3 1 {name=MAEN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
