@@ -31,8 +31,8 @@ vlight light 0 PWL(0 0
 vdda_probe_src vdda_probe_s 0 PWL(0 0 {t_ramp} {vdd})
 rdda_probe vdda_probe_s vdda_probe 0.5
 * Each copy passes a 1 us low-pass. The column line's steps at SEL on kick VBNCL by up to
-* 0.1 V for about 20 ns (slow, 105 C), and a kick under the sweep's crossing would stand in
-* for the settled level that the column line has at each sample.
+* 0.1 V for a few tens of ns (slow, 105 C), and a kick under the sweep's crossing would
+* stand in for the settled level that the column line has at each sample.
 evbn_probe vbn_copy 0 xcol.vbn 0 1
 rvbn_probe vbn_copy vbn_probe 100k
 cvbn_probe vbn_probe 0 10p
@@ -52,10 +52,10 @@ esense_source sense_source 0 xload_probe.sink[0] 0 1
 xsense line_probe vbncl_probe sense_source 0 sg13_hv_nmos w=16u l=0.5u ng=1 m=1
 
 * Reset level spread over pixels: the worst sigma of col_reset_v in the drift bench, 40
-* mismatch samples on the sources of commit 79b072f, slow, typical and fast at VRST drops of
-* 0.34 and 0.38 V and slow at 105 C and 0.38 V. Fast at 0.34 V gave 6.54 mV, the others 5.45
-* to 6.52 mV, so one figure serves every corner.
-.param reset_sigma=6.54m
+* mismatch samples on the sources of commit a5a94e6, slow, typical and fast at VRST drops of
+* 0.34 and 0.38 V and slow at 105 C and 0.38 V. Fast at 0.34 V gave 6.79 mV, the others 5.63
+* to 6.48 mV, so one figure serves every corner.
+.param reset_sigma=6.79m
 .csparam reset_sigma={reset_sigma}
 
 * gain4 set half a row ahead of each start

@@ -745,3 +745,102 @@ was a scratch copy of the stability bench in the reset state, with the clamp ope
 
 Every block works at both crossings. The only miss is the dark drift at the hot crossing,
 which is the same leakage balance as at the fast corner and is listed with dark_drift.
+
+Load margin at the lowest in-range level
+----------------------------------------
+
+The load_margin rows now take the cascode's headroom (vds - vdsat of one unit, on the
+column bench's load replica) with the line at the lowest level that an in-range pixel
+reaches. We start from the full-scale gain-1 row's reset level, take off three sigma of
+the reset level's spread over pixels, and take off the swing that brings the output to its
+1.0 V full scale at that row's own gain (its out over its swing). That row's output sits
+within 40 mV of full scale, so the ratio carries the column's offset as well as its slope
+and gives the full-scale swing to about 1 mV. The gain row's two-level slope would leave
+the offset out and is only run at each corner's own temperature. At the hot point the ratio
+was 0.99904, where the gain row's worst figure (0.9881 at fast) would have given 11 mV less
+margin.
+
+The spread comes from the ``drift`` bench's col_reset_v over 40 mismatch samples
+(schematic). On the sources of commit 79b072f sigma was 6.06 and 6.39 mV at slow with drops
+of 0.34 and 0.38 V, 6.46 and 6.46 mV at typical, 6.54 and 6.52 mV at fast, and 5.45 mV at
+slow, 105 C and 0.38 V. With the load of attempt 1 below (commit a5a94e6) the same runs
+gave 5.97 and 6.10, 6.44 and 6.19, 6.79 and 6.48, and 5.63 mV. The column bench holds the
+worst, 6.79 mV, as ``reset_sigma`` for every corner.
+
+The same run prints floor_gap_mv, the gap from the higher reset read of the two eclipse rows
+(the anti-eclipse floor) down from the lowest in-range reset level less the same three
+sigma.
+
+Margin counted from a nominal swing
+   The rows took the headroom 1.0 V below the full-scale row's reset level. At ss, 3.0 V,
+   105 C and 0.38 V that row's own swing was already 1.016 V, and the reset spread was
+   not counted. With the new bottom (0.5568 V there) the design of commit 79b072f gave
+   39.8 mV with reset_sigma at 6.54 mV, against the 59.8 mV it printed before, short of
+   the 50 mV row (``signoff sim signoff/jelcol.toml column --corner slow --at temp=105 --at
+   vrst_drop=0.38 --at vdd=3.0``, extracted core, other blocks from their schematics).
+
+Replica's edge read on a kick of VBNCL
+   That run put the cascode's edge at 0.554 V, where a DC sweep of the same bias block and
+   load gave 0.516 V. A run that wrote the replica's waves showed why. When SEL turns on
+   after a saturated row, the column line jumps from 0 to 1.47 V in about 10 ns and kicks
+   VBNCL up by 106 mV through the cascodes' gate-drain capacitance. The line recovers in
+   about 40 ns, but the replica's copy of VBNCL followed it, and the edge's crossing fell
+   into the kick. The margin itself happened to be read 70 ns before it. Each bias copy of
+   the replica now passes a 1 us low-pass, which shrinks such a kick to a couple of
+   millivolts and follows the settled level that the column line has at each sample.
+
+Load cascode short of 50 mV at 105 C
+   The edge is near VBNCL less the cascode's threshold, so it comes down with VBNCL, at a
+   cost in the sink's own margin. A wider cascode needs less gate drive, and so lowers the
+   edge at the same sink margin. A DC deck of jelcol_bias with one cascode and one sink
+   unit, swept over the line (not part of the project), compared sizes at ss, 3.0 V and
+   105 C. At the sink margin of the old design (about 0.11 V) an 8u cascode lowered the
+   edge by 10 mV and a 16u one by 20 mV. A 16u cascode with a 1u/3u diode gave 92 mV of
+   headroom at the bottom but only 74 mV of sink margin at ss and -40 C.
+
+   Attempt 1: load cascodes 16u/0.5u (4u/0.5u before) and the VBNCL diode 1u/3.25u
+   (1u/4.5u before), still at 2.5 uA. ``column`` bench with reset_sigma at 6.79 mV,
+   extracted core, other blocks from their schematics:
+
+   ===========================  ==========  ==========  ==========
+   Corner                       0.34 V      0.36 V      0.38 V
+   ===========================  ==========  ==========  ==========
+   slow (ss, 3.0 V, -40 C)      241.4 mV    not run     205.2 mV
+   typical (tt, 3.3 V, 27 C)    516.9 mV    498.7 mV    480.6 mV
+   fast (ff, 3.6 V, 105 C)      788.7 mV    not run     752.7 mV
+   ss, 3.0 V, 105 C             111.7 mV    not run     74.9 mV
+   tt, 3.3 V, 105 C             448.2 mV    430.2 mV    412.1 mV
+   ===========================  ==========  ==========  ==========
+
+   The figures at ss, 3.0 V, 105 C and 0.34 V and at tt, 3.3 V, 105 C come from the first
+   runs of attempt 1, with reset_sigma still at 6.54 mV, which adds 0.75 mV. With the gain
+   row's worst gain in place of the row's own, the hot point would keep about 64 mV.
+
+   The edge is now 0.367 V at slow, 0.424 V at typical, 0.496 V at fast and 0.480 V at
+   ss, 3.0 V and 105 C (0.516 V before). In the same runs the readout error was 2.417 and
+   2.420 % at slow, 1.950 to 1.951 % at typical, 1.655 and 1.656 % at fast and 2.557 %
+   at ss, 3.0 V, 105 C and 0.38 V (2.563 % before). The supply current at typical and
+   0.36 V is 206.1 uA, as before, because the diode's current did not change. In the DC
+   deck over ss, tt and ff at -40, 27 and 105 C, the sink keeps 89 to 116 mV of margin with
+   the line at 1.5 V (110 to 136 mV before) and 73 to 101 mV at the hot point's bottom
+   level of 0.557 V. A load unit sinks 5.12 to 5.33 uA (5.13 to 5.35 uA before) with an
+   output resistance of 63 to 85 Mohm between 1.0 and 1.5 V (70 to 84 Mohm before).
+   The ``gain`` bench at fast and slow gave 0.98814 and 0.99858 at gain 1 and 3.96482 and
+   4.04664 at gain 4, and the ``noise`` bench at fast and 105 C gave 440.7 uV, all as
+   before. The linearity, fpn, settling, stability and model benches were not run again.
+
+Dark drift moved by the load's sizes
+   After attempt 1 the ``drift`` bench at fast, 105 C and 0.34 V printed -5.637 mV against
+   -4.870 mV before, though the pixel had not changed. PD's step at the reset PMOS's turn-off
+   came out 2.9 mV larger, most of it within the 2 ns edge. The bench's own deck run with
+   reltol 1e-6 instead of 1e-4 gave -4.558 mV for the old load and -4.554 mV for the new
+   one, and 150.34 and 150.38 mV of reset step. So the move is the time step at that edge,
+   which any change to the blocks on the column line can shift, and not the load. The
+   dark_drift row is still judged at the bench's reltol of 1e-4.
+
+Floor gap
+   The anti-eclipse floor reads 1.375 V at ss, 3.0 V, 105 C and 0.38 V, and the lowest
+   in-range reset level there is 1.577 V, so floor_gap_mv is 181.6 mV with the three sigma
+   taken off. It is 241.8 mV at slow (-40 C) and 0.38 V, 611.2 mV at typical and 1004.4 mV
+   at fast with the same drop, so the hot point is the closest. The floor_gap row prints it
+   there and gates nothing.
