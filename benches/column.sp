@@ -90,8 +90,8 @@ end
 
 * load cascode margin at the lowest in-range signal level
 * That level is the full-scale gain-1 row's reset level, less three sigma of its spread, less
-* the swing that brings the output to full scale at that row's own gain. The row's light
-* gives about 0.95 V, so its own signal sample would flatter the margin.
+* the swing that brings the output to full scale at that row's own gain. The row's own
+* signal sample is not used, because its light sets it (1.01 to 1.05 V), not the full scale.
 let margin_row = 2
 compose floor_rows values 4 5
 let t_sweep_from = 5.2u
