@@ -3,9 +3,8 @@
 // phases follow the tick counter. The gain pin is latched when a row begins. A start seen
 // in the last eleven ticks of a row is held and begins the next row straight after tick 79,
 // while an earlier one is dropped. RST is held on from reset until tick 10 of the first row,
-// so the photodiode starts that row reset as after any other row, and XFER stays on in that
-// row until tick 24, so B is precharged after the release has settled. Every output comes
-// straight from a flop.
+// so the photodiode starts that row reset as after any other row. Every output comes straight
+// from a flop.
 
 `timescale 1ns/1ps
 
@@ -29,7 +28,12 @@ module jelcol_seq (
   localparam logic [6:0] LAST_TICK = 7'd79;
   localparam logic [6:0] HOLD_FROM = 7'd69;
   localparam logic [6:0] FIRST_RST_OFF = 7'd10;
-  localparam logic [6:0] FIRST_XFER_OFF = 7'd24;
+
+  // XFER opens at tick 24, once the column line has settled after SEL rose at tick 0 (it
+  // rises from low through the follower) and after the first row's RST release at tick 10.
+  // Opened at tick 4, B kept A's lag behind a line still about 2 mV short of its level, and
+  // the dark level moved with corner and mismatch.
+  localparam logic [6:0] XFER_OFF = 7'd24;
 
   // reset synchroniser
   // rst_n still clears every flop at once, but its release reaches them through two flops, so
@@ -131,24 +135,6 @@ module jelcol_seq (
       rst_held <= next_rst_held;
   end
 
-  // XFER held in the first row
-  // XFER stays on to tick 24 of the first row instead of tick 4, so B floats only once the
-  // line has settled after the release. The release kicks PD and the column line follows by
-  // about 170 mV, which reached a floating B and lifted the first row 0.7 to 1.7 mV over a
-  // later dark row at gain 4. By tick 24 the line has had the ten ticks that the reset read
-  // gets after tick 42, and four more after a first row's light ends at tick 20.
-  logic xfer_held;
-  logic next_xfer_held;
-
-  assign next_xfer_held = xfer_held && !(next_running && next_tick == FIRST_XFER_OFF);
-
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      xfer_held <= 1'b1;
-    else
-      xfer_held <= next_xfer_held;
-  end
-
   // phase decode of the coming tick
   logic sel_d, rst_d, clamp_d, xfer_d, ae_d, az_d, azf_d, ampf_d, valid_d;
 
@@ -167,7 +153,7 @@ module jelcol_seq (
       sel_d   = next_tick <= 7'd68;
       rst_d   = next_rst_held || (next_tick >= 7'd32 && next_tick < 7'd42);
       clamp_d = next_tick < 7'd30 || next_tick >= 7'd56;
-      xfer_d  = next_xfer_held || next_tick < 7'd4 || next_tick >= 7'd48;
+      xfer_d  = next_tick < XFER_OFF || next_tick >= 7'd48;
       ae_d    = next_tick >= 7'd32 && next_tick < 7'd52;
       az_d    = next_tick < 7'd52 || next_tick >= 7'd69;
       azf_d   = next_tick < 7'd53 || next_tick >= 7'd69;

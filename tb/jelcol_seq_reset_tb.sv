@@ -5,8 +5,7 @@ module jelcol_seq_reset_tb;
 
   localparam real HALF_PERIOD = 25.0;
   localparam int  ROW_PERIOD = 80;
-  localparam int  FIRST_XFER_OFF = 24;
-  localparam int  XFER_OFF = 4;
+  localparam int  XFER_OFF = 24;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -51,7 +50,7 @@ module jelcol_seq_reset_tb;
     end
   end
 
-  // XFER let go 24 ticks after SEL rises in the first row, and 4 ticks after it in the second
+  // XFER let go 24 ticks after SEL rises, in the first row and in the second
   int   xfer_off_before = 0;
   int   release_tick [2] = '{-1, -1};
   int   rows = 0;
@@ -106,7 +105,7 @@ module jelcol_seq_reset_tb;
     end
     if (wrong_rst > 0 || !row_seen)
       $fatal(1, "RST wrong in %0d cycles, first row %0s", wrong_rst, row_seen ? "seen" : "never seen");
-    if (xfer_off_before > 0 || rows != 2 || release_tick[0] != FIRST_XFER_OFF ||
+    if (xfer_off_before > 0 || rows != 2 || release_tick[0] != XFER_OFF ||
         release_tick[1] != XFER_OFF)
       $fatal(1, "XFER off in %0d cycles before the first row, let go at ticks %0d and %0d of %0d rows",
              xfer_off_before, release_tick[0], release_tick[1], rows);

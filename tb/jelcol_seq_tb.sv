@@ -7,9 +7,7 @@ module jelcol_seq_tb;
   localparam int    HELD_FROM = 69;
   localparam int    RESET_RELEASE = 2;
   localparam int    FIRST_RST_OFF = 10;
-  localparam int    XFER_OFF = 4;
-  localparam int    FIRST_XFER_OFF = 24;
-  localparam int    RESETS = 2;
+  localparam int    XFER_OFF = 24;
   localparam int    VALID_FROM = 60;
   localparam int    LAST_CYCLE = 10000;
   localparam int    SHOWN_MISMATCHES = 20;
@@ -124,16 +122,12 @@ module jelcol_seq_tb;
   bit checking = 1'b0;
   bit held_gain = 1'b0;
   bit held_rst = 1'b0;
-  bit held_xfer = 1'b0;
   int held_rst_cycles = 0;
   int free_idle_cycles = 0;
   logic valid_before = 1'b0;
   logic xfer_before = 1'b0;
-  bit first_row = 1'b0;
-  int first_rows = 0;
-  int first_row_releases = 0;
-  int later_rows = 0;
-  int later_releases = 0;
+  int xfer_rows = 0;
+  int xfer_releases = 0;
   phases_t want;
   logic want_g4;
 
@@ -155,12 +149,9 @@ module jelcol_seq_tb;
       if (!rst_n) begin
         held_gain = 1'b0;
         held_rst = 1'b1;
-        held_xfer = 1'b1;
       end
       if (expected_tick[cycle] == FIRST_RST_OFF)
         held_rst = 1'b0;
-      if (expected_tick[cycle] == FIRST_XFER_OFF)
-        held_xfer = 1'b0;
       if (expected_tick[cycle] >= 0) begin
         want = table_phases[expected_tick[cycle]];
         if (expected_tick[cycle] == 0)
@@ -172,27 +163,17 @@ module jelcol_seq_tb;
       end
       want_g4 = held_gain;
 
-      // RST stays on from reset until the first row lets it go, and XFER to tick 24 of it
+      // RST stays on from reset until the first row lets it go
       if (held_rst) begin
         want.rst = 1'b1;
         held_rst_cycles++;
       end
-      if (held_xfer)
-        want.xfer = 1'b1;
 
-      // XFER released at tick 24 of a first row and at tick 4 of a later one
-      if (expected_tick[cycle] == 0) begin
-        first_row = held_xfer;
-        if (first_row)
-          first_rows++;
-        else
-          later_rows++;
-      end
-      if (xfer_before === 1'b1 && xfer === 1'b0) begin
-        if (first_row && expected_tick[cycle] == FIRST_XFER_OFF)
-          first_row_releases++;
-        if (!first_row && expected_tick[cycle] == XFER_OFF)
-          later_releases++;
+      // XFER released at tick 24 of every row, the first after reset too
+      if (expected_tick[cycle] == XFER_OFF) begin
+        xfer_rows++;
+        if (xfer_before === 1'b1 && xfer === 1'b0)
+          xfer_releases++;
       end
       xfer_before = xfer;
 
@@ -299,10 +280,9 @@ module jelcol_seq_tb;
       if (held_rst_cycles == 0 || free_idle_cycles == 0)
         complain($sformatf("RST checked held in %0d cycles and free in %0d idle cycles",
                            held_rst_cycles, free_idle_cycles));
-      if (first_rows != RESETS || first_row_releases != first_rows || later_releases != later_rows)
+      if (xfer_rows == 0 || xfer_releases != xfer_rows)
         complain("XFER not let go at its tick in every row");
-      $display("XFER let go at tick %0d in %0d of %0d first rows, at tick %0d in %0d of %0d later rows",
-               FIRST_XFER_OFF, first_row_releases, first_rows, XFER_OFF, later_releases, later_rows);
+      $display("XFER let go at tick %0d in %0d of %0d rows", XFER_OFF, xfer_releases, xfer_rows);
       if (start_latencies == 0)
         complain("no asynchronous start found the sequencer idle");
       else

@@ -20,14 +20,27 @@ CYCLES_HELD_AFTER_RESET = 26
 # Clock edges in the reset test between reset and the first row start.
 EDGES_BEFORE_FIRST_ROW = 17
 
-# First rows of the testbench, one after each reset, and the ticks from 4 to 23 of each in
-# which XFER stays on.
+# Rows of the testbench that reach tick 24, of which two are first rows after a reset, and
+# the ticks from 4 to 23 of a row, in which XFER stays on.
+ROWS_THROUGH_TICK_24 = 102
 FIRST_ROWS = 2
 XFER_HELD_TICKS = 20
 
-# Ticks from 4 to 23 of the later rows, of which the row cut by the second reset has reached
-# tick 20.
-LATER_ROW_HELD_TICKS = 100 * XFER_HELD_TICKS + 16
+# Ticks from 4 to 23 of every row, where the row cut by the second reset reaches tick 19.
+ROW_HELD_TICKS = ROWS_THROUGH_TICK_24 * XFER_HELD_TICKS + 16
+
+# A flag set by reset and cleared at tick 24 of the first row
+FIRST_ROW_FLAG = """  logic xfer_held;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      xfer_held <= 1'b1;
+    else if (next_running && next_tick == XFER_OFF)
+      xfer_held <= 1'b0;
+  end
+
+  // phase decode of the coming tick
+"""
 
 
 def run_bench(root, env=None):
@@ -192,34 +205,37 @@ def test_first_release_one_tick_early_fails(tmp_path):
     assert "tick 9: rst is 0, expected 1" in result.stderr
 
 
-def test_xfer_let_go_at_tick_4_in_first_row_fails(tmp_path):
+def test_xfer_let_go_at_tick_4_in_every_row_fails(tmp_path):
     root = copy_sources(tmp_path)
-    plant(root / "rtl/jelcol_seq.sv", "xfer_d  = next_xfer_held || ", "xfer_d  = ",
-          "XFER lets go at tick 4 of the first row too")
+    plant(root / "rtl/jelcol_seq.sv", "XFER_OFF = 7'd24", "XFER_OFF = 7'd4",
+          "XFER lets go at tick 4 of every row")
     result = run_bench(root)
     assert result.returncode != 0
-    assert figure(result.stdout, "failures") == FIRST_ROWS * XFER_HELD_TICKS + 1
+    assert figure(result.stdout, "failures") == ROW_HELD_TICKS + 1
     assert "tick 4: xfer is 0, expected 1" in result.stderr
     assert "let go at ticks 4 and 4" in result.stderr
 
 
-def test_xfer_held_to_tick_24_in_every_row_fails(tmp_path):
+def test_xfer_held_to_tick_24_in_first_row_only_fails(tmp_path):
     root = copy_sources(tmp_path)
-    plant(root / "rtl/jelcol_seq.sv", "xfer_d  = next_xfer_held || next_tick < 7'd4 ||",
-          "xfer_d  = next_tick < 7'd24 ||", "XFER lets go at tick 24 of every row")
+    path = root / "rtl/jelcol_seq.sv"
+    plant(path, "  // phase decode of the coming tick\n", FIRST_ROW_FLAG,
+          "XFER lets go at tick 24 of the first row after reset and at tick 4 of later rows")
+    plant(path, "xfer_d  = next_tick < XFER_OFF ||",
+          "xfer_d  = next_tick < (xfer_held ? XFER_OFF : 7'd4) ||", "the flag sets XFER's tick")
     result = run_bench(root)
     assert result.returncode != 0
-    assert figure(result.stdout, "failures") == LATER_ROW_HELD_TICKS + 1
-    assert "tick 4: xfer is 1, expected 0" in result.stderr
-    assert "let go at ticks 24 and 24" in result.stderr
+    assert figure(result.stdout, "failures") == ROW_HELD_TICKS - FIRST_ROWS * XFER_HELD_TICKS + 1
+    assert "tick 4: xfer is 0, expected 1" in result.stderr
+    assert "let go at ticks 24 and 4" in result.stderr
 
 
-def test_first_xfer_release_one_tick_early_fails(tmp_path):
+def test_xfer_release_one_tick_early_fails(tmp_path):
     root = copy_sources(tmp_path)
-    plant(root / "rtl/jelcol_seq.sv", "FIRST_XFER_OFF = 7'd24", "FIRST_XFER_OFF = 7'd23",
-          "XFER lets go at tick 23 of the first row")
+    plant(root / "rtl/jelcol_seq.sv", "XFER_OFF = 7'd24", "XFER_OFF = 7'd23",
+          "XFER lets go at tick 23")
     result = run_bench(root)
     assert result.returncode != 0
-    assert figure(result.stdout, "failures") == FIRST_ROWS + 1
+    assert figure(result.stdout, "failures") == ROWS_THROUGH_TICK_24 + 1
     assert "tick 23: xfer is 0, expected 1" in result.stderr
-    assert "let go at ticks 23 and 4" in result.stderr
+    assert "let go at ticks 23 and 23" in result.stderr

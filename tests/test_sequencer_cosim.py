@@ -100,17 +100,48 @@ def test_rst_not_held_from_reset_is_caught(tmp_path):
     assert "rst falls at tick 42" in log
 
 
-def test_xfer_not_held_in_first_row_is_caught(tmp_path):
-    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
-    unheld = source.replace("xfer_d  = next_xfer_held || ", "xfer_d  = ")
-    assert unheld != source
-    planted = tmp_path / "unheld.sv"
-    planted.write_text("// Deliberate test bug: XFER lets go at tick 4 of the first row\n" + unheld)
-    model = tmp_path / "unheld.vvp"
+def build_planted(folder, source, what):
+    planted = folder / "planted.sv"
+    planted.write_text(f"// Deliberate test bug: {what}\n" + source)
+    model = folder / "planted.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(model), str(ROOT / "rtl/jelcol_seq_cosim.sv"),
                     str(planted)], check=True, capture_output=True, timeout=60)
+    return model
 
-    # Only the first fall moves, and row 2's still comes at tick 88.
+
+def test_xfer_let_go_at_tick_4_is_caught(tmp_path):
+    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
+    early = source.replace("XFER_OFF = 7'd24", "XFER_OFF = 7'd4")
+    assert early != source
+    model = build_planted(tmp_path, early, "XFER lets go at tick 4 of every row")
+
+    # Both falls move, row 1's to tick 4 and row 2's to tick 88.
+    errors, log = run_deck(tmp_path / "run", model)
+    assert errors == 2, log
+    assert "xfer falls at tick 4" in log
+    assert "xfer falls again at tick 88" in log
+
+
+def test_xfer_held_in_first_row_only_is_caught(tmp_path):
+    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
+    flag = """  logic xfer_held;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      xfer_held <= 1'b1;
+    else if (next_running && next_tick == XFER_OFF)
+      xfer_held <= 1'b0;
+  end
+
+"""
+    held = (source.replace("  // phase decode of the coming tick\n",
+                           flag + "  // phase decode of the coming tick\n")
+            .replace("xfer_d  = next_tick < XFER_OFF ||",
+                     "xfer_d  = next_tick < (xfer_held ? XFER_OFF : 7'd4) ||"))
+    assert held.count("xfer_held") == 4
+    model = build_planted(tmp_path, held, "XFER lets go at tick 24 of row 1 and tick 4 of row 2")
+
+    # Only row 2's fall moves.
     errors, log = run_deck(tmp_path / "run", model)
     assert errors == 1, log
-    assert "xfer falls at tick 4" in log
+    assert "xfer falls again at tick 88" in log

@@ -51,7 +51,7 @@ let start = t0 - 10e-9
 
 * Each output has its own pair of edges in ticks after row 1 begins.
 * g4 falls when row 2 latches gain 1x, 84 ticks after row 1 begins.
-* rst, held since reset, first falls at tick 10 of row 1, and xfer at tick 24 of it.
+* rst, held since reset, first falls at tick 10 of row 1.
 compose up_ticks values 0 32 56 48 32 69 69 54 0 60
 compose down_ticks values 69 10 30 24 52 52 53 68 84 68
 let i = 0
@@ -103,11 +103,11 @@ if idle > low
   let errors = errors + 1
 end
 
-* xfer falls at tick 4 of row 2, which begins 84 ticks after row 1
+* xfer falls at tick 24 of row 2 as in row 1, and row 2 begins 84 ticks after row 1
 let xfer_again = -1
 meas tran xfer_again when v(xfer)=$&half fall=2 td=$&start
 let xfer_again_tick = (xfer_again - t0) / tick
-if xfer_again < 0 or abs(xfer_again_tick - 88) > 0.2
+if xfer_again < 0 or abs(xfer_again_tick - 108) > 0.2
   echo "xfer falls again at tick $&xfer_again_tick"
   let errors = errors + 1
 end
