@@ -117,7 +117,7 @@ set fprobe = 100k
 * onto X, and parasitic thermal noise that the kT/C of X already holds.
 set band = "dec 20 40k 1g 1"
 
-* signal read, tick 4 to 30
+* signal read, tick 24 to 30
 * C_B is B with XFER open, A held by the clamp and X by AZ.
 alter vxfer_src dc = 0
 op

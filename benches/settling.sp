@@ -22,8 +22,8 @@ ccol col 0 2p
 * phase lines after the level shifters
 vclamp clamp_src 0 pwl(0 {vdd} {trow+30*tick} {vdd} {trow+30*tick+edge} 0 {trow+56*tick} 0 {trow+56*tick+edge} {vdd})
 vclampb clampb_src 0 pwl(0 0 {trow+30*tick} 0 {trow+30*tick+edge} {vdd} {trow+56*tick} {vdd} {trow+56*tick+edge} 0)
-vxfer xfer_src 0 pwl(0 {vdd} {trow+4*tick} {vdd} {trow+4*tick+edge} 0 {trow+48*tick} 0 {trow+48*tick+edge} {vdd})
-vxferb xferb_src 0 pwl(0 0 {trow+4*tick} 0 {trow+4*tick+edge} {vdd} {trow+48*tick} {vdd} {trow+48*tick+edge} 0)
+vxfer xfer_src 0 pwl(0 {vdd} {trow+24*tick} {vdd} {trow+24*tick+edge} 0 {trow+48*tick} 0 {trow+48*tick+edge} {vdd})
+vxferb xferb_src 0 pwl(0 0 {trow+24*tick} 0 {trow+24*tick+edge} {vdd} {trow+48*tick} {vdd} {trow+48*tick+edge} 0)
 vaz az_src 0 pwl(0 {vdd} {trow+52*tick} {vdd} {trow+52*tick+edge} 0 {trow+69*tick} 0 {trow+69*tick+edge} {vdd})
 vazf azf_src 0 pwl(0 {vdd} {trow+53*tick} {vdd} {trow+53*tick+edge} 0 {trow+69*tick} 0 {trow+69*tick+edge} {vdd})
 vazfb azfb_src 0 pwl(0 0 {trow+53*tick} 0 {trow+53*tick+edge} {vdd} {trow+69*tick} {vdd} {trow+69*tick+edge} 0)

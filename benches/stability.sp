@@ -87,7 +87,7 @@ alter iprobe acmag = 0
 * amplifier reset at gain 1 during the transfer, clamp open
 * AZ and AZF on, AMPF off, XFER on, so the reset switch closes the loop from OUT to X.
 * The clamp is open as from tick 48 to 52. That gave less margin than the precharge from
-* tick 0 to 4 with the clamp closed (58.97 against 60.34 degrees at ss, 3.0 V, 105 C).
+* tick 0 to 24 with the clamp closed (58.97 against 60.34 degrees at ss, 3.0 V, 105 C).
 alter vg4 dc = 0
 alter vg4b dc = $high
 alter vampf dc = 0

@@ -150,7 +150,7 @@ effect on the next row.
      - Event
    * - 0
      - SEL, CLAMP and XFER on (B precharged to VM), AZ and AZF on, AMPF off
-   * - 4
+   * - 24
      - XFER off, B floats at VM
    * - 30
      - CLAMP off, the signal level is held on C_S
@@ -171,9 +171,10 @@ effect on the next row.
    * - 68, 69
      - AMPF off, then AZF and AZ on, SEL off
 
-The first row after reset differs in two phases. RST is on from reset until tick 10 of that
-row, so the photodiode starts it from a reset, and XFER stays on until tick 24, so B floats
-only once the line has settled after RST lets go. Between later rows RST is off.
+B is precharged until tick 24, because the column line rises from low through the follower
+once SEL is on and B must float only on a settled line. The first row after reset differs
+in RST alone, which is on from reset until tick 10 of that row, so the photodiode starts it
+from a reset. Between later rows RST is off.
 
 .. image:: datasheet_timing.png
    :alt: Phase timing of one row

@@ -755,21 +755,20 @@ First row after reset
 The first row after power-up had no reset before it, so its signal read saw PD at its
 power-up level and read white, and every whole-column bench began with a flush row. The
 sequencer now holds RST on while it is in reset and through the idle ticks after it, and
-lets it go at tick 10 of the first row. In that row it also keeps XFER on until tick 24
-instead of tick 4. RST stays off in the idle ticks between later rows, every later row lets
-XFER go at tick 4, and no other phase moves. The ``first_row`` bench, run by hand, reads
-three dark rows at gain 4 with no flush row and prints each row's ``dark_out_mv``. Its
-figures here come from the whole column with the extracted core, branch seq.
+lets it go at tick 10 of the first row. RST stays off in the idle ticks between later rows.
+XFER opens at tick 24 in every row, the first one included, so B floats only on a settled
+column line. No other phase moves. The ``first_row`` bench, run by hand, reads three dark
+rows at gain 4 with no flush row and prints each row's ``dark_out_mv``. Its figures here
+come from the whole column with the extracted core, branch seq.
 
 The sequencer testbench checks RST in every cycle against the tick table, on from reset to
-tick 10 of the first row and off in later idle ticks, and XFER on to tick 24 of the first
-row after each of its two resets and off from tick 4 of every later row. It also counts the
-XFER releases it sees and fails unless they are exactly these (2 first rows and 101 later
-rows). The reset test stops with an error if RST is off during reset or on after the rows,
-or if XFER is let go at other than tick 24 of its first row and tick 4 of its second. In
-the testbench a ROW_START edge reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98 clocks of
-the 20 MHz bench clock) over 27 asynchronous starts that found the sequencer idle, and
-VALID rises exactly 4 ticks after the re-clamp in every row.
+tick 10 of the first row and off in later idle ticks, and XFER on from tick 0 to tick 23 of
+every row. It also counts the XFER releases at tick 24 and fails unless there is one in each
+of the 102 rows that reach that tick. The reset test stops with an error if RST is off during
+reset or on after the rows, or if XFER is let go at other than tick 24 of either of its two
+rows. In the testbench a ROW_START edge reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98
+clocks of the 20 MHz bench clock) over 27 asynchronous starts that found the sequencer idle,
+and VALID rises exactly 4 ticks after the re-clamp in every row.
 
 RST released with SEL rising
    The release was first placed on the clock edge that begins the first row (tick 0),
@@ -970,6 +969,87 @@ First row 45 to 517 uV below a later dark row with XFER held to tick 24
    Tick 20 reads within 6 uV of tick 24, and tick 28, two ticks before the clamp opens,
    reads 22 to 73 uV lower (not probed), so the first row's tick is not what is left. What
    is left is the lag that every later row's B takes at tick 4, and at slow and fast the
-   first row is not yet a later dark row within 50 uV. Not tried: letting XFER go later in
-   every row, so that every row's B floats on a settled line, which moves a phase of every
-   row and what every bench measures.
+   first row is not yet a later dark row within 50 uV. The next entry lets XFER go at tick
+   24 in every row.
+
+XFER at tick 24 in every row
+   XFER now opens at tick 24 in every row, and the first-row XFER flag is gone, so only RST
+   keeps a first-row hold. The dark level of a later row no longer depends on how far the
+   line has risen by tick 4, which moved with corner and mismatch. The benches that drive
+   the core's phases from their own sources moved their XFER edge from tick 4 to tick 24
+   (``settling``, ``core_settling`` and the model's ``steps`` block run). The ``precharge``
+   block run is not on the tick scale. Its XFER now opens 300 ns before CLAMP (at 600 ns
+   of each row instead of 300 ns), as at ticks 24 and 30, and its line step and ramp moved
+   by the same 300 ns (step at 700 ns, ramp from 350 to 850 ns), so both still fall while B
+   floats and before CLAMP opens. At typical without mismatch it gives the same coupling
+   and lag as before (0.0017 and 0.41 ns), and the ``steps`` run gives the same offsets and
+   time constant (19.8 ns), both from scratch runs of the block decks on the extracted core.
+   ``settling`` at slow and 105 C gives 178.1 ns on the schematic and ``core_settling``
+   180.8 ns on the extracted core, as before, against 200 ns.
+   The routed sequencer (``make flow``, branch seq) has 38.95 ns of setup and 0.377 ns of
+   hold slack at slow and 39.44 ns and 0.129 ns at fast, with no routing and no electrical
+   violations, and the planted clamp_one_tick_late fault fails the sequencer testbench with
+   102 failures, one in each row that reaches tick 30.
+
+   ``first_row`` bench with ``--samples 2`` at each corner, branch seq:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, sample
+        - Row 0
+        - Row 1
+        - Row 2
+        - Row 0 minus row 1
+        - Row 2 minus row 1
+      * - typical, 1
+        - 5.283 mV
+        - 5.204 mV
+        - 5.221 mV
+        - +79 uV
+        - +17 uV
+      * - typical, 2
+        - 5.841 mV
+        - 5.752 mV
+        - 5.790 mV
+        - +89 uV
+        - +38 uV
+      * - slow, 1
+        - 4.764 mV
+        - 5.047 mV
+        - 5.179 mV
+        - -283 uV
+        - +132 uV
+      * - slow, 2
+        - 5.558 mV
+        - 5.576 mV
+        - 5.552 mV
+        - -18 uV
+        - -24 uV
+      * - fast, 1
+        - 5.063 mV
+        - 5.221 mV
+        - 5.241 mV
+        - -158 uV
+        - +20 uV
+      * - fast, 2
+        - 5.608 mV
+        - 5.833 mV
+        - 5.831 mV
+        - -225 uV
+        - -2 uV
+
+   Row 0 reads as before, to the microvolt, and rows 1 and 2 moved down together by 52 to
+   301 uV, so row 2 minus row 1 is within 6 uV of what it was. The 50 uV aimed at is met
+   only at slow, sample 2. The other samples miss it by 29 and 39 uV at typical, 233 uV at
+   slow and 108 and 175 uV at fast. Row 0 is now further from row 1 than row 2 is in every
+   sample but slow, sample 2, while slow, sample 1, still has row 2 132 uV above row 1.
+
+   What is left follows PD at the signal read. Row 0's PD sits 20 and 30 uV below row 1's
+   at typical, 90 and 10 uV above it at slow and 50 and 70 uV above it at fast
+   (``pd_sig_mv`` of the same runs, printed to 10 uV). Row 0 minus row 1 at the output is
+   -3.0 to -3.2 times that where PD differs by 30 uV or more, and agrees with it within the
+   print's rounding in the other two samples. The first row's PD is let go at tick 10 with AE
+   off and integrates for 20 ticks, while a later row's is let go at tick 42 with AE on and
+   then sees SEL go off and on before its signal read. Which of these sets the difference
+   was not probed, and it lies in the RST release, which stays at tick 10.

@@ -18,8 +18,8 @@ ccol col 0 2p
 * one row of phases, repeated
 vclamp clamp_src 0 pwl(0 {vdd} {30*tick} {vdd} {30*tick+edge} 0 {56*tick} 0 {56*tick+edge} {vdd} {period} {vdd}) r=0
 vclampb clampb_src 0 pwl(0 0 {30*tick} 0 {30*tick+edge} {vdd} {56*tick} {vdd} {56*tick+edge} 0 {period} 0) r=0
-vxfer xfer_src 0 pwl(0 {vdd} {4*tick} {vdd} {4*tick+edge} 0 {48*tick} 0 {48*tick+edge} {vdd} {period} {vdd}) r=0
-vxferb xferb_src 0 pwl(0 0 {4*tick} 0 {4*tick+edge} {vdd} {48*tick} {vdd} {48*tick+edge} 0 {period} 0) r=0
+vxfer xfer_src 0 pwl(0 {vdd} {24*tick} {vdd} {24*tick+edge} 0 {48*tick} 0 {48*tick+edge} {vdd} {period} {vdd}) r=0
+vxferb xferb_src 0 pwl(0 0 {24*tick} 0 {24*tick+edge} {vdd} {48*tick} {vdd} {48*tick+edge} 0 {period} 0) r=0
 vaz az_src 0 pwl(0 {vdd} {52*tick} {vdd} {52*tick+edge} 0 {69*tick} 0 {69*tick+edge} {vdd} {period} {vdd}) r=0
 vazf azf_src 0 pwl(0 {vdd} {53*tick} {vdd} {53*tick+edge} 0 {69*tick} 0 {69*tick+edge} {vdd} {period} {vdd}) r=0
 vazfb azfb_src 0 pwl(0 0 {53*tick} 0 {53*tick+edge} {vdd} {69*tick} {vdd} {69*tick+edge} 0 {period} 0) r=0
