@@ -233,8 +233,8 @@ which was not simulated.
      - Event
    * - 0
      - SEL, CLAMP and XFER on (B precharged to VM), AZ and AZF on, AMPF off
-   * - 4
-     - XFER off, B floats at VM
+   * - 24
+     - XFER off, B floats at VM once the column line has settled after SEL
    * - 30
      - CLAMP off, the signal level is held on C_S
    * - 32
@@ -256,9 +256,10 @@ which was not simulated.
 
 While rst_n is low the sequencer holds RST on, and it keeps it on after the release until
 tick 10 of the first row, so the photodiode starts that row from a reset with SEL on and the
-column line settled, as at tick 42 of any row. In that first row XFER also stays on until
-tick 24, so B floats only after the release's kick on the column line has settled. The first
-row then reads as a later row does, and its exposure runs from tick 10.
+column line settled, as at tick 42 of any row, and the first row reads as a dark row. Its
+exposure runs from tick 10 to the signal read at tick 30. B floats from tick 24 in every
+row, after the column line has settled from SEL's rise and, in the first row, from the
+release's kick.
 
 .. image:: datasheet_timing.png
    :alt: Phase timing of one row

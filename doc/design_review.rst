@@ -289,10 +289,12 @@ and the test or run that covers it now.
      - The load's cascode has its own gate line VBNCL from a 1u/4.5u weak diode, so its
        sink keeps 0.10 V of margin and its edge sits at 0.41 V (ss, -40 C) and 0.52 V
        (ss, 105 C). The margin is measured as the cascode's vds - vdsat on a replica load
-       swept below the line.
+       swept below the line. The cascode and the diode were resized again for N3
+       (16u/0.5u cascodes, a 1u/3.25u diode).
      - ``column`` bench, rows load_margin (181.3 mV at slow and 0.38 V) and
        load_margin_hot (59.8 mV at ss, 3.0 V, 105 C and 0.38 V), CI run of 21fc1d0. Runs
-       at 3.0 V and 105 C at tt and ff gave 125.9 and 192.0 mV.
+       at 3.0 V and 105 C at tt and ff gave 125.9 and 192.0 mV. The margin is now read at
+       the lowest in-range level (N3).
    * - L10
      - The flow's timing script printed the slew, capacitance and fanout violations of
        each corner, and the flow figures read them, but no row judged them.
