@@ -37,6 +37,7 @@ module jelcol_model_tb;
   logic gain4 = 1'b0;
   real  col = 0.0;
   real  col_slope = 0.0;
+  int   light_end_tick = 20;
   int   row_now = -1;
 
   // Seeds of neighbouring columns are mixed apart, because $random's first draws from seeds
@@ -207,6 +208,7 @@ module jelcol_model_tb;
     if ($value$plusargs("offsets=%s", path))
       read_offsets(path);
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("light_end=%d", light_end_tick));
     if ($value$plusargs("vcd=%s", path)) begin
       $dumpfile(path);
       $dumpvars(1, column[0].dut.sequencer);
@@ -231,7 +233,7 @@ module jelcol_model_tb;
 
   // pixel under light
   // Light runs from tick 70 of the row before to tick 20, as in the gain bench, so the column
-  // line is flat when the clamp opens. The first row after power-up starts with RST still
+  // line is flat when the clamp opens. +light_end=N moves its end to tick N. The first row after power-up starts with RST still
   // held, and its exposure runs from the release to tick 20. Each update holds the level half
   // a step ahead, so it is exact at every whole nanosecond, where the clock edges fall.
   realtime light_start, light_end;
@@ -239,7 +241,7 @@ module jelcol_model_tb;
   always @(posedge column[0].sel) begin
     row_now++;
     light_start = $realtime - 11 * TICK;
-    light_end = $realtime + 20 * TICK;
+    light_end = $realtime + light_end_tick * TICK;
     if (column[0].rst) begin
       col_slope = 0.0;
       col = row_reset[row_now];

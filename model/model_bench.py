@@ -421,10 +421,12 @@ def compile_model(work, columns=1):
     return image
 
 
-def run_model(image, parameters_path, rows_path, work, offsets_path=None, seed=1, minutes=30):
+def run_model(image, parameters_path, rows_path, work, offsets_path=None, seed=1, minutes=30, light_end=None):
     command = ["vvp", "-n", str(image), f"+params={parameters_path}", f"+rows={rows_path}", f"+seed={seed}"]
     if offsets_path:
         command.append(f"+offsets={offsets_path}")
+    if light_end is not None:
+        command.append(f"+light_end={light_end}")
     try:
         result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:

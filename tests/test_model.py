@@ -38,12 +38,12 @@ def image(tmp_path_factory):
     return bench.compile_model(tmp_path_factory.mktemp("model"))
 
 
-def run(image, tmp_path, rows, seed=1, **changes):
+def run(image, tmp_path, rows, seed=1, light_end=None, **changes):
     parameters = tmp_path / "parameters.txt"
     bench.write_parameters(parameters, ideal_parameters(**changes))
     row_file = tmp_path / "rows.txt"
     row_file.write_text("".join(f"{gain} {swing} 2.0\n" for gain, swing in rows))
-    outputs = bench.run_model(image, parameters, row_file, tmp_path, seed=seed)
+    outputs = bench.run_model(image, parameters, row_file, tmp_path, seed=seed, light_end=light_end)
     return [outputs[(row, 0)][2] - 1.1 for row in range(len(rows))]
 
 
@@ -270,25 +270,30 @@ def test_aperture_from_two_rows():
 
 
 def test_precharge_shift_follows_the_light(image, tmp_path):
-    # The line falls 0.8 V over the 31 ticks of light, 16 of them between XFER opening and
-    # the end of the light, and 1 % of that fall stays on the island; the slope term adds
-    # 0.8 / 1550 V/ns times 5 ns. The island reaches the output through C_in / C_f = 1.25.
+    # With the light on to tick 28, the line falls 0.8 V over 39 ticks, 4 of them after XFER
+    # opens at tick 24, and 1 % of that fall stays on the island; the slope term adds
+    # 0.8 / 1950 V/ns times 5 ns. The island reaches the output through C_in / C_f = 1.25.
     # A dark row goes first, so the lit row is exposed as every later row is.
-    slope = 0.8 / 1550
-    expected = 0.8 - 1.25 * (0.01 * 0.8 * 16 / 31 + slope * 5.0)
-    rise = run(image, tmp_path, [(1, 0.0), (1, 0.8)], precharge_coupling=0.01, precharge_track_ns=5.0)
+    slope = 0.8 / 1950
+    expected = 0.8 - 1.25 * (0.01 * 0.8 * 4 / 39 + slope * 5.0)
+    rise = run(image, tmp_path, [(1, 0.0), (1, 0.8)], light_end=28,
+               precharge_coupling=0.01, precharge_track_ns=5.0)
     assert rise[0] == pytest.approx(0.0, abs=1e-9)
     assert rise[1] == pytest.approx(expected, abs=3e-5)
+    # with the light ending at tick 20, as in the gain bench, B floats on a flat line
+    rise = run(image, tmp_path, [(1, 0.0), (1, 0.8)], precharge_coupling=0.01, precharge_track_ns=5.0)
+    assert rise[1] == pytest.approx(0.8, abs=3e-5)
 
 
-def test_first_row_floats_b_on_a_flat_line(image, tmp_path):
-    # The sequencer holds RST to tick 10 of the first row after reset and XFER to tick 24,
-    # after that row's light has ended, so none of its fall reaches the island. The second
-    # row is exposed from tick 70 of the first and keeps 16 of its 31 ticks after XFER opens.
-    slope = 0.8 / 1550
-    later = 0.8 - 1.25 * (0.01 * 0.8 * 16 / 31 + slope * 5.0)
-    rise = run(image, tmp_path, [(1, 0.8), (1, 0.8)], precharge_coupling=0.01, precharge_track_ns=5.0)
-    assert rise[0] == pytest.approx(0.8, abs=3e-5)
+def test_first_row_exposed_from_the_release(image, tmp_path):
+    # The sequencer holds RST to tick 10 of the first row after reset, so with the light to
+    # tick 28 that row falls 0.8 V in 18 ticks and keeps 4 of them after XFER opens, while a
+    # later row falls over 39 ticks and keeps 4.
+    first = 0.8 - 1.25 * (0.01 * 0.8 * 4 / 18 + 0.8 / 900 * 5.0)
+    later = 0.8 - 1.25 * (0.01 * 0.8 * 4 / 39 + 0.8 / 1950 * 5.0)
+    rise = run(image, tmp_path, [(1, 0.8), (1, 0.8)], light_end=28,
+               precharge_coupling=0.01, precharge_track_ns=5.0)
+    assert rise[0] == pytest.approx(first, abs=3e-5)
     assert rise[1] == pytest.approx(later, abs=3e-5)
 
 
