@@ -132,25 +132,26 @@ if rows_ok > 0
     echo "column: no logic supply current over the eight rows"
   end
 
-  * net charge a row draws from each reference, over the same eight rows
-  let window_rows = 8
+  * net charge each reference delivers in the full-scale gain-1 row, and in the row that
+  * takes the most
+  let charge_row = 1
   set supply = vvm_src
-  source $ROOT/benches/supply_current.ctl
-  if idd_ok > 0
-    let q_fc = idd_ua*1e-6*(t_to - t_from)/window_rows*1e15
-    echo "q_vm_fc = $&q_fc"
+  source $ROOT/benches/row_charge.ctl
+  if q_ok > 0
+    echo "q_vm_fc = $&q_row_fc"
+    echo "q_vm_peak_fc = $&q_peak_fc"
   end
   set supply = vvamp_src
-  source $ROOT/benches/supply_current.ctl
-  if idd_ok > 0
-    let q_fc = idd_ua*1e-6*(t_to - t_from)/window_rows*1e15
-    echo "q_vamp_fc = $&q_fc"
+  source $ROOT/benches/row_charge.ctl
+  if q_ok > 0
+    echo "q_vamp_fc = $&q_row_fc"
+    echo "q_vamp_peak_fc = $&q_peak_fc"
   end
   set supply = vreset_drain
-  source $ROOT/benches/supply_current.ctl
-  if idd_ok > 0
-    let q_fc = idd_ua*1e-6*(t_to - t_from)/window_rows*1e15
-    echo "q_vrst_fc = $&q_fc"
+  source $ROOT/benches/row_charge.ctl
+  if q_ok > 0
+    echo "q_vrst_fc = $&q_row_fc"
+    echo "q_vrst_peak_fc = $&q_peak_fc"
   end
 
   * pin levels over the same rows
