@@ -3,8 +3,9 @@
 // phases follow the tick counter. The gain pin is latched when a row begins. A start seen
 // in the last eleven ticks of a row is held and begins the next row straight after tick 79,
 // while an earlier one is dropped. RST is held on from reset until tick 10 of the first row,
-// so the photodiode starts that row reset as after any other row. Every output comes straight
-// from a flop.
+// so the photodiode starts that row reset as after any other row, and AE is on from tick 0 to
+// tick 19 of that row, so the release sees the same column line as at tick 42. Every output
+// comes straight from a flop.
 
 `timescale 1ns/1ps
 
@@ -28,6 +29,12 @@ module jelcol_seq (
   localparam logic [6:0] LAST_TICK = 7'd79;
   localparam logic [6:0] HOLD_FROM = 7'd69;
   localparam logic [6:0] FIRST_RST_OFF = 7'd10;
+
+  // AE is also on from tick 0 to tick 19 of the first row, so RST lets go on the anti-eclipse
+  // floor as it does at tick 42, and the floor drops ten ticks later as at tick 52. With AE
+  // off the line sat lower at the first release, PD kept the difference after its kick, and
+  // the first row's dark level spread wider over mismatch than a later row's.
+  localparam logic [6:0] FIRST_AE_OFF = 7'd20;
 
   // XFER opens at tick 24, once the column line has settled after SEL rose at tick 0 (it
   // rises from low through the follower) and after the first row's RST release at tick 10.
@@ -135,6 +142,19 @@ module jelcol_seq (
       rst_held <= next_rst_held;
   end
 
+  // AE pulse of the first row
+  logic ae_first;
+  logic next_ae_first;
+
+  assign next_ae_first = ae_first && !(next_running && next_tick == FIRST_AE_OFF);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      ae_first <= 1'b1;
+    else
+      ae_first <= next_ae_first;
+  end
+
   // phase decode of the coming tick
   logic sel_d, rst_d, clamp_d, xfer_d, ae_d, az_d, azf_d, ampf_d, valid_d;
 
@@ -154,7 +174,7 @@ module jelcol_seq (
       rst_d   = next_rst_held || (next_tick >= 7'd32 && next_tick < 7'd42);
       clamp_d = next_tick < 7'd30 || next_tick >= 7'd56;
       xfer_d  = next_tick < XFER_OFF || next_tick >= 7'd48;
-      ae_d    = next_tick >= 7'd32 && next_tick < 7'd52;
+      ae_d    = next_ae_first || (next_tick >= 7'd32 && next_tick < 7'd52);
       az_d    = next_tick < 7'd52 || next_tick >= 7'd69;
       azf_d   = next_tick < 7'd53 || next_tick >= 7'd69;
       ampf_d  = next_tick >= 7'd54 && next_tick < 7'd68;

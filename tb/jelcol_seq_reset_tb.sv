@@ -6,6 +6,7 @@ module jelcol_seq_reset_tb;
   localparam real HALF_PERIOD = 25.0;
   localparam int  ROW_PERIOD = 80;
   localparam int  XFER_OFF = 24;
+  localparam int  FIRST_AE_OFF = 20;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -50,13 +51,16 @@ module jelcol_seq_reset_tb;
     end
   end
 
-  // XFER let go 24 ticks after SEL rises, in the first row and in the second
+  // XFER let go 24 ticks after SEL rises, in the first row and in the second, and AE on
+  // from tick 0 to tick 19 of the first row only and from tick 32 to tick 51 of both
   int   xfer_off_before = 0;
   int   release_tick [2] = '{-1, -1};
   int   rows = 0;
   int   row_ticks = 0;
   logic sel_before = 1'b0;
   logic xfer_before = 1'b0;
+  int   wrong_ae = 0;
+  logic want_ae;
 
   always @(negedge clk) begin
     if (in_test) begin
@@ -68,6 +72,10 @@ module jelcol_seq_reset_tb;
         xfer_off_before++;
       if (rows > 0 && rows <= 2 && xfer === 1'b0 && xfer_before === 1'b1 && release_tick[rows - 1] < 0)
         release_tick[rows - 1] = row_ticks;
+      want_ae = rows > 0 && ((rows == 1 && row_ticks < FIRST_AE_OFF) ||
+                             (row_ticks >= 32 && row_ticks < 52));
+      if (ae !== want_ae)
+        wrong_ae++;
       row_ticks++;
       sel_before = sel;
       xfer_before = xfer;
@@ -109,6 +117,8 @@ module jelcol_seq_reset_tb;
         release_tick[1] != XFER_OFF)
       $fatal(1, "XFER off in %0d cycles before the first row, let go at ticks %0d and %0d of %0d rows",
              xfer_off_before, release_tick[0], release_tick[1], rows);
+    if (wrong_ae > 0)
+      $fatal(1, "AE wrong in %0d cycles", wrong_ae);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -7,6 +7,7 @@ module jelcol_seq_tb;
   localparam int    HELD_FROM = 69;
   localparam int    RESET_RELEASE = 2;
   localparam int    FIRST_RST_OFF = 10;
+  localparam int    FIRST_AE_OFF = 20;
   localparam int    XFER_OFF = 24;
   localparam int    VALID_FROM = 60;
   localparam int    LAST_CYCLE = 10000;
@@ -123,6 +124,8 @@ module jelcol_seq_tb;
   bit held_gain = 1'b0;
   bit held_rst = 1'b0;
   int held_rst_cycles = 0;
+  bit first_row = 1'b0;
+  int first_ae_cycles = 0;
   int free_idle_cycles = 0;
   logic valid_before = 1'b0;
   logic xfer_before = 1'b0;
@@ -149,9 +152,12 @@ module jelcol_seq_tb;
       if (!rst_n) begin
         held_gain = 1'b0;
         held_rst = 1'b1;
+        first_row = 1'b1;
       end
       if (expected_tick[cycle] == FIRST_RST_OFF)
         held_rst = 1'b0;
+      if (expected_tick[cycle] == FIRST_AE_OFF)
+        first_row = 1'b0;
       if (expected_tick[cycle] >= 0) begin
         want = table_phases[expected_tick[cycle]];
         if (expected_tick[cycle] == 0)
@@ -167,6 +173,12 @@ module jelcol_seq_tb;
       if (held_rst) begin
         want.rst = 1'b1;
         held_rst_cycles++;
+      end
+
+      // AE also on from tick 0 to tick 19 of the first row after reset
+      if (first_row && expected_tick[cycle] >= 0) begin
+        want.ae = 1'b1;
+        first_ae_cycles++;
       end
 
       // XFER released at tick 24 of every row, the first after reset too
@@ -280,6 +292,9 @@ module jelcol_seq_tb;
       if (held_rst_cycles == 0 || free_idle_cycles == 0)
         complain($sformatf("RST checked held in %0d cycles and free in %0d idle cycles",
                            held_rst_cycles, free_idle_cycles));
+      if (first_ae_cycles == 0)
+        complain("AE never checked in a first row");
+      $display("AE checked on in %0d first-row ticks", first_ae_cycles);
       if (xfer_rows == 0 || xfer_releases != xfer_rows)
         complain("XFER not let go at its tick in every row");
       $display("XFER let go at tick %0d in %0d of %0d rows", XFER_OFF, xfer_releases, xfer_rows);

@@ -29,6 +29,12 @@ XFER_HELD_TICKS = 20
 # Ticks from 4 to 23 of every row, where the row cut by the second reset reaches tick 19.
 ROW_HELD_TICKS = ROWS_THROUGH_TICK_24 * XFER_HELD_TICKS + 16
 
+# Ticks from 0 to 19 of a row, in which AE is on in the first row after reset only, and the
+# rows of the testbench that reach tick 19 (the 102 through tick 24 and the row cut by the
+# second reset).
+FIRST_AE_TICKS = 20
+ROWS_THROUGH_TICK_19 = ROWS_THROUGH_TICK_24 + 1
+
 # A flag set by reset and cleared at tick 24 of the first row
 FIRST_ROW_FLAG = """  logic xfer_held;
 
@@ -239,3 +245,36 @@ def test_xfer_release_one_tick_early_fails(tmp_path):
     assert figure(result.stdout, "failures") == ROWS_THROUGH_TICK_24 + 1
     assert "tick 23: xfer is 0, expected 1" in result.stderr
     assert "let go at ticks 23 and 23" in result.stderr
+
+
+def test_first_row_without_ae_pulse_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "ae_d    = next_ae_first || ", "ae_d    = ",
+          "AE is off from tick 0 to tick 19 of the first row")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == FIRST_ROWS * FIRST_AE_TICKS
+    assert "tick 0: ae is 0, expected 1" in result.stderr
+    assert f"AE wrong in {FIRST_AE_TICKS} cycles" in result.stderr
+
+
+def test_first_row_ae_pulse_one_tick_long_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "FIRST_AE_OFF = 7'd20", "FIRST_AE_OFF = 7'd21",
+          "AE goes off at tick 21 of the first row")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == FIRST_ROWS
+    assert "tick 20: ae is 1, expected 0" in result.stderr
+    assert "AE wrong in 1 cycles" in result.stderr
+
+
+def test_ae_pulse_in_every_row_fails(tmp_path):
+    root = copy_sources(tmp_path)
+    plant(root / "rtl/jelcol_seq.sv", "ae_d    = next_ae_first ||",
+          "ae_d    = next_tick < FIRST_AE_OFF ||", "AE is on from tick 0 to tick 19 of every row")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figure(result.stdout, "failures") == (ROWS_THROUGH_TICK_19 - FIRST_ROWS) * FIRST_AE_TICKS
+    assert "tick 0: ae is 1, expected 0" in result.stderr
+    assert f"AE wrong in {FIRST_AE_TICKS} cycles" in result.stderr

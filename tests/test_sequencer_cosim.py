@@ -145,3 +145,17 @@ def test_xfer_held_in_first_row_only_is_caught(tmp_path):
     errors, log = run_deck(tmp_path / "run", model)
     assert errors == 1, log
     assert "xfer falls again at tick 88" in log
+
+
+def test_first_row_without_ae_pulse_is_caught(tmp_path):
+    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
+    unpulsed = source.replace("ae_d    = next_ae_first || ", "ae_d    = ")
+    assert unpulsed != source
+    model = build_planted(tmp_path, unpulsed, "AE is off from tick 0 to tick 19 of row 1")
+
+    # Row 1's pulse from tick 32 is taken as its first, so every AE edge lands one pulse
+    # late and row 2 has none left to match.
+    errors, log = run_deck(tmp_path / "run", model)
+    assert errors == 6, log
+    assert "ae rises at tick 32" in log
+    assert "ae falls again at tick 136" in log

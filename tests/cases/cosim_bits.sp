@@ -52,8 +52,9 @@ let start = t0 - 10e-9
 * Each output has its own pair of edges in ticks after row 1 begins.
 * g4 falls when row 2 latches gain 1x, 84 ticks after row 1 begins.
 * rst, held since reset, first falls at tick 10 of row 1.
-compose up_ticks values 0 32 56 48 32 69 69 54 0 60
-compose down_ticks values 69 10 30 24 52 52 53 68 84 68
+* ae first rises with sel and falls at tick 20 of row 1.
+compose up_ticks values 0 32 56 48 0 69 69 54 0 60
+compose down_ticks values 69 10 30 24 20 52 53 68 84 68
 let i = 0
 foreach name sel rst clamp xfer ae az azf ampf g4 valid
   let up = -1
@@ -110,6 +111,36 @@ let xfer_again_tick = (xfer_again - t0) / tick
 if xfer_again < 0 or abs(xfer_again_tick - 108) > 0.2
   echo "xfer falls again at tick $&xfer_again_tick"
   let errors = errors + 1
+end
+
+* ae off before row 1, then on from tick 32 to 52 of row 1 and of row 2 only
+let ae_before = 2
+let ae_before_at = t0 - tick
+meas tran ae_before find v(ae) at=$&ae_before_at
+if ae_before > low
+  echo "ae is $&ae_before V before row 1"
+  let errors = errors + 1
+end
+compose ae_up_ticks values 32 116
+compose ae_down_ticks values 52 136
+let k = 0
+while k < 2
+  let edge = k + 2
+  let ae_up = -1
+  let ae_down = -1
+  meas tran ae_up when v(ae)=$&half rise=$&edge td=$&start
+  meas tran ae_down when v(ae)=$&half fall=$&edge td=$&start
+  let ae_up_tick = (ae_up - t0) / tick
+  let ae_down_tick = (ae_down - t0) / tick
+  if ae_up < 0 or abs(ae_up_tick - ae_up_ticks[k]) > 0.2
+    echo "ae rises again at tick $&ae_up_tick"
+    let errors = errors + 1
+  end
+  if ae_down < 0 or abs(ae_down_tick - ae_down_ticks[k]) > 0.2
+    echo "ae falls again at tick $&ae_down_tick"
+    let errors = errors + 1
+  end
+  let k = k + 1
 end
 
 echo "bit_errors = $&errors"
