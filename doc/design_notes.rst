@@ -474,8 +474,9 @@ Reset released without a synchroniser
    rises, while rst_n still clears everything at once. The testbench holds a row start
    through a release and expects its row exactly on the cycle that both synchronisers give.
    It counted 38 failures with the release taken straight from rst_n and 19 with one flop,
-   40 and 20 once it also checked the RST held through reset, and counts 41 and 21 now
-   that it also checks the XFER held in the first row.
+   40 and 20 once it also checked the RST held through reset, 41 and 21 once it also
+   checked XFER in the first row, and counts 45 and 23 now that it also checks the first
+   row's AE pulse.
    The column harness ramps the supplies in 0.5 us, releases rst_n at 0.8 us and raises
    ROW_START at 1.2 us. Its first row raises SEL at 1.327 us and drops CLAMP at 2.827 us
    (``first_row`` bench, typical, branch seq), 0.127 us and 1.627 us after ROW_START, as
@@ -757,18 +758,22 @@ power-up level and read white, and every whole-column bench began with a flush r
 sequencer now holds RST on while it is in reset and through the idle ticks after it, and
 lets it go at tick 10 of the first row. RST stays off in the idle ticks between later rows.
 XFER opens at tick 24 in every row, the first one included, so B floats only on a settled
-column line. No other phase moves. The ``first_row`` bench, run by hand, reads three dark
-rows at gain 4 with no flush row and prints each row's ``dark_out_mv``. Its figures here
-come from the whole column with the extracted core, branch seq.
+column line. AE is also on from tick 0 to tick 19 of the first row, so RST lets go on the
+anti-eclipse floor as it does at tick 42. No other phase moves. The ``first_row`` bench,
+run by hand, reads three dark rows at gain 4 with no flush row and prints each row's
+``dark_out_mv``. Its figures here come from the whole column with the extracted core,
+branch seq.
 
 The sequencer testbench checks RST in every cycle against the tick table, on from reset to
-tick 10 of the first row and off in later idle ticks, and XFER on from tick 0 to tick 23 of
-every row. It also counts the XFER releases at tick 24 and fails unless there is one in each
-of the 102 rows that reach that tick. The reset test stops with an error if RST is off during
-reset or on after the rows, or if XFER is let go at other than tick 24 of either of its two
-rows. In the testbench a ROW_START edge reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98
-clocks of the 20 MHz bench clock) over 27 asynchronous starts that found the sequencer idle,
-and VALID rises exactly 4 ticks after the re-clamp in every row.
+tick 10 of the first row and off in later idle ticks, AE on from tick 0 to tick 19 of the
+first row after each reset and from tick 32 to tick 51 of every row, and XFER on from tick
+0 to tick 23 of every row. It also counts the XFER releases at tick 24 and fails unless
+there is one in each of the 102 rows that reach that tick. The reset test stops with an
+error if RST is off during reset or on after the rows, if XFER is let go at other than tick
+24 of either of its two rows, or if AE differs from its ticks in any cycle. In the
+testbench a ROW_START edge reaches SEL after 101.4 to 148.9 ns (2.03 to 2.98 clocks of the
+20 MHz bench clock) over 27 asynchronous starts that found the sequencer idle, and VALID
+rises exactly 4 ticks after the re-clamp in every row.
 
 RST released with SEL rising
    The release was first placed on the clock edge that begins the first row (tick 0),
@@ -1053,3 +1058,70 @@ XFER at tick 24 in every row
    off and integrates for 20 ticks, while a later row's is let go at tick 42 with AE on and
    then sees SEL go off and on before its signal read. Which of these sets the difference
    was not probed, and it lies in the RST release, which stays at tick 10.
+
+AE around the first release
+   The previous entry left the first row's PD at the signal read differing from a later
+   row's. A hand probe of the ``first_row`` deck at slow showed where it starts. At the
+   first row's release (tick 10) the column line sat 0.25 mV lower than at tick 42 of a
+   later row, because AE was off there and the anti-eclipse floor lifts the line a little
+   at slow, and PD's level after its switch-off kick differed with it. Over 12 mismatch
+   samples at slow (``first_row`` bench, ``--samples 12``, branch seq at commit 9335c11)
+   the first row had a sigma of 0.847 mV against 0.634 mV for row 1, and row 0 minus row 1
+   had a mean of -366 uV and a standard deviation of 451 uV.
+
+   AE is now also on from tick 0 to tick 19 of the first row after reset. RST lets go at
+   tick 10 on the floor, as it does at tick 42, and the floor drops ten ticks after the
+   release, as it does at tick 52. A flag set by reset and cleared at tick 20
+   (``FIRST_AE_OFF``), built like the RST hold, gates the pulse, and AE still comes from
+   its own flop. Later rows keep AE from tick 32 to tick 51 only. The same 12 samples at
+   slow on a scratch build of the change (same phases as this branch) gave a sigma of
+   0.654, 0.634 and 0.658 mV for rows 0, 1 and 2. Row 0 minus row 1 had a mean of +170 uV
+   and a standard deviation of 152 uV, against -101 uV and 158 uV for row 2 minus row 1.
+
+   At slow the first row now spreads as a later dark row does, and row 0 minus row 1
+   spreads as row 2 minus row 1 does. The slow deck of sample 1 (``--samples 2``, branch seq) was run
+   again by hand with the sequencer before and after the change. Before it, the line sat
+   at 1503.43 mV just ahead of the first release and at 1503.68 mV ahead of both releases
+   at tick 42. After it, all three read 1503.68 mV, and 400 ns after the release PD is
+   within 30 uV of a later row's (100 uV before). That run reads 4.985, 5.047 and
+   5.179 mV for rows 0, 1 and 2 (4.764 mV for row 0 before), and sample 2 reads 5.701,
+   5.577 and 5.544 mV (5.558 mV for row 0 before).
+
+   At typical the line sits at 1.806 V at the first release, far above the floor, and AE
+   changes nothing there. A hand run of typical sample 1 gives the same rows to the
+   microvolt with and without the pulse. ``first_row`` bench at typical, ``--samples 12``,
+   branch seq:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Typical, 12 samples
+        - Mean
+        - Sigma
+      * - Row 0
+        - 5.565 mV
+        - 0.814 mV
+      * - Row 1
+        - 5.480 mV
+        - 0.813 mV
+      * - Row 2
+        - 5.483 mV
+        - 0.807 mV
+      * - Row 0 minus row 1
+        - +85 uV
+        - 7 uV
+      * - Row 2 minus row 1
+        - +3 uV
+        - 20 uV
+
+   At typical the first row reads +76 to +100 uV above row 1 in every sample, against the
+   50 uV aimed at, and its PD sits 20 to 30 uV below row 1's at the signal read in every
+   sample (``pd_sig_mv``). That step is not from AE and was not probed further.
+
+   The sequencer testbench counts 40 failures with the first-row pulse left out (twenty
+   ticks in each of its two first rows), 2 with the pulse one tick long and 2020 with the
+   pulse in every row, and the reset test stops on each of them. The cosim deck catches
+   the missing pulse with 6 bit errors. The routed sequencer (``make flow``, branch seq)
+   has 38.94 ns of setup and 0.384 ns of hold slack at slow and 39.44 ns and 0.133 ns at
+   fast, with no routing and no electrical violations, and the planted clamp_one_tick_late
+   fault still fails the sequencer testbench with 102 failures.
