@@ -252,6 +252,25 @@ Signal level read inside the clamp's injection
    row still in front). The figures of every row after the change are in the results table
    beside those before it.
 
+CI time back under its aim
+   The spec check's CPU time is the sum over its run folders of each run's time from its deck
+   to its log. The clean-clone CI run of 2fd3aae took 18 min 24 s on 8 cores, and its spec
+   check 105.5 CPU-minutes: fpn 39.8 (120 runs of 20 s), column 31.6 (14 runs of 135 s),
+   linearity 9.4, drift 7.7 (258 runs of 1.8 s, 240 of them the spread samples), noise 7.6,
+   vrst_step 4.0, gain 3.1, stability 1.1, settling 0.5, and the core's own settling bench
+   0.6. The review's run of 79b072f had 209 CPU-minutes, fpn 117 and column 61. The cuts are
+   the flush rows (fpn reads one row of 4.8 us instead of two of 8.9 us, the column bench
+   eight rows instead of nine, gain and linearity one row fewer) and stop times moved to just
+   after each bench's last read. No corner, sample or combination of a row was dropped. An
+   earlier clean-clone run of this landing (0ce3d7c), with other ngspice runs sharing the
+   machine, took 20 min 26 s and 122.9 CPU-minutes for the same runs, since a run's time
+   grows with the load.
+
+   The next benches will add to it. gain_spread runs the extracted core alone, one sample a
+   run at both gains, 40 samples at three corners, about 120 runs of some 15 s, so about
+   30 CPU-minutes. dual_gain and standby run the whole column, each a few rows at three
+   corners, about 12 CPU-minutes together. That keeps the spec check near 150 CPU-minutes.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1
@@ -1154,6 +1173,33 @@ AE around the first release
    fast, with no routing and no electrical violations, and the planted clamp_one_tick_late
    fault still fails the sequencer testbench with 102 failures.
 
+Flush rows dropped
+   With AE around the first release, the first row's dark output spreads over mismatch as a
+   later dark row's does at every corner, while its mean sits apart by a small offset. Over
+   12 samples of the ``first_row`` bench (extracted core; typical on branch seq with the
+   change, slow and fast on a scratch build of the same phases):
+
+   ========  ===============  ===============  ===============  ====================
+   Corner    Row 0 sigma      Row 1 sigma      Row 2 sigma      Row 0 - row 1, mean
+   ========  ===============  ===============  ===============  ====================
+   typical   0.814 mV         0.813 mV         0.807 mV         +85 uV (sd 7 uV)
+   slow      0.654 mV         0.634 mV         0.658 mV         +170 uV (sd 152 uV)
+   fast      1.049 mV         1.034 mV         1.034 mV         -208 uV (sd 43 uV)
+   ========  ===============  ===============  ===============  ====================
+
+   The aim of 50 uV between the first row and a later one is missed by the offset, which
+   a black level takes out, while row 2 - row 1 itself spreads by 158 uV at slow. The fpn
+   row measures a spread, and the first row gives the same spread as a later row within the
+   12 samples, so the fpn bench and the other whole-column benches read the first row after
+   power-up and dropped their flush rows. In the CI run of the landing the fpn row gave
+   0.714, 0.610 and 0.923 mV at typical, slow and fast, against 0.714 mV at typical and
+   0.919 mV at fast with the flush row before. The first row's exposure is 1.0 us, from
+   the release at tick 10 to the signal read, where the flush row's successor had 3.4 us,
+   and the hot drift over that difference is about 11 uV on the column line. A lit first
+   row gets its light from the release to tick 20 (``i_first`` in the harness), so it
+   reaches the swing of a later row, and the model's pixel starts its exposure at the
+   release as well.
+
 Dark drift spread and VRST between the resets
 ---------------------------------------------
 
@@ -1234,7 +1280,9 @@ Dark drift over a 33 ms frame
 
    Over a frame the spread is about 3 mV at every corner on the column line, some 11 to
    14 mV rms at the output at gain 4, and the mean reaches +76 mV at slow and the low end
-   of the window. These come from the reset device alone. The photodiode's own dark current
+   of the window. ``make drift-frame JOBS=4`` on the sources of 2fd3aae, with the load's
+   16u cascodes, gave the same table within 0.06 mV of every mean and 0.01 mV of every sigma
+   (2 min 20 s). These come from the reset device alone. The photodiode's own dark current
    is not in the bench (see "Dark current of a real photodiode").
 
 dark_drift out of reach

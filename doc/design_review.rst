@@ -329,7 +329,7 @@ and the test or run that covers it now.
        that keep the row noise under a tenth of the read noise, and the same limit on VDDA
        where VRST is made from it.
      - ``vrst_step`` bench at every corner, rows vrst_step_g1 and vrst_step_g4 (printed,
-       no limit): @@VRST_GAINS@@.
+       no limit): 3.641 to 3.677 at gain 4 and 0.924 to 0.940 at gain 1, CI run of 2fd3aae.
    * - N2
      - The dark drift's spread over pixels was not judged. Forty samples at fast, 105 C
        and a 0.36 V drop spread by 0.78 mV rms in 1 ms, about 3.1 mV at the output at
@@ -340,8 +340,8 @@ and the test or run that covers it now.
        drift. ``make drift-frame`` runs the same samples to a 33 ms frame, whose result is
        recorded in the design notes and the datasheet beside a stated photodiode dark
        current. dark_drift is given out_of_reach with its nine recorded attempts.
-     - rows dark_drift_spread and reset_level_spread (printed, no limit): @@DRIFT_SPREAD@@;
-       ``make drift-frame``: @@DRIFT_FRAME@@.
+     - rows dark_drift_spread and reset_level_spread (printed, no limit): 0.045 to 1.118 mV and 5.57 to 6.63 mV, CI run of 2fd3aae;
+       ``make drift-frame``: 2.63 to 3.48 mV, means -18.9 to +76.1 mV, on the sources of 2fd3aae.
    * - N3
      - load_margin was read at a nominal 1.000 V swing from the nominal pixel's reset
        level. The real cascode at the full-scale row's own signal sample at ss, 3.0 V,
@@ -351,8 +351,8 @@ and the test or run that covers it now.
      - The margin is read at the lowest signal level an in-range pixel reaches: the
        full-scale row's reset level, less three sigma of the reset level's spread over
        mismatch samples, less 1.0 V over the row's own gain at gain 1. It fell short, and
-       the load's cascode and its gate line were resized (@@LOAD_CHANGE@@).
-     - ``column`` bench, rows load_margin and load_margin_hot: @@LOAD_MARGINS@@.
+       the load's cascode and its gate line were resized (16u/0.5u cascodes instead of 4u/0.5u, and a 1u/3.25u VBNCL diode instead of 1u/4.5u; one attempt).
+     - ``column`` bench, rows load_margin and load_margin_hot: 206.6 mV at slow and 0.38 V, and 77.4 mV at ss, 3.0 V, 105 C (39.8 mV with the old sizes), CI run of 2fd3aae.
    * - N4
      - The benches read COL_signal where the clamp line crosses half supply, inside the
        clamp's charge injection on the column line (1.7521, 1.7507 and 1.7502 V at -0.5, 0
@@ -394,11 +394,14 @@ and the test or run that covers it now.
    * - N8
      - The spec check took 209 CPU-minutes of runs, and the next benches add to it.
      - moderate
-     - The sequencer holds RST from its reset to tick 10 of the first row and B at VM to
-       tick 24 of that row, so the first row after power-up reads as a later dark row, and
-       the whole-column benches dropped their flush rows.
-     - ``first_row`` bench at every corner (two samples): @@FIRST_ROW@@; CPU-minutes of
-       the spec check in the closing run: @@CPU@@.
+     - The sequencer holds RST from its reset to tick 10 of the first row, with AE on around
+       that release as around the release at tick 42, and XFER opens at tick 24 in every
+       row, once the column line has settled. The first row after power-up then spreads as
+       a later dark row does, and the whole-column benches dropped their flush rows.
+     - ``first_row`` bench, 12 samples at each corner: sigma 0.814 against 0.813 mV for
+       row 1 at typical, 0.654 against 0.634 mV at slow, 1.049 against 1.034 mV at fast,
+       with the first row's mean +85, +170 and -208 uV from row 1 (the 50 uV aim for the
+       mean is missed). The spec check of the CI run of 2fd3aae took 105.5 CPU-minutes.
    * - V1
      - The Levels table still gave VRST as about VDDA - 0.3 V and a stale headroom, and the
        anti-eclipse floor's separation below the lowest normal reset level hot was never
@@ -407,13 +410,13 @@ and the test or run that covers it now.
      - Levels from the measured runs, and the ``column`` bench prints floor_gap_mv, the
        floor's distance below the lowest normal reset level (the reset level less three
        sigma of its spread).
-     - row floor_gap at ss, 3.0 V, 105 C and a 0.38 V drop (printed, no limit): @@FLOOR@@.
+     - row floor_gap at ss, 3.0 V, 105 C and a 0.38 V drop (printed, no limit): 181.6 mV, CI run of 2fd3aae.
    * - V2
      - A first row read first after power-up would read white, because no reset came
        before it.
      - serious
-     - The sequencer holds RST while in reset and releases it in the first row with SEL on,
-       and holds B at VM until the release's kick has settled.
+     - The sequencer holds RST while in reset and releases it at tick 10 of the first row,
+       with SEL and AE on, and B floats from tick 24 in every row.
      - as N8.
    * - V3
      - A larger unit capacitor puts more capacitance on X in the amplifier-reset loop.

@@ -26,96 +26,134 @@ from the column line to the output.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit 21fc1d0 with `../shared` beside it and an
-empty HOME, 2026-12-25, exit status 0 in 33 min 18 s on 8 cores (over the 30-minute aim, see
-below), from that run's `spec/table.md` and `values.csv`. `signoff/jelcol.toml` gave SIGNOFF
-OPEN with dark_drift the one open row and the lock compared, `signoff/jelcol_core.toml`
-SIGNOFF PASS, and 227 tests passed. The column "Before" holds the same run of commit 0a416cc.
-"Extracted core" means the whole column with the drawn core (sampler, OTA and array) from
-its extracted layout and every other block from its schematic. signoff prints such rows as
-"on the schematic" because the other blocks are. Read noise is an estimate from .noise of
-each on-phase plus kT/C of each sampled node. The datasheet, `doc/datasheet.rst`, has the
-same table with the model's parameters and the long model records.
+Figures from `.ci/run` on a fresh clone of commit 2fd3aae with `../shared` beside it and an
+empty HOME, 2026-12-25, exit status 0 in 18 min 24 s on 8 cores, from that run's `spec/table.md`
+and `values.csv`. `signoff/jelcol.toml` gave SIGNOFF OPEN with dark_drift, now out of reach,
+the one open row, and the lock compared. `signoff/jelcol_core.toml` gave SIGNOFF PASS, and
+290 tests passed. The column "Before" holds the CI run of 21fc1d0, the landing before
+this one. "Extracted core" is the whole column with the drawn core (sampler, OTA and array)
+from its extracted layout and every other block from its schematic; signoff prints such rows
+as "on the schematic" because the other blocks are. Read noise is an estimate from .noise of
+each on-phase plus kT/C of each sampled node. The datasheet, `doc/datasheet.rst`, gives the
+same rows with min, typ and max, the power, the ranges and the timing an integrator needs.
 
-| Row | Limit | Before | Worst | Where | Source | Status |
+Three changes move the figures. The signal level is now read on a flat line 5 ns ahead of the
+clamp edge, with each row's light ending at tick 20, where it was read inside the clamp's
+charge injection on a moving line. XFER now opens at tick 24 in every row, once the column
+line has settled, where it opened at tick 4. And the whole-column benches start with the
+first row after power-up instead of a flush row, because the sequencer now holds RST from its
+reset to tick 10 of that row.
+
+| Row | Limit | Before | Now, worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical, readout error | at most 3 % | 1.955 % | 1.956 % | typical | extracted core | met |
-| function_corners, readout error | at most 3 % | 2.423 % | 2.425 % | slow, 3.0 V | extracted core | met |
-| function_vrst_window, readout error at VRST drops of 0.34 and 0.38 V | at most 3 % | | 2.427 % | slow, 0.38 V | extracted core | met |
-| fpn_dark_g4, 40 samples, 3.4 us exposure | at most 2 mV | 0.937 mV | 0.919 mV | fast | extracted core | met |
-| read_noise_g4 | at most 500 uV | 441.2 uV | 440.8 uV | fast, 105 C | extracted core | met |
-| gain_g1 | 0.97 to 1.03 | 0.9881 to 0.9986 | 0.9881 to 0.9986 | fast, slow | extracted core | met |
-| gain_g4 | 3.88 to 4.12 | 3.9648 to 4.0466 | 3.9649 to 4.0466 | fast, slow | extracted core | met |
-| inl_g1, 0.1 to 1.0 V | at most 1 % | 0.042 % | 0.019 % | slow | extracted core | met |
-| settling_g4, 0.1 % into 1 pF | at most 200 ns | 178.2 ns | 178.1 ns | slow, 105 C | extracted core | met |
+| function_typical, readout error | at most 3 % | 1.956 % | 1.921 % | typical | extracted core | met |
+| function_corners, readout error | at most 3 % | 2.425 % | 2.380 % | slow, 3.0 V | extracted core | met |
+| function_vrst_window, readout error at VRST drops of 0.34 and 0.38 V | at most 3 % | 2.427 % | 2.382 % | slow, 0.38 V | extracted core | met |
+| fpn_dark_g4, 40 samples | at most 2 mV | 0.919 mV (3.4 us exposure) | 0.923 mV (1.0 us exposure) | fast | extracted core | met |
+| read_noise_g4 | at most 500 uV | 440.8 uV | 440.7 uV | fast, 105 C | extracted core | met |
+| gain_g1 | 0.97 to 1.03 | 0.9881 to 0.9986 | 0.9913 to 1.0010 | fast, slow | extracted core | met |
+| gain_g4 | 3.88 to 4.12 | 3.9649 to 4.0466 | 3.9769 to 4.0579 | fast, slow | extracted core | met |
+| inl_g1, 0.1 to 1.0 V | at most 1 % | 0.019 % | 0.025 % | typical | extracted core | met |
+| settling_g4, 0.1 % into 1 pF | at most 200 ns | 178.1 ns | 178.1 ns | slow, 105 C | extracted core | met |
 | core_settling_g4, core alone | at most 200 ns | 180.8 ns | 180.8 ns | slow, 105 C | extracted layout | met |
-| phase_margin_g1 | at least 60 deg | 86.4 deg | 86.4 deg | fast, -40 C | schematic | met |
-| phase_margin_g4 | at least 60 deg | 90.4 deg | 90.4 deg | fast, -40 C | schematic | met |
-| phase_margin_reset | at least 60 deg | 70.3 deg | 70.3 deg | slow, 105 C | schematic | met |
-| supply_current at 3.3 V | at most 220 uA | 203.5 uA | 206.1 uA | typical | extracted core | met |
-| load_margin, load cascode headroom at the bottom of a 1.0 V gain-1 swing, VRST drops 0.34 and 0.38 V | at least 50 mV | | 181.3 mV | slow, 0.38 V | extracted core | met |
-| load_margin_hot, the same at 3.0 V and 105 C | at least 50 mV | | 59.8 mV | slow, 105 C, 0.38 V | extracted core | met |
-| model_gain_g1, model_gain_g4 | at most 0.5 % | 0.055 %, 0.033 % | 0.056 %, 0.033 % | typical, fast | model against extracted core | met |
+| phase_margin_g1, phase_margin_g4, phase_margin_reset | at least 60 deg | 86.4, 90.4, 70.3 deg | 86.4, 90.4, 70.3 deg | fast -40 C, fast -40 C, slow 105 C | schematic | met |
+| supply_current at 3.3 V | at most 220 uA | 206.1 uA | 206.1 uA | typical | extracted core | met |
+| load_margin, load cascode headroom at the lowest in-range level, VRST drops 0.34 and 0.38 V | at least 50 mV | 181.3 mV (nominal swing) | 206.6 mV | slow, 0.38 V | extracted core | met |
+| load_margin_hot, the same at 3.0 V and 105 C | at least 50 mV | 59.8 mV (nominal swing) | 77.4 mV | slow, 105 C, 0.38 V | extracted core | met |
+| model_gain_g1, model_gain_g4 | at most 0.5 % | 0.056 %, 0.033 % | 0.008 %, 0.045 % | typical, fast | model against extracted core | met |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | 0, 0 | | Icarus RTL | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 38.94 ns, 0.171 ns, 0 | 38.96 ns, 0.156 ns, 0 | slow and fast, 5 % derate | OpenROAD flow | met |
-| flow_electrical_violations, slew, capacitance and fanout | 0 | | 0 | slow and fast | OpenROAD flow | met |
-| dark_drift, next row to 1 ms, -40 and 105 C, VRST drops 0.34 to 0.38 V | at most 1 mV | 2.736 mV (fast, 105 C only) | +5.176 mV and -4.870 mV | slow, 105 C, 0.38 V and fast, 105 C, 0.34 V | schematic | missed, pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 38.96 ns, 0.156 ns, 0 | 38.94 ns, 0.133 ns, 0 | slow and fast, 5 % derate | OpenROAD flow | met |
+| flow_electrical_violations | 0 | 0 | 0 | slow and fast | OpenROAD flow | met |
+| dark_drift, next row to 1 ms, -40 and 105 C, VRST drops 0.34 to 0.38 V | at most 1 mV | +5.176 mV and -4.870 mV | +5.167 mV and -4.599 mV | slow, 105 C, 0.38 V and fast, 105 C, 0.34 V | schematic | out of reach, pending |
 | DRC, LVS of jelcol_core | 0, match | 0, match | 0, match | | layout | met |
 | faults | caught | caught | caught | | | met |
-| fpn stretch | at most 1 mV | 0.937 mV | 0.919 mV | fast | extracted core | met (stretch) |
-| read noise stretch | at most 350 uV | 441.2 uV | 440.8 uV | fast, 105 C | extracted core | missed (stretch) |
-| pd_reset_noise | no limit | 421.6 to 558.4 uV | 417.6 to 558.6 uV | every corner | schematic | measured |
-| core_area | no limit | 4210.8 um2 | 4210.8 um2 | | layout | measured |
+| fpn stretch | at most 1 mV | 0.919 mV | 0.923 mV | fast | extracted core | met (stretch) |
+| read noise stretch | at most 350 uV | 440.8 uV | 440.7 uV | fast, 105 C | extracted core | missed (stretch) |
+| pd_reset_noise | no limit | 417.6 to 558.6 uV | 417.8 to 558.6 uV | every corner | schematic | measured |
+| core_area, core_width, core_height | no limit | 4210.8 um2 | 4210.8 um2, 45.19 um, 93.18 um | | layout | measured |
 
-The four planted faults were caught in that run. clamp_one_tick_late failed
-sequencer_bench (77 failed checks), transfer_on_clamp_phase failed model_gain_g4 (3274.7 % at
-slow), array_unit_on_wrong_plate failed LVS of the core, and ota_tail_seven_units, seven
-tail units drawn alike in the schematic and the layout, failed core_settling_g4 with 281.1 ns
-at slow and 105 C on the extracted core.
+Rows of the project's own that print a figure and gate nothing:
 
-The dark drift stays within 0.01 mV at -40 C at every corner and VRST drop. At 105 C it is
-
-| Corner | VRST drop 0.34 V | 0.36 V | 0.38 V |
+| Row | Now | Where | Source |
 |---|---|---|---|
-| typical (tt, 3.3 V) | +1.332 mV | +3.214 mV | +4.247 mV |
-| slow (ss, 3.0 V) | +3.682 mV | +4.497 mV | +5.176 mV |
-| fast (ff, 3.6 V) | -4.870 mV | -0.806 mV | +2.302 mV |
+| vrst_step_g4, vrst_step_g1, output change over a VRST step between the two resets | 3.641 to 3.677, 0.924 to 0.940 | every corner | extracted core |
+| dark_drift_spread, sigma over 40 samples, next row to 1 ms, 105 C | 0.045 to 1.118 mV | every corner, drops 0.34 and 0.38 V | schematic |
+| reset_level_spread, sigma of the reset level over 40 samples, 105 C | 5.57 to 6.63 mV | every corner | schematic |
+| floor_gap, anti-eclipse floor below the lowest in-range reset level | 181.6 mV | slow, 3.0 V, 105 C, 0.38 V | extracted core |
+| supply_current_corners, logic_supply_current | 203.4 to 208.3 uA, 0.075 to 0.257 uA | every corner, VDDA 3.0 and 3.6 V | extracted core |
+| row_charge_vm, row_charge_vamp, row_charge_vrst, full-scale row | 21.2 to 44.8 fC, -249.5 to -211.6 fC, 14.96 to 14.98 fC | every corner | extracted core |
+| the same, largest row | -255.3 to -21.6 fC, -322.6 to -257.9 fC, 5160 to 5172 fC | every corner | extracted core |
+| ibias_pin_voltage, out_highest, out_lowest | 0.726 to 0.901 V, 3.015 to 3.624 V, 1.084 to 1.092 V | every corner | extracted core |
 
-Nine recorded attempts within the three-device pixel reached 2.96 mV at best
-(doc/design_notes.rst, "Dark drift at 105 C at every corner"). A real photodiode's own dark
-current at 105 C, estimated by hand as generation current from the Area-efficient CDS
-scheme's table of sensor characteristics (25 C), would move the dark level by 4.8 to 12 mV
-in 1 ms on 10 fF, pulling the other way.
+The four planted faults were caught in that run. clamp_one_tick_late failed sequencer_bench
+(102 failed checks), transfer_on_clamp_phase failed model_gain_g4 (3130.2 % at slow),
+array_unit_on_wrong_plate failed LVS of the core, and ota_tail_seven_units, seven tail units
+drawn alike in the schematic and the layout, failed core_settling_g4 with 281.1 ns at slow
+and 105 C on the extracted core.
 
-VRST is a reference from the sensor, VDDA - 0.36 V within 20 mV, tolerance and ripple
-against VDDA included. The column load's cascode now has its own gate line VBNCL, which
-keeps its sink in saturation at the bottom of the swing when hot and adds 2.6 uA to the
-column current. inl_g1 fell from 0.042 % at fast to 0.014 % there (0.019 % at slow is now
-the worst) with the harness's shorter power-up, which moved the fifth level of the
-linearity bench by 0.6 mV (doc/design_notes.rst, CI time over its aim).
+The spec check's runs took 105.5 CPU-minutes (the sum over the run folders of each run's
+time): fpn 39.8 (120 runs), column 31.6 (14 runs), linearity 9.4 (3), drift 7.7 (258), noise 7.6 (12), vrst_step 4.0 (3), gain 3.1 (3), stability 1.1 (9), settling 0.5 (2), and the core's own settling bench 0.6 (2). The same sum was 209 CPU-minutes
+in the review's run of 79b072f, with fpn at 117. The fpn bench reads the first row after
+power-up and runs 4.8 us instead of 8.9 us, with the same 40 samples and seeds at every
+corner.
+
+### What is not built
+
+The column is simulated whole with the core drawn and extracted, but the slice is not drawn:
+the level shifter, the load and the bias have no layout, and there is no slice layout and no
+LEF. The standby mode and the dual-gain readout are not built. The capacitor array of the
+drawn core is not yet common-centroid for C_S by unit count, and its gain-4 feedback unit is
+trimmed for the wiring of one extraction. The FPN row holds for the first dark row after
+power-up, whose exposure runs 1.0 us from the release of RST; at longer exposures the reset
+device's dark drift adds the spread given below. The parts not built stand open in
+`signoff/pending`.
+
+### VRST noise
+
+VRST is a DC window of VDDA - 0.36 V within 20 mV for the dark level and the load's
+headroom. Any change of VRST between the reset that starts a row's exposure and the row's own
+reset reads as signal on every column of the row. The `vrst_step` bench gives 3.64 to 3.68
+times a VRST step at the output at gain 4 and 0.92 to 0.94 times at gain 1 (extracted core,
+every corner). To keep that row noise under a tenth of the read noise, VRST noise must stay
+below about 30 uV rms against VSSA, from the frame rate to the reset bandwidth (270 to
+605 MHz over the corners and temperature ends, `reset_bandwidth` bench), which is about
+1 nV/sqrt(Hz) if white; a ripple tone must stay under about 30 uV. Where VRST is made from
+VDDA, VDDA must meet the same limits. Filtering VRST at the array, for example 100 ohm into
+1 nF, relaxes the white-noise limit to about 20 nV/sqrt(Hz).
+
+### Dark-signal spread
+
+The reset PMOS's two leakages make the hot dark level drift with exposure, and their balance
+spreads over pixels with its threshold. Over 40 samples at 105 C (`drift` bench, schematic)
+the sigma of the drift from the next row to 1 ms is 0.045 to 1.118 mV on the column line,
+0.18 to 4.47 mV at the output at gain 4. `make drift-frame` runs the same samples to a 33 ms
+frame: 2.6 to 3.5 mV on the column line (10 to 14 mV at gain 4), with means from -18.9 to
++76.1 mV (`make drift-frame` on the sources of 2fd3aae, schematic). At fast and the low end of the VRST window the 1 ms spread alone
+is 4.5 mV rms at the output at gain 4, more than the 2 mV FPN headline, which therefore
+holds only for short exposures when hot. The datasheet gives both spreads at both gains beside
+the photodiode dark current it assumes.
 
 | Review finding | State |
 |---|---|
-| L1, dark drift at one temperature | fixed: row at -40 and 105 C at every corner and three VRST drops, figures as printed, pending gives both signs; the row itself is still missed |
-| L2, VRST with no window | fixed: window stated, drift and column benches at both ends |
-| L8, planted fault that reached no simulation | fixed: ota_tail_seven_units, caught by core_settling_g4 |
-| L9, load cascode margin | fixed: load_margin and load_margin_hot rows, 59.8 mV at worst |
-| L10, flow part | fixed: flow_electrical_violations row at 0 |
-| L10, stability part | open, listed in signoff/pending |
-| Minor items outside the layout | fixed: harness comment, R5, this picture's run, long model records from the commit of this table, reset synchroniser |
-| L3 to L7 and the minor layout items | open, listed in signoff/pending |
+| N1, VRST noise read as signal | fixed: DC window stated, `vrst_step` bench and rows, VRST noise budget in the datasheet |
+| N2, dark-signal spread | fixed: dark_drift_spread and reset_level_spread rows at every corner, `make drift-frame` for 33 ms, dark_drift out of reach with its nine attempts |
+| N3, load margin at a nominal swing | fixed: margin at the lowest in-range level; load cascodes 16u/0.5u, VBNCL diode 1u/3.25u |
+| N4, signal read inside the clamp's glitch | fixed: flat line, read 5 ns ahead of the clamp edge |
+| N5, minor | fixed: both fault patches apply without fuzz, synchroniser note, OTA mirror label |
+| N6, what is not built | fixed: stated here and in the datasheet |
+| N7, datasheet and licence | fixed: parameter table, power, ranges, electrons, timing, array, Apache License 2.0 |
+| N8, CPU of the spec check | fixed: RST held to the first row, flush rows dropped, 105.5 CPU-minutes |
+| V1, stale levels and floor separation | fixed: floor_gap row, datasheet levels from the runs |
+| V2, first row read white | fixed: RST held from reset to tick 10 of the first row, AE around that release, XFER at tick 24 |
+| V3, larger unit in the reset loop | open with the redrawn core, listed in signoff/pending |
+| V4, drift at a frame | fixed: `make drift-frame` |
+| V5, vrst_step cost | fixed: five short rows on one run at each corner, 4.0 CPU-minutes |
+| L3 to L7, L10 stability part, minor layout items | open with the redrawn core, listed in signoff/pending |
 
-The run took 33 min 18 s against the 30 minutes that CI aims at: the spec check 28.6 min,
-its planted faults 2.8 min (5.8 min before, now that the model bench runs three decks at a
-time), then the core's configuration and the tests (44 s). The spec check starts runs in the
-order of the locked rows. The fpn bench's 120 runs, about 10 % fewer Newton iterations each
-than before with the same figures, fill the first 15 minutes beside the seven column runs of
-the locked rows. The seven column runs of the VRST window start last, about 23 min in,
-and end with the spec check. doc/design_notes.rst (CI time over its aim) has the profile
-and each attempt, and the CI time stays open in signoff/pending.
+![Column line and output of the eight rows of the column bench at typical, extracted core,
+from the CI run of 2fd3aae](doc/column_typical.png)
 
-![Column line and output of the nine rows of the column bench at typical, extracted core,
-from the CI run of 21fc1d0](doc/column_typical.png)
+jelcol is licensed under the Apache License 2.0 (`LICENSE`).
 
 ## Blocks
 
@@ -145,14 +183,16 @@ The core is drawn by one Magic script with the kit's device generators. C_S, C_i
 share one array of 5.2 um cap_cmim units, five columns by thirteen rows with a ring of
 dummies, placed over the OTA and switches. The array is not yet common-centroid for C_S by
 unit count: the whole trim unit of C_S sits at one side, the ring has gaps, and the gain-4
-unit of C_f is trimmed to 4.97 um for about 4.4 fF of wiring that acts as gain-4 feedback
-(X to OUT, F2 to F, F2 to OUT and X to F in the extracted netlist). The gains are right at
-this extraction by that trim. The redrawn array is listed open in `signoff/pending`. The input pair is drawn in ABBA cells on
-both sides of the X contact, and the tail, sink and cascode units as unit fingers. TopMetal1
-shields on VSSA run between the X strip and the A strips, because A moves with the island at
-the re-clamp and its coupling onto X acted as extra C_in. The strip is @@CORE_SIZE@@. `scripts/layout_rules.py` measures the
-latch-up tie rule LU.b and the wide-metal spacing rules on the GDS, which the kit's deck does
-not check.
+unit of C_f is trimmed to 4.97 um for about 4.4 fF of wiring that acts as gain-4 feedback (X
+to OUT, F2 to F, F2 to OUT and X to F in the extracted netlist). The gains are right at this
+extraction by that trim. The redrawn array is listed open in `signoff/pending`. The input
+pair is drawn in ABBA cells on both sides of the X contact, and the tail, sink and cascode
+units as unit fingers. TopMetal1 shields on VSSA run between the X strip and the A strips,
+because A moves with the island at the re-clamp and its coupling onto X acted as extra C_in.
+The strip is 45.19 um wide, which is the column pitch it fits, and 93.18 um tall, 4210.8 um2
+(core_width, core_height and core_area of the CI run). `scripts/layout_rules.py` measures
+the latch-up tie rule LU.b and the wide-metal spacing rules on the GDS, which the kit's deck
+does not check.
 
 ![Drawn core, Magic script rendered with KLayout](doc/jelcol_core_layout.png)
 
@@ -243,3 +283,6 @@ shortest bench (slow and cold at VDDA 3.6 V, fast and hot at 3.0 V, both with VD
 `doc/datasheet.rst` is the datasheet for a designer who integrates the column.
 `doc/design_review.rst` holds the review of the plan and the test or run that covers each
 finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix.
+`doc/attempts/` holds the record of each attempt at the dark_drift row, which
+`signoff/jelcol.toml` names as out of reach. `LICENSE` is the Apache License 2.0 under which
+the IP is given.
