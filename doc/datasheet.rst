@@ -47,7 +47,7 @@ side. The redrawn core that holds both by construction is not built yet.
 
 ::
 
-   VRST  RSTB  SEL                      VM                               AZ
+   VRST  RST   SEL                      VM                               AZ
     |     |     |                        |                           +---/ ---+
    [Mrst]-+     |          C_S           / CLAMP         C_in        |  OTA   |
     |PD  [Msf]-[Msel]-COL--||--A---------+---/ XFER---B--||--X-------+--|>----+--- OUT (bus 1 pF)
@@ -137,7 +137,8 @@ capacitor array of the drawn core is not yet common-centroid for C_S by unit cou
 gain-4 feedback unit is trimmed for the wiring of one extraction (see above). The FPN row
 holds for the first dark row after power-up, read 1.0 us after the release of RST; at longer
 exposures the reset device's dark drift adds the spread given under Dark signal, which at
-105 C passes the 2 mV headline within a millisecond. The parts not built stand open in
+fast, 105 C and the low end of the VRST window passes the 2 mV headline within a
+millisecond. The parts not built stand open in
 ``signoff/pending``.
 
 Electrical characteristics
@@ -296,6 +297,13 @@ analysis.
      - 3.624
      - V
      - out_lowest, out_highest
+   * - COL, reset level of a dark pixel
+     - nominal pixel, -40 and 105 C, both ends of the VRST window
+     - 1.548
+     -
+     - 2.248
+     - V
+     - drift bench (col_reset_v)
    * - COL, lowest in-range signal level
      - reset level less three sigma of its spread less 1.0 V over the row gain
      - 0.560

@@ -14,7 +14,7 @@ so the OTA offset is stored on C_f and never reaches the output. Gain is 1 or 4,
 from the column line to the output.
 
 ```
- VRST  RSTB  SEL                      VM                               AZ
+ VRST  RST   SEL                      VM                               AZ
   |     |     |                        |                           +---/ ---+
  [Mrst]-+     |          C_S           / CLAMP         C_in        |  OTA   |
   |PD  [Msf]-[Msel]-COL--||--A---------+---/ XFER---B--||--X-------+--|>----+--- OUT (bus 1 pF)
@@ -37,12 +37,15 @@ as "on the schematic" because the other blocks are. Read noise is an estimate fr
 each on-phase plus kT/C of each sampled node. The datasheet, `doc/datasheet.rst`, gives the
 same rows with min, typ and max, the power, the ranges and the timing an integrator needs.
 
-Three changes move the figures. The signal level is now read on a flat line 5 ns ahead of the
+Four changes move the figures. The signal level is now read on a flat line 5 ns ahead of the
 clamp edge, with each row's light ending at tick 20, where it was read inside the clamp's
 charge injection on a moving line. XFER now opens at tick 24 in every row, once the column
-line has settled, where it opened at tick 4. And the whole-column benches start with the
-first row after power-up instead of a flush row, because the sequencer now holds RST from its
-reset to tick 10 of that row.
+line has settled, where it opened at tick 4. The whole-column benches start with the first
+row after power-up instead of a flush row, because the sequencer now holds RST from its
+reset to tick 10 of that row. And the load margin is read at the lowest in-range signal
+level, for which the load's cascodes are four times wider and its gate line a little lower.
+The drift bench also checks its charge and truncation error more tightly, which moved its
+hot figures by up to 0.42 mV.
 
 | Row | Limit | Before | Now, worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
