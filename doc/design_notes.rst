@@ -264,7 +264,8 @@ CI time back under its aim
    after each bench's last read. No corner, sample or combination of a row was dropped. An
    earlier clean-clone run of this landing (0ce3d7c), with other ngspice runs sharing the
    machine, took 20 min 26 s and 122.9 CPU-minutes for the same runs, since a run's time
-   grows with the load.
+   grows with the load. A clean-clone run of 9f20b82, after changes to the documents only,
+   gave the same values in 20 min 47 s and 125.5 CPU-minutes.
 
    The next benches will add to it. gain_spread runs the extracted core alone, one sample a
    run at both gains, 40 samples at three corners, about 120 runs of some 15 s, so about

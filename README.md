@@ -96,7 +96,10 @@ and 105 C on the extracted core.
 
 The spec check's runs took 105.5 CPU-minutes (the sum over the run folders of each run's
 time): fpn 39.8 (120 runs), column 31.6 (14 runs), linearity 9.4 (3), drift 7.7 (258), noise 7.6 (12), vrst_step 4.0 (3), gain 3.1 (3), stability 1.1 (9), settling 0.5 (2), and the core's own settling bench 0.6 (2). The same sum was 209 CPU-minutes
-in the review's run of 79b072f, with fpn at 117. The fpn bench reads the first row after
+in the review's run of 79b072f, with fpn at 117. A second clean-clone run, of 9f20b82, whose
+changes after 2fd3aae are in the documents and the text of `signoff/pending` only, gave every
+value of `values.csv` the same in 20 min 47 s and 125.5 CPU-minutes, since a run's time grows
+with the machine's load. The fpn bench reads the first row after
 power-up and runs 4.8 us instead of 8.9 us, with the same 40 samples and seeds at every
 corner.
 
