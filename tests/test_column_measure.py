@@ -2,27 +2,7 @@
 import pytest
 
 from spice_run import run_deck
-
-TICK = 50e-9
-ROW = 80 * TICK
-
-
-def pwl(points):
-    return " ".join(f"{t:.4e} {v:.6g}" for t, v in points)
-
-
-def pulse_train(starts, rise_tick, fall_tick, high, idle_high):
-    """A phase line that is high from rise_tick to fall_tick of each row, or the
-    reverse when it idles high."""
-    points = [(0.0, high if idle_high else 0.0)]
-    for start in starts:
-        on, off = (start + rise_tick * TICK, start + fall_tick * TICK)
-        if idle_high:
-            points += [(on - 1e-9, high), (on, 0.0), (off - 1e-9, 0.0), (off, high)]
-        else:
-            points += [(on - 1e-9, 0.0), (on, high), (off - 1e-9, high), (off, 0.0)]
-    return points
-
+from synthetic_rows import ROW, TICK, VAMP, column_sources, output_levels, row_starts
 
 def synthetic_deck(col_signal, col_reset, out_rel, gains, kinds, drop_valid_row=None,
                    reference=True, glitch=0.0, settled_ns=None):
@@ -31,11 +11,9 @@ def synthetic_deck(col_signal, col_reset, out_rel, gains, kinds, drop_valid_row=
 
     glitch steps COL as the clamp edge begins, 1 ns before its half-supply crossing.
     settled_ns puts COL 0.1 V above the signal level until that long before the edge."""
-    starts = [1e-6 + n * ROW for n in range(len(gains))]
-    vamp = 1.1
+    starts = row_starts(len(gains))
     col = [(0.0, 2.0)]
-    out = [(0.0, vamp)]
-    for start, signal, reset, rel in zip(starts, col_signal, col_reset, out_rel):
+    for start, signal, reset in zip(starts, col_signal, col_reset):
         edge = start + 30 * TICK
         if settled_ns is None:
             col += [(start + 20 * TICK, signal)]
@@ -45,38 +23,14 @@ def synthetic_deck(col_signal, col_reset, out_rel, gains, kinds, drop_valid_row=
                     (settled, signal)]
         col += [(edge, signal), (edge + 0.5e-9, signal + glitch), (start + 40 * TICK, signal + glitch),
                 (start + 45 * TICK, reset), (start + 70 * TICK, reset)]
-        out += [(start + 58 * TICK, vamp), (start + 60 * TICK, vamp + rel),
-                (start + 70 * TICK, vamp + rel), (start + 72 * TICK, vamp)]
-    clamp = [(0.0, 3.3)]
-    for start in starts:
-        clamp += [(start + 30 * TICK, 3.3), (start + 30 * TICK + 2e-9, 0.0),
-                  (start + 56 * TICK, 0.0), (start + 56 * TICK + 2e-9, 3.3)]
-    az = [(0.0, 3.3)]
-    for start in starts:
-        az += [(start + 52 * TICK, 3.3), (start + 52 * TICK + 2e-9, 0.0),
-               (start + 69 * TICK, 0.0), (start + 69 * TICK + 2e-9, 3.3)]
-    valid = [(0.0, 0.0)]
-    for index, start in enumerate(starts):
-        if index == drop_valid_row:
-            continue
-        valid += [(start + 60 * TICK, 0.0), (start + 60 * TICK + 2e-9, 1.2),
-                  (start + 68 * TICK, 1.2), (start + 68 * TICK + 2e-9, 0.0)]
+    valid_rows = [n for n in range(len(starts)) if n != drop_valid_row]
+    sources = column_sources(starts, col, output_levels(starts, out_rel), valid_rows)
     stop = starts[-1] + ROW
     gain_list = " ".join(str(g) for g in gains)
     kind_list = " ".join(str(k) for k in kinds)
     return f"""synthetic column rows
-.subckt fakecol
-vclamp clamp_h 0 PWL({pwl(clamp)})
-vaz az_h 0 PWL({pwl(az)})
-rclamp clamp_h 0 1meg
-raz az_h 0 1meg
-.ends
-xcol fakecol
-vdda vdda 0 3.3
-vvalid valid 0 PWL({pwl(valid)})
-vcol col 0 PWL({pwl(col)})
-vout out 0 PWL({pwl(out)})
-{f"vvamp vamp 0 {vamp}" if reference else ""}
+{sources}
+{f"vvamp vamp 0 {VAMP}" if reference else ""}
 .control
 tran 1n {stop:.4e} 0 5n
 let nrows = {len(gains)}

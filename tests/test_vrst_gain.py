@@ -2,54 +2,28 @@
 import pytest
 
 from spice_run import run_deck
+from synthetic_rows import ROW, TICK, VAMP, column_sources, output_levels, pwl, row_starts
 
-TICK = 50e-9
-ROW = 80 * TICK
-START = 1e-6
-VAMP = 1.1
 VRST = 2.94
-
-
-def pwl(points):
-    return " ".join(f"{t:.5e} {v:.6g}" for t, v in points)
 
 
 def deck(out_rel, step_up=0.02, step_down=-0.02, step_v=0.02, valid_rows=None):
     """Rows every 80 ticks from 1 us: CLAMP falls at tick 30, AZ at 52, VALID at 68. VRST
     moves by step_up at tick 15 of the fourth row from the end and by step_down at its tick 72."""
-    starts = [START + n * ROW for n in range(len(out_rel))]
-    valid_rows = range(len(out_rel)) if valid_rows is None else valid_rows
-    col, out, clamp, az, valid = [(0.0, 2.0)], [(0.0, VAMP)], [(0.0, 3.3)], [(0.0, 3.3)], [(0.0, 0.0)]
-    for index, (start, rel) in enumerate(zip(starts, out_rel)):
+    starts = row_starts(len(out_rel))
+    col = [(0.0, 2.0)]
+    for start in starts:
         col += [(start + 20 * TICK, 1.5), (start + 40 * TICK, 1.5),
                 (start + 45 * TICK, 2.0), (start + 70 * TICK, 2.0)]
-        out += [(start + 58 * TICK, VAMP), (start + 60 * TICK, VAMP + rel),
-                (start + 70 * TICK, VAMP + rel), (start + 72 * TICK, VAMP)]
-        clamp += [(start + 30 * TICK, 3.3), (start + 30 * TICK + 2e-9, 0.0),
-                  (start + 56 * TICK, 0.0), (start + 56 * TICK + 2e-9, 3.3)]
-        az += [(start + 52 * TICK, 3.3), (start + 52 * TICK + 2e-9, 0.0),
-               (start + 69 * TICK, 0.0), (start + 69 * TICK + 2e-9, 3.3)]
-        if index in valid_rows:
-            valid += [(start + 60 * TICK, 0.0), (start + 60 * TICK + 2e-9, 1.2),
-                      (start + 68 * TICK, 1.2), (start + 68 * TICK + 2e-9, 0.0)]
     t_up = starts[-3] + 15 * TICK
     t_down = starts[-3] + 72 * TICK
     vrst = [(0.0, VRST), (t_up, VRST), (t_up + 20e-9, VRST + step_up),
             (t_down, VRST + step_up), (t_down + 20e-9, VRST + step_up + step_down)]
     stop = starts[-1] + ROW
+    sources = column_sources(starts, col, output_levels(starts, out_rel), valid_rows)
     return f"""synthetic column rows with VRST steps
-.subckt fakecol
-vclamp clamp_h 0 PWL({pwl(clamp)})
-vaz az_h 0 PWL({pwl(az)})
-rclamp clamp_h 0 1meg
-raz az_h 0 1meg
-.ends
-xcol fakecol
-vdda vdda 0 3.3
+{sources}
 vvamp vamp 0 {VAMP}
-vvalid valid 0 PWL({pwl(valid)})
-vcol col 0 PWL({pwl(col)})
-vout out 0 PWL({pwl(out)})
 vvrst vrst 0 PWL({pwl(vrst)})
 .control
 tran 1n {stop:.5e} 0 5n
