@@ -101,7 +101,10 @@ changes after 2fd3aae are in the documents and the text of `signoff/pending` onl
 value of `values.csv` the same in 20 min 47 s and 125.5 CPU-minutes, since a run's time grows
 with the machine's load. The fpn bench reads the first row after
 power-up and runs 4.8 us instead of 8.9 us, with the same 40 samples and seeds at every
-corner.
+corner. A third clean-clone run, of 7c4c1ef, whose changes after 9f20b82 are in the tests
+only, again gave every value of `values.csv` the same, in 50 min 27 s and 311.4 CPU-minutes
+(fpn 122.0, column 88.8) on a slower host: there one fpn run alone on one thread took 36.9 s,
+and eight at once about 61 s each, where the first run's took about 20 s each.
 
 ### What is not built
 
