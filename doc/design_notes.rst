@@ -1174,6 +1174,16 @@ AE around the first release
    fast, with no routing and no electrical violations, and the planted clamp_one_tick_late
    fault still fails the sequencer testbench with 102 failures.
 
+One first-row flag
+   The RST hold and the AE pulse of the first row each had a flag of their own, set by
+   reset and cleared at tick 10 and tick 20 of that row. They were one state in two flops.
+   One flag, cleared at tick 20 (``FIRST_AE_OFF``), now gates both: RST stays on while the
+   flag is set and the tick is below ``FIRST_RST_OFF``, or while the sequencer is idle
+   before its first row, and AE while the flag is set. The phases at every tick are the
+   same, which the sequencer testbench and the reset test check cycle by cycle (0 failures,
+   0 unknown outputs, ``scripts/sequencer_bench.sh``), and the tests that plant a slip in
+   the first-row logic count the same failures as before.
+
 Flush rows dropped
    With AE around the first release, the first row's dark output spreads over mismatch as a
    later dark row's does at every corner, while its mean sits apart by a small offset. Over

@@ -125,34 +125,22 @@ module jelcol_seq (
     end
   end
 
-  // RST held from reset to the first row
-  // It lets go at tick 10 of the first row, with SEL on and the column line settled as it is
-  // at tick 42 of every row. Let go at tick 0, with SEL and the line still rising, PD took the
-  // follower's pull through its gate and the first row read 175 mV above a later dark row at
-  // gain 4.
-  logic rst_held;
-  logic next_rst_held;
+  // first row after reset
+  // One flag, set by reset and cleared at tick 20 of the first row, holds RST from reset to
+  // tick 10 of that row and turns AE on from its tick 0 to tick 19. RST lets go at tick 10,
+  // with SEL on and the column line settled as it is at tick 42 of every row. Let go at tick
+  // 0, with SEL and the line still rising, PD took the follower's pull through its gate and
+  // the first row read 175 mV above a later dark row at gain 4.
+  logic first_row;
+  logic next_first_row;
 
-  assign next_rst_held = rst_held && !(next_running && next_tick == FIRST_RST_OFF);
-
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      rst_held <= 1'b1;
-    else
-      rst_held <= next_rst_held;
-  end
-
-  // AE pulse of the first row
-  logic ae_first;
-  logic next_ae_first;
-
-  assign next_ae_first = ae_first && !(next_running && next_tick == FIRST_AE_OFF);
+  assign next_first_row = first_row && !(next_running && next_tick == FIRST_AE_OFF);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
-      ae_first <= 1'b1;
+      first_row <= 1'b1;
     else
-      ae_first <= next_ae_first;
+      first_row <= next_first_row;
   end
 
   // phase decode of the coming tick
@@ -160,7 +148,7 @@ module jelcol_seq (
 
   always_comb begin
     sel_d   = 1'b0;
-    rst_d   = next_rst_held;
+    rst_d   = next_first_row;
     clamp_d = 1'b1;
     xfer_d  = 1'b1;
     ae_d    = 1'b0;
@@ -171,10 +159,11 @@ module jelcol_seq (
 
     if (next_running) begin
       sel_d   = next_tick <= 7'd68;
-      rst_d   = next_rst_held || (next_tick >= 7'd32 && next_tick < 7'd42);
+      rst_d   = (next_first_row && next_tick < FIRST_RST_OFF) ||
+                (next_tick >= 7'd32 && next_tick < 7'd42);
       clamp_d = next_tick < 7'd30 || next_tick >= 7'd56;
       xfer_d  = next_tick < XFER_OFF || next_tick >= 7'd48;
-      ae_d    = next_ae_first || (next_tick >= 7'd32 && next_tick < 7'd52);
+      ae_d    = next_first_row || (next_tick >= 7'd32 && next_tick < 7'd52);
       az_d    = next_tick < 7'd52 || next_tick >= 7'd69;
       azf_d   = next_tick < 7'd53 || next_tick >= 7'd69;
       ampf_d  = next_tick >= 7'd54 && next_tick < 7'd68;

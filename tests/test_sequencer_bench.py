@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import planted_rtl
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "scripts/sequencer_bench.sh"
 
@@ -35,20 +37,6 @@ ROW_HELD_TICKS = ROWS_THROUGH_TICK_24 * XFER_HELD_TICKS + 16
 FIRST_AE_TICKS = 20
 ROWS_THROUGH_TICK_19 = ROWS_THROUGH_TICK_24 + 1
 
-# A flag set by reset and cleared at tick 24 of the first row
-FIRST_ROW_FLAG = """  logic xfer_held;
-
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      xfer_held <= 1'b1;
-    else if (next_running && next_tick == XFER_OFF)
-      xfer_held <= 1'b0;
-  end
-
-  // phase decode of the coming tick
-"""
-
-
 def run_bench(root, env=None):
     environment = dict(os.environ, **(env or {}))
     environment.pop("SIGNOFF_DIR", None)
@@ -68,11 +56,14 @@ def copy_sources(folder):
     return folder
 
 
-def plant(path, old, new, what):
-    text = path.read_text()
-    assert old in text, f"{old!r} not in {path}"
+def plant_changes(path, changes, what):
     marker = "//" if path.suffix == ".sv" else "#"
-    path.write_text(f"{marker} Deliberate test bug: {what}\n" + text.replace(old, new, 1))
+    planted = planted_rtl.apply(path.read_text(), changes)
+    path.write_text(f"{marker} Deliberate test bug: {what}\n" + planted)
+
+
+def plant(path, old, new, what):
+    plant_changes(path, [(old, new)], what)
 
 
 def test_clean_run_reports_zero_and_zero():
@@ -181,8 +172,8 @@ def test_rst_off_in_reset_fails(tmp_path):
 
 def test_rst_dropped_before_first_row_fails(tmp_path):
     root = copy_sources(tmp_path)
-    plant(root / "rtl/jelcol_seq.sv", "assign next_rst_held = rst_held && ",
-          "assign next_rst_held = 1'b0 && ", "RST is let go as reset ends")
+    plant_changes(root / "rtl/jelcol_seq.sv", planted_rtl.RST_LET_GO_AS_RESET_ENDS,
+                  "RST is let go as reset ends")
     result = run_bench(root)
     assert result.returncode != 0
     assert figure(result.stdout, "failures") == CYCLES_HELD_AFTER_RESET
@@ -192,7 +183,7 @@ def test_rst_dropped_before_first_row_fails(tmp_path):
 
 def test_rst_held_in_every_idle_fails(tmp_path):
     root = copy_sources(tmp_path)
-    plant(root / "rtl/jelcol_seq.sv", "    rst_d   = next_rst_held;", "    rst_d   = 1'b1;",
+    plant(root / "rtl/jelcol_seq.sv", "    rst_d   = next_first_row;", "    rst_d   = 1'b1;",
           "RST is on between rows too")
     result = run_bench(root)
     assert result.returncode != 0
@@ -224,11 +215,8 @@ def test_xfer_let_go_at_tick_4_in_every_row_fails(tmp_path):
 
 def test_xfer_held_to_tick_24_in_first_row_only_fails(tmp_path):
     root = copy_sources(tmp_path)
-    path = root / "rtl/jelcol_seq.sv"
-    plant(path, "  // phase decode of the coming tick\n", FIRST_ROW_FLAG,
-          "XFER lets go at tick 24 of the first row after reset and at tick 4 of later rows")
-    plant(path, "xfer_d  = next_tick < XFER_OFF ||",
-          "xfer_d  = next_tick < (xfer_held ? XFER_OFF : 7'd4) ||", "the flag sets XFER's tick")
+    plant_changes(root / "rtl/jelcol_seq.sv", planted_rtl.XFER_HELD_IN_FIRST_ROW_ONLY,
+                  "XFER lets go at tick 24 of the first row and at tick 4 of later rows")
     result = run_bench(root)
     assert result.returncode != 0
     assert figure(result.stdout, "failures") == ROW_HELD_TICKS - FIRST_ROWS * XFER_HELD_TICKS + 1
@@ -249,8 +237,8 @@ def test_xfer_release_one_tick_early_fails(tmp_path):
 
 def test_first_row_without_ae_pulse_fails(tmp_path):
     root = copy_sources(tmp_path)
-    plant(root / "rtl/jelcol_seq.sv", "ae_d    = next_ae_first || ", "ae_d    = ",
-          "AE is off from tick 0 to tick 19 of the first row")
+    plant_changes(root / "rtl/jelcol_seq.sv", planted_rtl.NO_FIRST_ROW_AE,
+                  "AE is off from tick 0 to tick 19 of the first row")
     result = run_bench(root)
     assert result.returncode != 0
     assert figure(result.stdout, "failures") == FIRST_ROWS * FIRST_AE_TICKS
@@ -271,7 +259,7 @@ def test_first_row_ae_pulse_one_tick_long_fails(tmp_path):
 
 def test_ae_pulse_in_every_row_fails(tmp_path):
     root = copy_sources(tmp_path)
-    plant(root / "rtl/jelcol_seq.sv", "ae_d    = next_ae_first ||",
+    plant(root / "rtl/jelcol_seq.sv", "ae_d    = next_first_row ||",
           "ae_d    = next_tick < FIRST_AE_OFF ||", "AE is on from tick 0 to tick 19 of every row")
     result = run_bench(root)
     assert result.returncode != 0

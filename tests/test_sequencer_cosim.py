@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import planted_rtl
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests/cases/cosim_bits.sp"
 HARNESS = ROOT / "benches/sequencer.inc"
@@ -83,24 +85,9 @@ def test_missing_model_fails(tmp_path):
     assert errors > 0, log
 
 
-def test_rst_not_held_from_reset_is_caught(tmp_path):
-    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
-    unheld = (source.replace("      rst   <= 1'b1;", "      rst   <= 1'b0;")
-              .replace("assign next_rst_held = rst_held && ", "assign next_rst_held = 1'b0 && "))
-    assert unheld.count("1'b0 && ") == 1 and "rst   <= 1'b0;" in unheld
-    planted = tmp_path / "unheld.sv"
-    planted.write_text("// Deliberate test bug: RST is off in reset and before the first row\n" + unheld)
-    model = tmp_path / "unheld.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(model), str(ROOT / "rtl/jelcol_seq_cosim.sv"),
-                    str(planted)], check=True, capture_output=True, timeout=60)
-
-    # Its first fall comes at tick 42, it is low before row 1, and its second fall is row 2's.
-    errors, log = run_deck(tmp_path / "run", model)
-    assert errors == 3, log
-    assert "rst falls at tick 42" in log
-
-
-def build_planted(folder, source, what):
+def build_planted(folder, changes, what):
+    """An Icarus image of the cosim wrapper on a copy of the sequencer with changes made."""
+    source = planted_rtl.apply((ROOT / "rtl/jelcol_seq.sv").read_text(), changes)
     planted = folder / "planted.sv"
     planted.write_text(f"// Deliberate test bug: {what}\n" + source)
     model = folder / "planted.vvp"
@@ -109,11 +96,20 @@ def build_planted(folder, source, what):
     return model
 
 
+def test_rst_not_held_from_reset_is_caught(tmp_path):
+    changes = [("      rst   <= 1'b1;", "      rst   <= 1'b0;"),
+               *planted_rtl.RST_LET_GO_AS_RESET_ENDS]
+    model = build_planted(tmp_path, changes, "RST is off in reset and before the first row")
+
+    # Its first fall comes at tick 42, it is low before row 1, and its second fall is row 2's.
+    errors, log = run_deck(tmp_path / "run", model)
+    assert errors == 3, log
+    assert "rst falls at tick 42" in log
+
+
 def test_xfer_let_go_at_tick_4_is_caught(tmp_path):
-    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
-    early = source.replace("XFER_OFF = 7'd24", "XFER_OFF = 7'd4")
-    assert early != source
-    model = build_planted(tmp_path, early, "XFER lets go at tick 4 of every row")
+    model = build_planted(tmp_path, [("XFER_OFF = 7'd24", "XFER_OFF = 7'd4")],
+                          "XFER lets go at tick 4 of every row")
 
     # Both falls move, row 1's to tick 4 and row 2's to tick 88.
     errors, log = run_deck(tmp_path / "run", model)
@@ -123,23 +119,8 @@ def test_xfer_let_go_at_tick_4_is_caught(tmp_path):
 
 
 def test_xfer_held_in_first_row_only_is_caught(tmp_path):
-    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
-    flag = """  logic xfer_held;
-
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      xfer_held <= 1'b1;
-    else if (next_running && next_tick == XFER_OFF)
-      xfer_held <= 1'b0;
-  end
-
-"""
-    held = (source.replace("  // phase decode of the coming tick\n",
-                           flag + "  // phase decode of the coming tick\n")
-            .replace("xfer_d  = next_tick < XFER_OFF ||",
-                     "xfer_d  = next_tick < (xfer_held ? XFER_OFF : 7'd4) ||"))
-    assert held.count("xfer_held") == 4
-    model = build_planted(tmp_path, held, "XFER lets go at tick 24 of row 1 and tick 4 of row 2")
+    model = build_planted(tmp_path, planted_rtl.XFER_HELD_IN_FIRST_ROW_ONLY,
+                          "XFER lets go at tick 24 of row 1 and tick 4 of row 2")
 
     # Only row 2's fall moves.
     errors, log = run_deck(tmp_path / "run", model)
@@ -148,10 +129,8 @@ def test_xfer_held_in_first_row_only_is_caught(tmp_path):
 
 
 def test_first_row_without_ae_pulse_is_caught(tmp_path):
-    source = (ROOT / "rtl/jelcol_seq.sv").read_text()
-    unpulsed = source.replace("ae_d    = next_ae_first || ", "ae_d    = ")
-    assert unpulsed != source
-    model = build_planted(tmp_path, unpulsed, "AE is off from tick 0 to tick 19 of row 1")
+    model = build_planted(tmp_path, planted_rtl.NO_FIRST_ROW_AE,
+                          "AE is off from tick 0 to tick 19 of row 1")
 
     # Row 1's pulse from tick 32 is taken as its first, so every AE edge lands one pulse
     # late and row 2 has none left to match.
