@@ -8,10 +8,13 @@ T {jelcol_wire instances are estimated wire loads, removed once the block is ext
 T {cascodes, two units, 16u for a low vdsat hot} -120 -40 0 0 0.2 0.2 {}
 T {biased by the bias block} -120 -25 0 0 0.2 0.2 {}
 T {sinks, two units of 5 uA} -120 155 0 0 0.2 0.2 {}
+T {4u/2u, the bias block's input diode unit MR1} -120 170 0 0 0.2 0.2 {}
 T {anti-eclipse follower} 580 -300 0 0 0.2 0.2 {}
 T {replica in the bias block} 580 -285 0 0 0.2 0.2 {}
 T {gate switch from VAE, no current} -100 -390 0 0 0.2 0.2 {}
+T {0.45u, the shortest hv gate} -100 -375 0 0 0.2 0.2 {}
 T {gate pull-down while AE is off} 400 -125 0 0 0.2 0.2 {}
+T {0.5u/0.45u, the shortest hv gate} 400 -110 0 0 0.2 0.2 {}
 N -360 -420 580 -420 {lab=VDDA}
 N -360 200 580 200 {lab=VSSA}
 N -360 -100 540 -100 {lab=COL}
