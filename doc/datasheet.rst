@@ -148,7 +148,7 @@ Typical is tt, 3.3 V, 27 C with VDDL 1.2 V. Min and max are over the three corne
 CI run: typical, slow (ss, 3.0 V, -40 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V,
 105 C, VDDL 1.32 V, passives bcs), and over both ends of VDDA, of temperature or of the VRST
 window where the row names them. Every figure is from ``.ci/run`` on a fresh clone of
-commit 2fd3aae, with the whole column simulated from its schematics and the drawn core
+commit 1ff5594, with the whole column simulated from its schematics and the drawn core
 from its extracted layout, unless the row says otherwise. Noise is an estimate from .noise
 of each on-phase plus kT/C of each sampled node, because ngspice has no periodic noise
 analysis.
@@ -445,7 +445,7 @@ Supplies and references
 
 The VDDL current is that of the ten phase buffers and the nine level shifters' input
 inverters. The sequencer's own logic runs as an event model in d_cosim and draws nothing in
-the simulation; its synthesised netlist holds 180 cells.
+the simulation; its synthesised netlist holds 158 cells, 27 of them flops.
 
 VRST noise
 ----------
@@ -585,7 +585,7 @@ Results
 -------
 
 The table holds every row of the specification and the project's own rows against their
-limits, from ``.ci/run`` on a fresh clone of commit 2fd3aae (2026-12-25, exit status 0 in 18 min 24 s on 8 cores, ``signoff/jelcol.toml`` SIGNOFF OPEN with dark_drift out of reach the one open row, ``signoff/jelcol_core.toml`` SIGNOFF PASS, 290 tests passed). The column
+limits, from ``.ci/run`` on a fresh clone of commit 1ff5594 (2026-12-25, exit status 0 in 54 min 0 s on 8 cores, ``signoff/jelcol.toml`` SIGNOFF OPEN with dark_drift out of reach the one open row, ``signoff/jelcol_core.toml`` SIGNOFF PASS, 290 tests passed). The column
 "Before" holds the CI run of 21fc1d0, the landing before this one. "Extracted core" is the
 whole column with the drawn core from its extracted layout and the other blocks from their
 schematics, which signoff prints as "on the schematic".
@@ -716,7 +716,7 @@ schematics, which signoff prints as "on the schematic".
    * - flow_setup_slack, flow_hold_slack, flow_violations
      - 0 ns, 0 ns, 0
      - 38.96 ns, 0.156 ns, 0
-     - 38.94 ns, 0.133 ns, 0
+     - 38.95 ns, 0.1445 ns, 0
      - slow and fast, 5 % derate
      - OpenROAD flow
      - met
@@ -986,8 +986,9 @@ Curves
 .. image:: jelcol_seq_layout.png
    :alt: Routed sequencer
 
-The routed sequencer with its reset synchroniser (6_final.gds of ``make flow``, 180 cells,
-127.8 um square, 33 % utilisation), rendered in ``make datasheet`` in the same clone.
+The routed sequencer with its reset synchroniser (6_final.gds of ``make flow``, 184 cells
+after the flow's buffering, 128.9 um square, 33 % utilisation), rendered in ``make
+datasheet`` in the clean clone of commit 1ff5594.
 
 Model
 -----
@@ -1070,7 +1071,7 @@ bench, never from the column run that the model is compared with.
      - 312
      - 441
 
-The parameters are those of the model bench in the same CI run (commit 2fd3aae). The model
+The parameters are those of the model bench in the same CI run (commit 1ff5594). The model
 bench runs these blocks, then the whole column at the gain bench's rows, and then the model
 at the same column swings, each row 64 times so that the read noise averages out.
 
@@ -1107,7 +1108,7 @@ same light and the first row's exposure from the release of RST.
 
 ``make model`` runs the records too long for CI on the model at typical, with the
 parameters of its own model bench run and the FPN spread of its own 40-sample fpn run. The
-figures below come from ``make datasheet`` in the clean clone of commit 2fd3aae after its
+figures below come from ``make datasheet`` in the clean clone of commit 1ff5594 after its
 CI run (model, typical). Its own fpn run at typical gave the same 0.714 mV as the CI run.
 
 .. list-table::

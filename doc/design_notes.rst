@@ -272,6 +272,15 @@ CI time back under its aim
    30 CPU-minutes. dual_gain and standby run the whole column, each a few rows at three
    corners, about 12 CPU-minutes together. That keeps the spec check near 150 CPU-minutes.
 
+   The time follows the host. Two later clean-clone runs, of 7c4c1ef and 1ff5594, took 50 min
+   27 s and 54 min 0 s, with 311.4 and 318.0 CPU-minutes for the same runs and the same
+   values. On their host one fpn run alone on one thread took 36.9 s, and eight at once about
+   61 s each, against about 20 s each on the host of 2fd3aae. At the slower host's speed
+   without the load of eight runs (about 0.6 of the summed times, so some 190 CPU-minutes),
+   a 2-core machine would spend about 95 minutes in the spec check, which leaves little of
+   its 120 minutes for the benches still to come. This is an estimate from those two runs,
+   not a run on 2 cores.
+
 Measurement scripts
    ngspice's control language has no ``sum``, so the least-squares fit in ``inl.ctl``
    uses ``mean``. A failed ``meas`` keeps its old value, so every instant is preset to -1
@@ -1182,7 +1191,11 @@ One first-row flag
    before its first row, and AE while the flag is set. The phases at every tick are the
    same, which the sequencer testbench and the reset test check cycle by cycle (0 failures,
    0 unknown outputs, ``scripts/sequencer_bench.sh``), and the tests that plant a slip in
-   the first-row logic count the same failures as before.
+   the first-row logic count the same failures as before. Synthesis gives 158 cells with 27
+   flops, against 159 and 28. In the clean-clone CI run of 1ff5594 the routed sequencer has
+   38.95 ns of setup and 0.1445 ns of hold slack (38.94 and 0.133 ns before), every other
+   value of the run is unchanged, and clamp_one_tick_late still fails the sequencer
+   testbench with 102 failures.
 
 Flush rows dropped
    With AE around the first release, the first row's dark output spreads over mismatch as a

@@ -402,6 +402,8 @@ and the test or run that covers it now.
        row 1 at typical, 0.654 against 0.634 mV at slow, 1.049 against 1.034 mV at fast,
        with the first row's mean +85, +170 and -208 uV from row 1 (the 50 uV aim for the
        mean is missed). The spec check of the CI run of 2fd3aae took 105.5 CPU-minutes.
+       The same runs took 318.0 CPU-minutes in the CI run of 1ff5594 on a slower host,
+       which stays open as ci_time in ``signoff/pending``.
    * - V1
      - The Levels table still gave VRST as about VDDA - 0.3 V and a stale headroom, and the
        anti-eclipse floor's separation below the lowest normal reset level hot was never

@@ -26,8 +26,8 @@ from the column line to the output.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit 2fd3aae with `../shared` beside it and an
-empty HOME, 2026-12-25, exit status 0 in 18 min 24 s on 8 cores, from that run's `spec/table.md`
+Figures from `.ci/run` on a fresh clone of commit 1ff5594 with `../shared` beside it and an
+empty HOME, 2026-12-25, exit status 0 in 54 min 0 s on 8 cores, from that run's `spec/table.md`
 and `values.csv`. `signoff/jelcol.toml` gave SIGNOFF OPEN with dark_drift, now out of reach,
 the one open row, and the lock compared. `signoff/jelcol_core.toml` gave SIGNOFF PASS, and
 290 tests passed. The column "Before" holds the CI run of 21fc1d0, the landing before
@@ -65,7 +65,7 @@ hot figures by up to 0.42 mV.
 | load_margin_hot, the same at 3.0 V and 105 C | at least 50 mV | 59.8 mV (nominal swing) | 77.4 mV | slow, 105 C, 0.38 V | extracted core | met |
 | model_gain_g1, model_gain_g4 | at most 0.5 % | 0.056 %, 0.033 % | 0.008 %, 0.045 % | typical, fast | model against extracted core | met |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | 0, 0 | | Icarus RTL | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 38.96 ns, 0.156 ns, 0 | 38.94 ns, 0.133 ns, 0 | slow and fast, 5 % derate | OpenROAD flow | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 38.96 ns, 0.156 ns, 0 | 38.95 ns, 0.1445 ns, 0 | slow and fast, 5 % derate | OpenROAD flow | met |
 | flow_electrical_violations | 0 | 0 | 0 | slow and fast | OpenROAD flow | met |
 | dark_drift, next row to 1 ms, -40 and 105 C, VRST drops 0.34 to 0.38 V | at most 1 mV | +5.176 mV and -4.870 mV | +5.167 mV and -4.599 mV | slow, 105 C, 0.38 V and fast, 105 C, 0.34 V | schematic | out of reach, pending |
 | DRC, LVS of jelcol_core | 0, match | 0, match | 0, match | | layout | met |
@@ -94,17 +94,21 @@ array_unit_on_wrong_plate failed LVS of the core, and ota_tail_seven_units, seve
 drawn alike in the schematic and the layout, failed core_settling_g4 with 281.1 ns at slow
 and 105 C on the extracted core.
 
-The spec check's runs took 105.5 CPU-minutes (the sum over the run folders of each run's
-time): fpn 39.8 (120 runs), column 31.6 (14 runs), linearity 9.4 (3), drift 7.7 (258), noise 7.6 (12), vrst_step 4.0 (3), gain 3.1 (3), stability 1.1 (9), settling 0.5 (2), and the core's own settling bench 0.6 (2). The same sum was 209 CPU-minutes
-in the review's run of 79b072f, with fpn at 117. A second clean-clone run, of 9f20b82, whose
-changes after 2fd3aae are in the documents and the text of `signoff/pending` only, gave every
-value of `values.csv` the same in 20 min 47 s and 125.5 CPU-minutes, since a run's time grows
-with the machine's load. The fpn bench reads the first row after
-power-up and runs 4.8 us instead of 8.9 us, with the same 40 samples and seeds at every
-corner. A third clean-clone run, of 7c4c1ef, whose changes after 9f20b82 are in the tests
-only, again gave every value of `values.csv` the same, in 50 min 27 s and 311.4 CPU-minutes
-(fpn 122.0, column 88.8) on a slower host: there one fpn run alone on one thread took 36.9 s,
-and eight at once about 61 s each, where the first run's took about 20 s each.
+The spec check's runs in that run took 318.0 CPU-minutes (the sum over the run folders of
+each run's time): fpn 112.9 (120 runs), column 99.8 (14 runs), linearity 31.1 (3), noise 24.9
+(12), drift 22.9 (258), vrst_step 10.3 (3), gain 9.9 (3), stability 4.1 (9), settling 2.0 (2),
+and the core's own settling bench 1.6 (2). The host of that run was slower than that of the
+first clean-clone run of this landing, of 2fd3aae, which gave every value of `values.csv` the
+same but the two flow slacks (38.94 and 0.133 ns) in 18 min 24 s and 105.5 CPU-minutes (fpn
+39.8, column 31.6). On the slower host one fpn run alone on one thread took 36.9 s, and eight
+at once about 61 s each, where the first host's took about 20 s each under the same load. Two
+more clean-clone runs, of 9f20b82 and 7c4c1ef, gave the values of 2fd3aae in 20 min 47 s
+(125.5 CPU-minutes) and in 50 min 27 s (311.4 CPU-minutes, slower host). Since 7c4c1ef the
+sequencer gates its first-row RST hold and AE pulse with one flag instead of two, with the
+same phases at every tick, which moved only the routed slacks. The review's run of 79b072f
+took 209 CPU-minutes on the first host, with fpn at 117. The fpn bench now reads the first
+row after power-up and runs 4.8 us instead of 8.9 us, with the same 40 samples and seeds at
+every corner.
 
 ### What is not built
 
@@ -151,7 +155,7 @@ the photodiode dark current it assumes.
 | N5, minor | fixed: both fault patches apply without fuzz, synchroniser note, OTA mirror label |
 | N6, what is not built | fixed: stated here and in the datasheet |
 | N7, datasheet and licence | fixed: parameter table, power, ranges, electrons, timing, array, Apache License 2.0 |
-| N8, CPU of the spec check | fixed: RST held to the first row, flush rows dropped, 105.5 CPU-minutes |
+| N8, CPU of the spec check | fixed in its cause: RST held to the first row, flush rows dropped, 105.5 CPU-minutes on the host of 2fd3aae; 318.0 on the slower host of the last run, open as ci_time |
 | V1, stale levels and floor separation | fixed: floor_gap row, datasheet levels from the runs |
 | V2, first row read white | fixed: RST held from reset to tick 10 of the first row, AE around that release, XFER at tick 24 |
 | V3, larger unit in the reset loop | open with the redrawn core, listed in signoff/pending |
@@ -160,7 +164,7 @@ the photodiode dark current it assumes.
 | L3 to L7, L10 stability part, minor layout items | open with the redrawn core, listed in signoff/pending |
 
 ![Column line and output of the eight rows of the column bench at typical, extracted core,
-from the CI run of 2fd3aae](doc/column_typical.png)
+from the CI run of 1ff5594](doc/column_typical.png)
 
 jelcol is licensed under the Apache License 2.0 (`LICENSE`).
 
