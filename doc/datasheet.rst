@@ -754,7 +754,7 @@ schematics, which signoff prints as "on the schematic".
      - 0.923 mV
      - fast
      - extracted core
-     - met (stretch)
+     - met on the extracted core, missed on the schematic at fast (stretch)
    * - read noise stretch
      - at most 350 uV
      - 440.8 uV

@@ -70,7 +70,7 @@ hot figures by up to 0.42 mV.
 | dark_drift, next row to 1 ms, -40 and 105 C, VRST drops 0.34 to 0.38 V | at most 1 mV | +5.176 mV and -4.870 mV | +5.167 mV and -4.599 mV | slow, 105 C, 0.38 V and fast, 105 C, 0.34 V | schematic | out of reach, pending |
 | DRC, LVS of jelcol_core | 0, match | 0, match | 0, match | | layout | met |
 | faults | caught | caught | caught | | | met |
-| fpn stretch | at most 1 mV | 0.919 mV | 0.923 mV | fast | extracted core | met (stretch) |
+| fpn stretch | at most 1 mV | 0.919 mV | 0.923 mV | fast | extracted core | met on the extracted core, missed on the schematic at fast (stretch) |
 | read noise stretch | at most 350 uV | 440.8 uV | 440.7 uV | fast, 105 C | extracted core | missed (stretch) |
 | pd_reset_noise | no limit | 417.6 to 558.6 uV | 417.8 to 558.6 uV | every corner | schematic | measured |
 | core_area, core_width, core_height | no limit | 4210.8 um2 | 4210.8 um2, 45.19 um, 93.18 um | | layout | measured |
